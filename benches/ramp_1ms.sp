@@ -1,0 +1,13 @@
+* perrail_reset bench: ramp_1ms, the mismatch bench. VDD from 0 V to vdd in
+* 1 ms, then 20 us held: the whole ramp is simulated, so a sample that
+* re-asserts after release has no value. Figure: vrel (pormeas.post ramp_1ms).
+.include ../spice/perrail_reset.sp
+.include harness.inc
+vs src 0 pwl(0 0 1m {vdd} 1.02m {vdd})
+.control
+set num_threads=1
+save v(vdd) v(por_out_b)
+tran 200n 1.02m 0 200n uic
+write ramp_1ms.raw v(vdd) v(por_out_b)
+.endc
+.end

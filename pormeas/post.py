@@ -1,0 +1,161 @@
+"""Print the figures of one bench from the raw files of its run.
+
+    python3 -m pormeas.post BENCH [--dir DIR] [--vdd VDD]
+
+DIR defaults to $SIGNOFF_DIR (the run folder), VDD to $SIGNOFF_VDD (the
+corner's supply, after a row's `at`). Every raw file is read and checked
+first; any fault (a file cut short, a missing vector, a NaN, a plot count
+other than one, a time axis that ends before the scheduled stop, a waveform
+off its schedule) exits with status 2 and prints no figure at all. A figure
+with no value (no release, no assertion) is not printed; a line says why,
+and its row then fails for want of a figure.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import figures as fg
+from .rawfile import RawError, read_one
+from .schedules import BENCHES, DROOP_WINDOW, IDLE_AFTER_RELEASE, IDLE_WINDOW
+
+SCHEDULE_TOL_V = 0.010   # v(vdd) against the PWL at each breakpoint: 10 ohm drop and edges
+BO_SENSE_V = 0.35        # bo's level for the bo_level and bo_off diagnostics (about Vtn of M7, M8)
+
+
+class MeasureError(Exception):
+    """The run cannot give figures."""
+
+
+def load(run, folder, vdd):
+    path = os.path.join(folder, run.raw)
+    w = read_one(path, run.vectors)
+    t = w["time"]
+    if t[-1] < run.stop * (1 - 1e-9):
+        raise MeasureError("%s: time axis ends at %.6g s, before the scheduled stop %.6g s"
+                           % (run.raw, t[-1], run.stop))
+    check_schedule(run, w, vdd)
+    return w
+
+
+def check_schedule(run, w, vdd):
+    """v(vdd) must sit on the PWL at each breakpoint of the schedule."""
+    t, v = w["time"], w["v(vdd)"]
+    for tk, vk in run.points(vdd)[1:]:
+        got = float(np.interp(tk, t, v))
+        if abs(got - vk) > SCHEDULE_TOL_V:
+            raise MeasureError("%s: v(vdd) = %.4f V at %.6g s, schedule says %.4f V: deck and "
+                               "pormeas.schedules disagree" % (run.raw, got, tk, vk))
+
+
+def _say(name, value, unit_scale=1.0, fmt="%.4f"):
+    print(("%s = " + fmt) % (name, value * unit_scale))
+
+
+def _release(w, t0, t1):
+    return fg.release(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1)
+
+
+def fall_figures(run, w, suffix):
+    """Assertion, recovery and diagnostics of a bench built by _fall_run."""
+    out = {}
+    t_fall, t_rec = run.edge(2), run.edge(4)
+    t_end = run.stop
+    t, vdd, por = w["time"], w["v(vdd)"], w["v(por_out_b)"]
+    up, _, why = _release(w, 0.0, t_fall)
+    out["vrel_up" + suffix] = (up, why)
+    a, why = fg.assertion(t, vdd, por, t_fall, t_rec)
+    out["assert" + suffix] = (a, why)
+    r, n, why = _release(w, t_rec, t_end)
+    out["rearm" + suffix] = (r, why)
+    out["reasserts" + suffix] = (n, "")
+    out["cap_vdd" + suffix] = (float(np.interp(t_fall, t, w["v(xdut.cap_vdd)"])), "")
+    out["bo_level" + suffix] = (fg.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_fall, t_rec),
+                                "bo never rises through %.2f V" % BO_SENSE_V)
+    out["bo_off" + suffix] = (fg.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_rec, t_end,
+                                            rising=False), "bo does not fall through %.2f V" % BO_SENSE_V)
+    return out
+
+
+def figures_of(bench, waves, runs):
+    """The figures of a bench: name -> (value or None, reason)."""
+    f = {}
+    if bench == "ramps":
+        for key in ("10us", "25ms"):
+            v, n, why = _release(waves[key], 0.0, runs[key].stop)
+            f["vrel_" + key] = (v, why)
+            f["reasserts_" + key] = (n, "")
+        a, b = f["vrel_10us"][0], f["vrel_25ms"][0]
+        f["shift_mv"] = (abs(b - a) * 1e3 if a is not None and b is not None else None,
+                         "a release threshold has no value")
+    elif bench == "ramp_1ms":
+        v, n, why = _release(waves["1ms"], 0.0, runs["1ms"].stop)
+        f["vrel"] = (v, why)
+        f["reasserts"] = (n, "")
+    elif bench == "brownout":
+        for key in ("1us", "1ms"):
+            f.update(fall_figures(runs[key], waves[key], "_" + key))
+    elif bench in ("brownout_slow", "stress", "early_brownout"):
+        (key,) = runs
+        f.update(fall_figures(runs[key], waves[key], ""))
+    elif bench in ("droop", "ripple"):
+        run, w = runs[bench], waves[bench]
+        t0, t1 = DROOP_WINDOW if bench == "droop" else run.ripple
+        f["min_ratio"] = (fg.min_ratio(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1), "")
+        f["cap_vdd"] = (float(np.interp(t0, w["time"], w["v(xdut.cap_vdd)"])), "")
+        f["bo_max"] = (float(np.max(fg.clip(w["time"], [w["v(xdut.bo)"]], t0,
+                                            t1 + fg.RATIO_TAIL_S)[1])), "")
+    elif bench == "idle":
+        w = waves["idle"]
+        t0, t1 = IDLE_WINDOW
+        v, n, why = _release(w, 0.0, t1)
+        tr = fg.crossing_t(w["time"], w["v(vdd)"], w["v(por_out_b)"], 0.0, t1)
+        if v is None or tr is None:
+            f["i_na"] = (None, "not released and held released: " + why)
+        elif tr + IDLE_AFTER_RELEASE > t0:
+            raise MeasureError("release at %.6g s is less than 4 ms before the idle window" % tr)
+        else:
+            f["i_na"] = (-fg.mean_current(w["time"], w["i(vs)"], t0, t1) * 1e9, "")
+        f["vrel"] = (v, why)
+    else:
+        raise MeasureError("unknown bench %s" % bench)
+    return f
+
+
+UNITS = {"shift_mv": "%.2f", "i_na": "%.3f", "min_ratio": "%.4f"}
+
+
+def _fmt(name):
+    return "%d" if name.startswith("reasserts") else UNITS.get(name, "%.4f")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--vdd", type=float, default=None)
+    args = ap.parse_args(argv)
+    vdd = args.vdd
+    if vdd is None:
+        if "SIGNOFF_VDD" not in os.environ:
+            print("error: no --vdd and no SIGNOFF_VDD", file=sys.stderr)
+            return 2
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    runs = BENCHES[args.bench]
+    try:
+        waves = {key: load(run, args.dir, vdd) for key, run in runs.items()}
+        figs = figures_of(args.bench, waves, runs)
+    except (RawError, MeasureError, fg.WindowError) as exc:
+        print("error: %s: %s; no figure printed" % (args.bench, exc), file=sys.stderr)
+        return 2
+    for name, (value, why) in figs.items():
+        if value is None:
+            print("%s: no value (%s)" % (name, why))
+        else:
+            _say(name, value, fmt=_fmt(name))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+"""The PWL schedules of the benches, mirrored from the decks in benches/.
+
+Each run of a bench is one analysis and one raw file. A schedule is a list
+of segments (duration in s, level at its end in V) from (0 s, 0 V); a level
+may name the corner's vdd. The windows that the figures use are cut from
+these segments, never from the waveform. post checks the waveform against
+the schedule at every breakpoint (pormeas.post.check_schedule), so a deck
+and its mirror here cannot drift apart unseen.
+"""
+from dataclasses import dataclass, field
+
+US, MS, NS = 1e-6, 1e-3, 1e-9
+V_BOTTOM = 0.10          # bottom of the brown-out falls
+HIGH_RAIL = 1.32         # the highest rail of the supply range (droop, ripple history)
+
+
+@dataclass
+class Run:
+    raw: str                         # raw file the deck writes
+    segments: list                   # [(duration, level or "vdd" or ("vdd", offset))]
+    vectors: list                    # vectors the measurement needs
+    ripple: tuple = None             # (start, stop) of a 250 MHz ripple added to the PWL
+    tail: float = 0.0                # simulated time after the last segment
+
+    def points(self, vdd):
+        """Breakpoints [(t, v)] of the PWL at this vdd."""
+        t, pts = 0.0, [(0.0, 0.0)]
+        for dur, level in self.segments:
+            t += dur
+            pts.append((t, level_of(level, vdd)))
+        return pts
+
+    def edge(self, k):
+        """Time of breakpoint k (0 is t = 0)."""
+        return sum(d for d, _ in self.segments[:k])
+
+    @property
+    def stop(self):
+        return self.edge(len(self.segments)) + self.tail
+
+
+def level_of(level, vdd):
+    if level == "vdd":
+        return vdd
+    if isinstance(level, tuple):
+        return vdd + level[1]
+    return float(level)
+
+
+BASIC = ["v(vdd)", "v(por_out_b)"]
+BOD = BASIC + ["v(xdut.bo)", "v(xdut.cap_vdd)"]
+
+
+def _fall_run(raw, t_hold, t_fall, bottom):
+    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, 10 us recovery, 20 us hold."""
+    return Run(raw, [(10 * US, "vdd"), (t_hold, "vdd"), (t_fall, bottom),
+                     (10 * US, bottom), (10 * US, "vdd"), (20 * US, "vdd")], BOD)
+
+
+def _history(raw, tail_segments, ripple=None):
+    """Ramp 10 us to 1.32 V, 10 ms there, step to vdd in 10 us, 1 ms, then the disturbance."""
+    segs = [(10 * US, HIGH_RAIL), (10 * MS, HIGH_RAIL), (10 * US, "vdd"), (1 * MS, "vdd")]
+    return Run(raw, segs + tail_segments, BOD, ripple=ripple)
+
+
+_T_DIST = 10 * US + 10 * MS + 10 * US + 1 * MS      # disturbance start in droop and ripple
+
+BENCHES = {
+    "ramps": {
+        "10us": Run("ramps_10us.raw", [(10 * US, "vdd"), (20 * US, "vdd")], BASIC),
+        "25ms": Run("ramps_25ms.raw", [(25 * MS, "vdd"), (1 * MS, "vdd")], BASIC),
+    },
+    "ramp_1ms": {
+        "1ms": Run("ramp_1ms.raw", [(1 * MS, "vdd"), (20 * US, "vdd")], BASIC),
+    },
+    "brownout": {
+        "1us": _fall_run("brownout_1us.raw", 2 * MS, 1 * US, V_BOTTOM),
+        "1ms": _fall_run("brownout_1ms.raw", 2 * MS, 1 * MS, V_BOTTOM),
+    },
+    "brownout_slow": {
+        "25ms": _fall_run("brownout_slow.raw", 2 * MS, 25 * MS, 0.25),
+    },
+    "stress": {
+        "1us": _fall_run("stress.raw", 10 * MS, 1 * US, V_BOTTOM),
+    },
+    "early_brownout": {
+        "1us": _fall_run("early_brownout.raw", 20 * US, 1 * US, V_BOTTOM),
+    },
+    "droop": {
+        "droop": _history("droop.raw", [(2 * NS, ("vdd", -0.2)), (20 * NS, ("vdd", -0.2)),
+                                        (2 * NS, "vdd"), (300 * NS, "vdd")]),
+    },
+    "ripple": {
+        "ripple": _history("ripple.raw", [(2 * US, "vdd"), (300 * NS, "vdd")],
+                           ripple=(_T_DIST, _T_DIST + 2 * US)),
+    },
+    "idle": {
+        "idle": Run("idle.raw", [(10 * US, "vdd"), (5.2 * MS, "vdd")], BASIC + ["i(vs)"]),
+    },
+}
+
+# Window of the idle current: 1 ms, ending at the end of the schedule; it must
+# start at least 4 ms after release.
+IDLE_WINDOW = (4.21 * MS, 5.21 * MS)
+IDLE_AFTER_RELEASE = 4 * MS
+DROOP_WINDOW = (_T_DIST, _T_DIST + 24 * NS)

@@ -1,0 +1,53 @@
+* por_latch: pulse latch of perrail_reset.
+* Catches det_out's rising edge, holds it with no static current, returns to
+* reset when bo rises or VDD falls about |Vtp| below cap_vdd.
+*   det_out -M2(pass, gate pl3)- pl4 -INV3- pl5 -INV4- latch_out
+*                                       pl5 -INV5- latch_out (cross-coupled)
+*   pl5 -INV6- pl6 -INV7- pl7 -INV8- pl3 (closes M2 three gates after set)
+* Reset state: pl4 low, pl5 high, latch_out low, pl3 low (M2 open).
+* Set state:   pl4 high, pl5 low, latch_out high, pl3 high (M2 closed).
+* Power-up: INV3's PMOS (gate pl4, held near 0 by C2 and M7's leakage) and
+* C0 pull pl5 up with VDD; INV4 is skewed low (weak PMOS), so latch_out
+* starts low on every ramp.
+.subckt por_latch vdd vss det_out bo cap_vdd latch_out
+* M2: pass PMOS; 0.3 um charges C2 in a few ns once det_out is high
+xm2 pl4 pl3 det_out vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* C2: 4 x 4 um, 24 fF on pl4; holds pl4 against coupling at power-up,
+* sets the ~100 ns bo filter with M7
+xc2 pl4 vss cap_cmim w=4u l=4u
+* M3: NMOS keeper from vdd, gate latch_out; long for its low Vt (0.17 V tt)
+xm3 vdd latch_out pl4 vss sg13_lv_nmos w=0.15u l=2u ng=1
+* M3P: PMOS keeper beside M3, gate pl5; pulls pl4 fully to VDD after set so
+* INV3's PMOS sees Vsg = 0; long (2 um) so M7 can still discharge pl4 and its
+* off leakage (2 pA/um) does not lift pl4 at power-up
+xm3p pl4 pl5 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+* INV3: pl4 -> pl5. PMOS short (|Vtp| 0.38 V); NMOS 0.5 um so it
+* overpowers INV5's weak PMOS when pl4 rises
+xm3ip pl5 pl4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm3in pl5 pl4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* INV4: pl5 -> latch_out. Skewed low for power-up (PMOS L = 0.5 um, trip
+* about VDD/3), NMOS short (least leakage)
+xm4ip latch_out pl5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xm4in latch_out pl5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* INV5: latch_out -> pl5. Weak long PMOS (INV3 must overpower it on set);
+* short NMOS holds pl5 low against C0 coupling and M9
+xm5ip pl5 latch_out vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xm5in pl5 latch_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* C0: vdd to pl5, 3 x 3 um, 13.5 fF; drags pl5 up with fast ramps
+xc0 vdd pl5 cap_cmim w=3u l=3u
+* INV6 to INV8: minimum inverters, pl5 -> pl3 (three delays)
+xm6ip pl6 pl5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm6in pl6 pl5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm7ip pl7 pl6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm7in pl7 pl6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm8ip pl3 pl7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm8in pl3 pl7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* M7: bo pulls pl4 low; narrow and 1 um long (Vtn 0.19 V tt) so a short bo
+* pulse cannot discharge C2 before it ends
+xm7 pl4 bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* M8: bo pulls latch_out low, helps INV4's NMOS during the reset
+xm8 latch_out bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* M9: pulls pl5 up to cap_vdd once VDD falls |Vtp9| below cap_vdd; gate vdd,
+* n-well on cap_vdd. 2 um long: sub-threshold current only during a droop
+xm9 pl5 vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=2u ng=1
+.ends por_latch
