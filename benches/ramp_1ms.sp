@@ -1,13 +1,15 @@
 * perrail_reset bench: ramp_1ms, the mismatch bench. VDD from 0 V to vdd in
 * 1 ms, then 20 us held: the whole ramp is simulated, so a sample that
 * re-asserts after release has no value. Figure: vrel (pormeas.post ramp_1ms).
+* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
+* uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
-vs src 0 pwl(0 0 1m {vdd} 1.02m {vdd})
+vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})
 .control
 set num_threads=1
 save v(vdd) v(por_out_b)
-tran 200n 1.02m 0 200n uic
+tran 200n 1.021m 0 200n uic
 write ramp_1ms.raw v(vdd) v(por_out_b)
 .endc
 .end

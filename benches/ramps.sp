@@ -2,20 +2,22 @@
 * again in 25 ms, then 1 ms held. One raw file each. Figures: vrel_10us,
 * vrel_25ms, shift_mv (pormeas.post ramps). Schedule mirrored in
 * pormeas/schedules.py.
+* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
+* uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tr=10u th=20u
-vs src 0 pwl(0 0 {tr} {vdd} {tr+th} {vdd})
+vs src 0 pwl(0 0 1u 0 {1u+tr} {vdd} {1u+tr+th} {vdd})
 .control
 set num_threads=1
 save v(vdd) v(por_out_b)
-tran 10n 30u 0 10n uic
+tran 10n 31u 0 10n uic
 write ramps_10us.raw v(vdd) v(por_out_b)
 alterparam tr=25m
 alterparam th=1m
 reset
 save v(vdd) v(por_out_b)
-tran 2u 26m 0 2u uic
+tran 2u 26.001m 0 2u uic
 write ramps_25ms.raw v(vdd) v(por_out_b)
 .endc
 .end

@@ -4,23 +4,25 @@
 * phase 0), 300 ns held. Figure: min_ratio, the lowest por_out_b / VDD from
 * the ripple's start to 200 ns after its end (pormeas.post ripple). Schedule
 * mirrored in pormeas/schedules.py.
+* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
+* uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param vhigh=1.32 vpk=0.05 fr=250meg
-.param t1=10u t2={t1+10m} t3={t2+10u} t4={t3+1m} t5={t4+2u} t6={t5+300n}
-vs s0 0 pwl(0 0 {t1} {vhigh} {t2} {vhigh} {t3} {vdd} {t4} {vdd} {t5} {vdd} {t6} {vdd})
+.param t1=11u t2={t1+10m} t3={t2+10u} t4={t3+1m} t5={t4+2u} t6={t5+300n}
+vs s0 0 pwl(0 0 1u 0 {t1} {vhigh} {t2} {vhigh} {t3} {vdd} {t4} {vdd} {t5} {vdd} {t6} {vdd})
 * The ripple, in series with the PWL source, only between t4 and t5.
 bripple src s0 v = (time >= {t4} && time <= {t5}) ? {vpk}*sin(2*pi*{fr}*(time-{t4})) : 0
 * Time grids: breakpoints every 25 ns on the first ramp and every 0.5 ns
 * (an eighth of a ripple period) from t4 to the end.
-vgrid0 g0 0 pulse(0 1 0 1n 1n 20n 100n 100)
+vgrid0 g0 0 pulse(0 1 1u 1n 1n 20n 100n 100)
 rgrid0 g0 0 1meg
 vgrid1 g1 0 pulse(0 1 {t4} 0.2n 0.2n 0.8n 2n 1150)
 rgrid1 g1 0 1meg
 .control
 set num_threads=1
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
-tran 1u 11.0223m 0 10u uic
+tran 1u 11.0233m 0 10u uic
 write ripple.raw v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
 .endc
 .end

@@ -2,15 +2,17 @@
 * row sets 1.32 V and 70 C), a fall to 0.10 V in 1 us, 10 us held, a 10 us
 * recovery ramp to vdd, 20 us held. Figures: assert, rearm and diagnostics
 * (pormeas.post stress). Schedule mirrored in pormeas/schedules.py.
+* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
+* uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tu=10u th=10m tf=1u tb=10u trc=10u te=20u vbot=0.10
-.param t1={tu} t2={t1+th} t3={t2+tf} t4={t3+tb} t5={t4+trc} t6={t5+te}
-vs src 0 pwl(0 0 {t1} {vdd} {t2} {vdd} {t3} {vbot} {t4} {vbot} {t5} {vdd} {t6} {vdd})
+.param t1={1u+tu} t2={t1+th} t3={t2+tf} t4={t3+tb} t5={t4+trc} t6={t5+te}
+vs src 0 pwl(0 0 1u 0 {t1} {vdd} {t2} {vdd} {t3} {vbot} {t4} {vbot} {t5} {vdd} {t6} {vdd})
 * Time grids: breakpoints that hold the time step to about 25 ns on the first
 * ramp, tf/500 on the fall and 10 ns from the bottom to the end, so that
 * crossings are read to a few mV. They drive only their own resistors.
-vgrid0 g0 0 pulse(0 1 0 1n 1n 20n 100n 100)
+vgrid0 g0 0 pulse(0 1 1u 1n 1n 20n 100n 100)
 rgrid0 g0 0 1meg
 vgrid1 g1 0 pulse(0 1 {t2} 1n 1n {tf/1000} {tf/250} 250)
 rgrid1 g1 0 1meg
@@ -19,7 +21,7 @@ rgrid2 g2 0 1meg
 .control
 set num_threads=1
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
-tran 1u 10.051m 0 10u uic
+tran 1u 10.052m 0 10u uic
 write stress.raw v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
 .endc
 .end

@@ -60,10 +60,10 @@ def _release(w, t0, t1):
 def fall_figures(run, w, suffix):
     """Assertion, recovery and diagnostics of a bench built by _fall_run."""
     out = {}
-    t_fall, t_rec = run.edge(2), run.edge(4)
+    t_fall, t_rec = run.edge(3), run.edge(5)
     t_end = run.stop
     t, vdd, por = w["time"], w["v(vdd)"], w["v(por_out_b)"]
-    up, _, why = _release(w, 0.0, t_fall)
+    up, _, why = _release(w, run.edge(1), t_fall)
     out["vrel_up" + suffix] = (up, why)
     a, why = fg.assertion(t, vdd, por, t_fall, t_rec)
     out["assert" + suffix] = (a, why)
@@ -83,14 +83,14 @@ def figures_of(bench, waves, runs):
     f = {}
     if bench == "ramps":
         for key in ("10us", "25ms"):
-            v, n, why = _release(waves[key], 0.0, runs[key].stop)
+            v, n, why = _release(waves[key], runs[key].edge(1), runs[key].stop)
             f["vrel_" + key] = (v, why)
             f["reasserts_" + key] = (n, "")
         a, b = f["vrel_10us"][0], f["vrel_25ms"][0]
         f["shift_mv"] = (abs(b - a) * 1e3 if a is not None and b is not None else None,
                          "a release threshold has no value")
     elif bench == "ramp_1ms":
-        v, n, why = _release(waves["1ms"], 0.0, runs["1ms"].stop)
+        v, n, why = _release(waves["1ms"], runs["1ms"].edge(1), runs["1ms"].stop)
         f["vrel"] = (v, why)
         f["reasserts"] = (n, "")
     elif bench == "brownout":
@@ -107,10 +107,10 @@ def figures_of(bench, waves, runs):
         f["bo_max"] = (float(np.max(fg.clip(w["time"], [w["v(xdut.bo)"]], t0,
                                             t1 + fg.RATIO_TAIL_S)[1])), "")
     elif bench == "idle":
-        w = waves["idle"]
+        w, ramp0 = waves["idle"], runs["idle"].edge(1)
         t0, t1 = IDLE_WINDOW
-        v, n, why = _release(w, 0.0, t1)
-        tr = fg.crossing_t(w["time"], w["v(vdd)"], w["v(por_out_b)"], 0.0, t1)
+        v, n, why = _release(w, ramp0, t1)
+        tr = fg.crossing_t(w["time"], w["v(vdd)"], w["v(por_out_b)"], ramp0, t1)
         if v is None or tr is None:
             f["i_na"] = (None, "not released and held released: " + why)
         elif tr + IDLE_AFTER_RELEASE > t0:

@@ -2,7 +2,9 @@
 
 Each run of a bench is one analysis and one raw file. A schedule is a list
 of segments (duration in s, level at its end in V) from (0 s, 0 V); a level
-may name the corner's vdd. The windows that the figures use are cut from
+may name the corner's vdd. Every schedule opens with VDD held at 0 V for
+1 us (LEAD): ngspice drops the t = 0 point of a `uic` transient, so a window
+that began at 0 s would never be covered. The windows that the figures use are cut from
 these segments, never from the waveform. post checks the waveform against
 the schedule at every breakpoint (pormeas.post.check_schedule), so a deck
 and its mirror here cannot drift apart unseen.
@@ -12,6 +14,7 @@ from dataclasses import dataclass, field
 US, MS, NS = 1e-6, 1e-3, 1e-9
 V_BOTTOM = 0.10          # bottom of the brown-out falls
 HIGH_RAIL = 1.32         # the highest rail of the supply range (droop, ripple history)
+LEAD = (1 * US, 0.0)     # 1 us at 0 V before every schedule
 
 
 @dataclass
@@ -21,6 +24,9 @@ class Run:
     vectors: list                    # vectors the measurement needs
     ripple: tuple = None             # (start, stop) of a 250 MHz ripple added to the PWL
     tail: float = 0.0                # simulated time after the last segment
+
+    def __post_init__(self):
+        self.segments = [LEAD] + list(self.segments)
 
     def points(self, vdd):
         """Breakpoints [(t, v)] of the PWL at this vdd."""
@@ -52,7 +58,9 @@ BOD = BASIC + ["v(xdut.bo)", "v(xdut.cap_vdd)"]
 
 
 def _fall_run(raw, t_hold, t_fall, bottom):
-    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, 10 us recovery, 20 us hold."""
+    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, 10 us recovery, 20 us hold.
+
+    Breakpoints: 1 ramp start, 2 ramp end, 3 fall start, 4 bottom, 5 recovery start."""
     return Run(raw, [(10 * US, "vdd"), (t_hold, "vdd"), (t_fall, bottom),
                      (10 * US, bottom), (10 * US, "vdd"), (20 * US, "vdd")], BOD)
 
@@ -63,7 +71,7 @@ def _history(raw, tail_segments, ripple=None):
     return Run(raw, segs + tail_segments, BOD, ripple=ripple)
 
 
-_T_DIST = 10 * US + 10 * MS + 10 * US + 1 * MS      # disturbance start in droop and ripple
+_T_DIST = 1 * US + 10 * US + 10 * MS + 10 * US + 1 * MS   # disturbance start, droop and ripple
 
 BENCHES = {
     "ramps": {
@@ -101,6 +109,6 @@ BENCHES = {
 
 # Window of the idle current: 1 ms, ending at the end of the schedule; it must
 # start at least 4 ms after release.
-IDLE_WINDOW = (4.21 * MS, 5.21 * MS)
+IDLE_WINDOW = (4.211 * MS, 5.211 * MS)
 IDLE_AFTER_RELEASE = 4 * MS
 DROOP_WINDOW = (_T_DIST, _T_DIST + 24 * NS)

@@ -7,5 +7,5 @@
 xdet vdd vss det_en det_out por_detector
 xlat vdd vss det_out bo cap_vdd latch_out por_latch
 xbod vdd vss cap_vdd bo por_bod
-xbuf vdd vss latch_out det_en por_out_b por_buffer
+xbuf vdd vss latch_out bo det_en por_out_b por_buffer
 .ends perrail_reset

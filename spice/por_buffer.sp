@@ -1,21 +1,32 @@
-* por_buffer: output buffer chain of perrail_reset.
-* latch_out -> INV10 -> b1 -> INV11 -> det_en -> INV12 -> b2 -> INV13 -> por_out_b
-* det_en and por_out_b both follow latch_out. Devices at L = 0.13 um: short
-* NMOS leak least in this kit (tt: 26 pA/um at 0.13 um against 280 pA/um at
-* 1 um), and short PMOS leak 46 pA/um, so widths stay near the minimum except
-* in the last stage, which drives four sg13g2_inv_4 inputs (45 fF).
-.subckt por_buffer vdd vss latch_out det_en por_out_b
-* INV10: minimum size, it loads latch_out (a latch node) as little as possible
+* por_buffer: output buffer of perrail_reset.
+*   latch_out -INV10- b1 -INV11- det_en       (M1's gate in the detector)
+*   latch_out -INV12- b2 -INV13- por_out_b    (the output, four sg13g2_inv_4)
+*   bo -MB- pulls por_out_b to vss during a brown-out
+* det_en and por_out_b both follow latch_out, on two branches: det_en carries
+* M1's long gate (about 50 fF), which at a low rail would hold a single chain
+* for hundreds of us. MB asserts reset as soon as bo rises: bo sits near
+* cap_vdd (0.6 to 0.9 V) while VDD is already down at 0.1 to 0.4 V, where an
+* inverter chain takes microseconds (tt) to milliseconds (ss, 0 C) to switch.
+* All devices at L = 0.13 um: short NMOS leak least in this kit (tt: 26 pA/um
+* at 0.13 um against 280 pA/um at 1 um); widths near the minimum except INV13
+* and MB.
+.subckt por_buffer vdd vss latch_out bo det_en por_out_b
+* INV10: minimum size, light load on latch_out (a latch node)
 xm10p b1 latch_out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xm10n b1 latch_out vss vss sg13_lv_nmos w=0.15u l=0.13u
-* INV11: drives det_en (M1's gate and INV12), a few fF
+* INV11: drives det_en, M1's 0.5 x 13 um gate; 0.3 um NMOS turns M1 on again
+* within about 1 us at a 0.4 V rail after a brown-out
 xm11p det_en b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm11n det_en b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* INV12: taper of about 2.5 toward the output stage
-xm12p b2 det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm12n b2 det_en vss vss sg13_lv_nmos w=0.6u l=0.13u
-* INV13: 45 fF load; 2.5 um PMOS and 1.5 um NMOS edge it in about 1 ns at 1.2 V
-* and still pull por_out_b within a few mV of the rail at 0.3 V
+* INV12: drives INV13's gates (about 6 fF); taper of about 3
+xm12p b2 latch_out vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xm12n b2 latch_out vss vss sg13_lv_nmos w=0.5u l=0.13u
+* INV13: 45 fF load (four sg13g2_inv_4); 2.5 um PMOS and 1.5 um NMOS edge it
+* in about 1 ns at 1.2 V
 xm13p por_out_b b2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xm13n por_out_b b2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* MB: bo's pull-down on por_out_b. 1 um wide: with bo at 0.6 V it sinks tens
+* of uA, far above what INV13's PMOS gives at a 0.5 V rail, so reset asserts
+* within nanoseconds of bo; off (bo at 0) it leaks about 26 pA at tt
+xmb por_out_b bo vss vss sg13_lv_nmos w=1u l=0.13u
 .ends por_buffer

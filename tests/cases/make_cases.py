@@ -179,10 +179,10 @@ def fall_plot(run, vdd, v_assert, v_rearm, end=None):
     end = run.stop if end is None else end
     keep = t <= end
     t, v = t[keep], v[keep]
-    t_fall, t_rec = run.edge(2), run.edge(4)
+    t_fall, t_rec = run.edge(3), run.edge(5)
     up = (t < t_fall) & (v >= v_rearm)
     down = (t >= t_fall) & (t < t_rec)
-    released = up | (down & (v >= v_assert)) | ((t >= t_rec) & (v >= v_rearm) & (t > run.edge(4)))
+    released = up | (down & (v >= v_assert)) | ((t >= t_rec) & (v >= v_rearm))
     # once released on the first ramp, stay released to the fall
     first = np.argmax(up)
     released[first:] |= (t < t_fall)[first:]
@@ -201,6 +201,16 @@ def post_cases():
     r1 = runs["1us"]
     short = dict(files)
     short[r1.raw] = [fall_plot(r1, 1.2, 0.45, 0.82, end=r1.stop - 15e-6)]
+    # ngspice drops the t = 0 point of a uic transient; the 1 us lead at 0 V
+    # keeps every window covered all the same
+    late = dict(files)
+    late[r1.raw] = [dict(fall_plot(r1, 1.2, 0.45, 0.82))]
+    for k in late[r1.raw][0]:
+        late[r1.raw][0][k] = late[r1.raw][0][k][1:]
+    save("post_brownout_no_t0", dict(kind="post", bench="brownout", vdd=1.2, files=late,
+         about="as post_brownout_good with the t = 0 sample missing, as ngspice writes it",
+         expect={"assert_1us": 0.45, "rearm_1us": 0.82, "assert_1ms": 0.45, "rearm_1ms": 0.82},
+         tolerance=0.005))
     save("post_brownout_short", dict(kind="post", bench="brownout", vdd=1.2, files=short,
          about="a well-formed raw file whose time axis ends 15 us before the scheduled stop",
          expect="error"))
