@@ -1,15 +1,17 @@
 * por_detector: threshold detector of perrail_reset.
 *   vdd -M1(gate det_en)- r0 -R1 (8 units)- d1 -R2 (14 units)- vss
-*   d1 -INV1 (skewed low)- o1 -INV2- det_out
+*   d1 -INV1 (skewed low)- o1 -INV2 (skewed low)- det_out
 * det_out rises once d1 passes INV1's trip. Release is the root of
 * d1(VDD) = Vtrip1(VDD). M1 (long, weak) carries most of the string's drop
-* near release, so d1 grows as M1 turns on, about 0.85 V/V against INV1's
-* 0.45 V/V: a slope difference of about 0.4, not the 0.05 of a fixed ratio.
+* near release, so d1 rises 0.74 to 0.97 V/V there against INV1's 0.23 to
+* 0.38 V/V: a slope difference of 0.44 or more at every corner, not the 0.05
+* of a fixed ratio into a subthreshold inverter.
 * Corner compensation: at ss R (wcs, 0 C) is high, so a slow M1 still lifts d1;
 * at sf/fs the resistor TC (-2300 ppm/K) moves M1's share against INV1's
-* Vtn shift. Quasi-static release 0.82 V tt, within +40 mV at all corners.
+* Vtn shift. Release 0.820 V tt (1 ms ramp), 0.820 to 0.838 V over the five
+* corners, 0.859 V worst on the 10 us ramp (ss).
 * While det_en is high M1 is off, d1 sits at 0 and only leakage flows
-* (INV1's NMOS, INV2's PMOS: about 0.15 nA at tt).
+* (0.3 nA at tt 1.2 V 27 C, 7 nA at ff 1.32 V 70 C, mostly INV1's NMOS).
 .subckt por_detector vdd vss det_en det_out
 * M1: 0.3/8.2 um, W/L 0.037. Sets the release level (W/L up -> release down).
 * Long: |Vtp| of long PMOS spreads less over corners than at 0.13 um, and
@@ -46,18 +48,19 @@ xr2n r2m vss vss rhigh w=0.5u l=20u b=0
 * the least off current (26 pA/um) in idle, wide for area (mismatch) and drive.
 * PMOS 1.2/1 um: weak in strong inversion (skew), yet with d1 = 0 it holds o1
 * above VDD/2 against the NMOS's off current down to 0.07 V (tt), 0.15 V (fs).
-xm1n o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xm1p o1 d1 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
+xi1n o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xi1p o1 d1 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
 * CD: vdd to o1, 2.6 x 2.6 um cmim, 10 fF. On fast ramps at ss, 0 C, INV1's
 * PMOS is too weak below 0.35 V to lift o1 with VDD; CD drags o1 up so
 * det_out stays low. Costs about 1 nA on a 10 us ramp, small against INV1.
 xcd vdd o1 cap_cmim w=2.6u l=2.6u
-* INV2: drives det_out (M2's source and C2 in the latch, about 25 fF) in a
-* few ns at 0.8 V; short devices. Skewed low (NMOS 1 um, PMOS 0.5 um) so a
-* sagging o1 at very low VDD still leaves det_out low; the narrow PMOS is
-* also its off-current path in idle (det_out low).
-xm2n det_out o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm2p det_out o1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* INV2: drives det_out (M2's source in the latch plus CO, about 16 fF) in
+* about 15 ns at 0.84 V, ss. Skewed low: NMOS 1/0.13 um, PMOS 0.3/1 um. With
+* o1 near VDD below 0.12 V, a short PMOS's off current (42 pA/um at sf, 0 C)
+* beat the NMOS and det_out sat at 0.8 VDD; the long PMOS leaks 2 pA/um, so
+* det_out stays below VDD/2 from 0.035 V (sf) and from 0 V at the other corners.
+xi2n det_out o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi2p det_out o1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
 * CO: det_out to vss, 3 x 3 um cmim, 13.5 fF. Below 0.35 V at ss, 0 C, INV2's
 * NMOS is off and det_out is held only by junction and overlap capacitance,
 * mostly to the n-wells on vdd (INV2's PMOS, the latch's M2): it rode at
