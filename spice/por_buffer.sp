@@ -21,6 +21,12 @@ xm11n det_en b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * INV12: drives INV13's gates (about 6 fF); taper of about 3
 xm12p b2 latch_out vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xm12n b2 latch_out vss vss sg13_lv_nmos w=0.5u l=0.13u
+* CB: vdd to b2, 4 x 4 um, 24 fF. Below about 0.4 V (ss, 0 C) the latch has
+* not yet decided and the load's gate capacitance holds por_out_b near VDD/2
+* on a fast ramp; CB drags b2 up with VDD, so INV13's NMOS holds por_out_b
+* low until the latch decides. A 200 mV, 2 ns edge kicks b2 by about 0.14 V,
+* far below INV13's trip, and INV12 restores it within a nanosecond.
+xcb vdd b2 cap_cmim w=4u l=4u
 * INV13: 45 fF load (four sg13g2_inv_4); 2.5 um PMOS and 1.5 um NMOS edge it
 * in about 1 ns at 1.2 V
 xm13p por_out_b b2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u

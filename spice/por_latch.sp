@@ -21,9 +21,11 @@ xm3 vdd latch_out pl4 vss sg13_lv_nmos w=0.15u l=2u ng=1
 * INV3's PMOS sees Vsg = 0; long (2 um) so M7 can still discharge pl4 and its
 * off leakage (2 pA/um) does not lift pl4 at power-up
 xm3p pl4 pl5 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-* INV3: pl4 -> pl5. PMOS short (|Vtp| 0.38 V); NMOS 0.5 um so it
-* overpowers INV5's weak PMOS when pl4 rises
-xm3ip pl5 pl4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* INV3: pl4 -> pl5. PMOS short (|Vtp| 0.38 V), 0.8 um wide: once M7 has
+* pulled pl4 low it must lift pl5 while a 1 us fall drags pl5 down through
+* C0 and the PMOS well junctions (0.3 um left pl5 at -0.2 V at ss); its off
+* current in idle is 37 pA at tt. NMOS 0.5 um overpowers INV5's weak PMOS
+xm3ip pl5 pl4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xm3in pl5 pl4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * INV4: pl5 -> latch_out. Skewed low for power-up (PMOS L = 0.5 um, trip
 * about VDD/3), NMOS short (least leakage)
@@ -33,8 +35,9 @@ xm4in latch_out pl5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * short NMOS holds pl5 low against C0 coupling and M9
 xm5ip pl5 latch_out vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 xm5in pl5 latch_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* C0: vdd to pl5, 3 x 3 um, 13.5 fF; drags pl5 up with fast ramps
-xc0 vdd pl5 cap_cmim w=3u l=3u
+* C0: vdd to pl5, 2 x 2 um, 6 fF; drags pl5 up with fast ramps. Not
+* larger: on a fall it drags pl5 below vss, toward the set state
+xc0 vdd pl5 cap_cmim w=2u l=2u
 * INV6 to INV8: minimum inverters, pl5 -> pl3 (three delays)
 xm6ip pl6 pl5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm6in pl6 pl5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -45,9 +48,25 @@ xm8in pl3 pl7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * M7: bo pulls pl4 low; narrow and 1 um long (Vtn 0.19 V tt) so a short bo
 * pulse cannot discharge C2 before it ends
 xm7 pl4 bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-* M8: bo pulls latch_out low, helps INV4's NMOS during the reset
-xm8 latch_out bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-* M9: pulls pl5 up to cap_vdd once VDD falls |Vtp9| below cap_vdd; gate vdd,
-* n-well on cap_vdd. 2 um long: sub-threshold current only during a droop
-xm9 pl5 vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=2u ng=1
+* M8: bo pulls latch_out low against INV4's PMOS; 0.6/0.5 um beats it with
+* bo at Vtn + 0.15 V while VDD is still near 0.6 V (ss), so the reset is
+* done before the rail is too low for INV3's PMOS to lift pl5
+xm8 latch_out bo vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1
+* M9: pulls pl5 above VDD from cap_vdd once VDD falls |Vtp9| below cap_vdd;
+* gate vdd, n-well on cap_vdd. Its current flows on into the fallen rail
+* through INV3's and INV5's PMOS (pl5 above vdd), so it drains C1: at
+* L = 2 um C1 fell 0.9 -> 0.6 V in the 10 us hold, at 100 um 16 mV (tt).
+* W/L = 0.15/100: a few nA at most, nothing during a droop. Drawn as ten
+* 0.15/10 um PMOS in series with one gate: the kit's model holds for L up to
+* 10 um (one 100 um device stopped mismatch runs, see por_bod's M4)
+xm9a cap_vdd vdd m9n1 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9b m9n1    vdd m9n2 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9c m9n2    vdd m9n3 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9d m9n3    vdd m9n4 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9e m9n4    vdd m9n5 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9f m9n5    vdd m9n6 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9g m9n6    vdd m9n7 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9h m9n7    vdd m9n8 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9i m9n8    vdd m9n9 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xm9j m9n9    vdd pl5  cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
 .ends por_latch

@@ -1,0 +1,107 @@
+# perrail_reset design notes
+
+Each design failure met while building the block: what failed, the cause,
+the fix. Figures name the run that made them (bench or deck, corner,
+netlist). Unless stated, the netlist is the schematic. Block-level decks
+named "helper deck" ran in a scratch folder while the block was sized and
+are not kept in the project; the decks kept are in `benches/`.
+
+## Device facts measured first
+
+A sweep of one device at W = 1 um, |Vds| = 1.2 V, Vgs = 0 (off current) and
+Vt at 100 nA x W/L, every corner (a scratch sweep, tt 27 C shown):
+
+| L (um) | NMOS off (pA/um) | NMOS Vt (V) | PMOS off (pA/um) | PMOS Vt (V) |
+|---|---|---|---|---|
+| 0.13 | 26 | 0.38 | 46 | -0.38 |
+| 0.5 | 243 | 0.22 | 5.1 | -0.36 |
+| 1 | 276 | 0.19 | 3.3 | -0.35 |
+| 10 | 109 | 0.14 | 1.3 | -0.34 |
+
+At ff, 70 C the NMOS leaks 1.0 nA/um at 0.13 um and 7.3 nA/um at 0.5 um.
+Short NMOS leak least, long PMOS leak least; every length was chosen on this
+table and on simulated trips, not on the short-channel threshold.
+
+## INV1's trip and the slope difference (design review R1)
+
+INV1 (NMOS 4/0.13 um, PMOS 1.2/1 um) was swept against its own supply,
+0.6 to 1.1 V, before the divider was sized (helper deck `dcchar`, DC, each
+corner). Trip at VDD = 0.8 V and its slope there:
+
+| corner | Vtrip1 at 0.8 V | dVtrip1/dVDD | dd1/dVDD at release | slope difference | quasi-static release |
+|---|---|---|---|---|---|
+| tt | 0.340 V | 0.31 | 0.87 | 0.57 | 0.816 V |
+| ss | 0.374 V | 0.41 | 0.93 | 0.55 | 0.836 V |
+| ff | 0.293 V | 0.24 | 0.74 | 0.51 | 0.819 V |
+| sf | 0.382 V | 0.33 | 0.75 | 0.44 | 0.832 V |
+| fs | 0.291 V | 0.28 | 0.97 | 0.71 | 0.829 V |
+
+The slope difference is at least 0.44 at every corner (budget 0.3): M1, long
+and weak (0.3/8.2 um), carries most of the string's drop near release, so d1
+rises 0.74 to 0.97 V per volt of VDD while INV1's trip rises 0.24 to 0.41.
+
+## Failures
+
+**Very skewed INV1 released at 0 V.** A first INV1 (NMOS 0.5/10 um, PMOS
+0.15/20 um, trip 0.21 V) held det_out at VDD for VDD below 0.22 V (DC sweep,
+tt). Cause: with d1 = 0 the long NMOS's off current beat the very weak PMOS
+in subthreshold. Fix: short NMOS (least leakage) and a less weak PMOS
+(1.2/1 um).
+
+**A fixed divider ratio gave no slope difference.** Any INV1's trip line
+extrapolates to under 0.08 V at VDD = 0, so a plain divider gave a slope
+difference under 0.1, a gain of more than 10 on any trip offset (helper deck
+`dcchar`, tt). Fix: M1 long and weak, so that its falling on-resistance
+lifts d1's slope near release (R1).
+
+**det_out rode at half VDD on a fast ramp at ss.** On the 10 us ramp at ss,
+det_out sat at 0.52 VDD between 0.25 and 0.33 V (helper deck `tran`, ss).
+Cause: INV1's PMOS was too weak at 0 C to lift o1, and det_out's own
+capacitance was mostly to n-wells on vdd while INV2's NMOS was off. Fix: CD
+(10 fF, vdd to o1) and CO (13.5 fF, det_out to vss).
+
+**M1's channel made d1 lag.** At 0.5/13 um, M1's gate area and on-resistance
+delayed d1 by about 15 mV of VDD on the 10 us ramp at ss. Fix: 0.3/8.2 um,
+the same W/L with less gate; ramp shift at ss then 21.7 mV (detector alone).
+
+**det_out above half VDD at the very bottom of slow ramps.** At sf, INV2's
+short PMOS out-leaked its NMOS below 0.12 V on a 25 ms ramp. Fix: INV2
+skewed low (PMOS 0.3/1 um).
+
+**C1 rose to the rail at ff.** With M4 alone (0.15 um wide, 0.13 to 10 um
+long), cap_vdd reached 1.25 to 1.32 V after 10 ms at 1.32 V, ff, 70 C
+(helper deck `chg`): the diode goes on charging C1 in subthreshold, and a
+droop to 0.88 V could then fire the detector (R4). A weaker M4 alone loses
+the floor at ss. Fix: M10, an off NMOS from cap_vdd to bo whose leakage is
+38 times higher at ff, 70 C than at tt and 2,500 times higher than at ss,
+0 C, with M4 at 0.15/100 um: cap_vdd after 10 ms at 1.32 V is 1.04 V (ff)
+and 0.99 V (fs); the floor at ss is 0.82 V (block alone). Its source is bo,
+so it stops draining C1 once bo is asserted.
+
+**C1 followed VDD down on a 1 ms fall at ff.** With one pull-down M6, the
+1 ms fall at ff asserted at 0.12 to 0.16 V (block alone): between
+cap_vdd - |Vtp5| and Vtn6, M5 conducts while M6 still sinks its current,
+so C1 drains with the rail. Fix: M6 as four short NMOS in series (high
+threshold kept, subthreshold current cut) and M5 at L = 5 um: 0.23 V at ff.
+
+**The 1 us fall did not assert: the output chain was too slow at a low rail.**
+First integration at tt, bench brownout, schematic: bo rose at VDD = 0.37 V
+on the 1 us fall, latch_out fell at once, but por_out_b stayed at VDD
+through the fall and the 10 us hold at 0.10 V, so assert_1us had no value.
+Cause: the buffer's one chain ran through det_en, which carries M1's long
+gate; at a 0.1 V rail its stages carry picoamperes and need hundreds of
+microseconds (and far more at ss, 0 C). Fix: det_en and por_out_b on two
+branches from latch_out, and MB, an NMOS on por_out_b gated by bo: bo sits
+near cap_vdd (0.6 to 0.9 V) during a brown-out, so reset asserts within
+nanoseconds whatever the rail. This adds bo to por_buffer's ports (after
+latch_out), a change to the plan's port list. Then: assert_1us 0.347 V,
+assert_1ms 0.327 V at tt (bench brownout, tt, schematic).
+
+**Timestep too small at release.** The bench ramp_1ms, tt, 100 mismatch
+samples: two to three samples stopped with "timestep too small ... node
+vdd" at the moment the latch sets. Two causes, two fixes. M4 was one
+0.15/100 um device, ten times the longest length the kit's model is made
+for; drawn as ten 0.15/10 um devices in series with one gate, the three
+samples that failed ran through. One sample in 100 still failed with gear
+at reltol 1e-4, and others with the trapezoidal rule; gear with reltol 1e-4,
+abstol 10 fA and vntol 0.1 uV ran all 100 (the harness's options).
