@@ -10,10 +10,13 @@ xload1 y1 por_out_b vload 0 sg13g2_inv_4
 xload2 y2 por_out_b vload 0 sg13g2_inv_4
 xload3 y3 por_out_b vload 0 sg13g2_inv_4
 xload4 y4 por_out_b vload 0 sg13g2_inv_4
-* Integration: gear, reltol 1e-4, abstol 10 fA, vntol 0.1 uV. With gear or
-* the trapezoidal rule at the default tolerances, one to three of the 100
-* mismatch samples of ramp_1ms stopped at release with "timestep too small"
-* at node vdd; these tolerances ran all 100 through (design notes, "Timestep
-* too small at release"). The 10 fA current floor also serves the nA idle
-* figure.
-.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+* Integration: gear, reltol 1e-4, and rshunt: 1 Tohm from every node to
+* ground. The kit's cap_cmim is a 55 mohm resistor in series with its
+* capacitor; at the latch's switching edges that stiff node stopped one to
+* four of 100 mismatch samples of ramp_1ms, and a brownout run, with
+* "timestep too small" at node vdd, under gear or the trapezoidal rule at
+* any tolerance tried (design notes, "Timestep too small at release"). With
+* ideal capacitors the same samples ran; with rshunt all 100 run. rshunt
+* adds about 1 pA a node at 1.2 V: it can only raise the idle figure, by
+* about 0.1 nA, and moves no threshold by a measurable amount.
+.options method=gear reltol=1e-4 rshunt=1e12

@@ -66,4 +66,12 @@ xi2p det_out o1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
 * mostly to the n-wells on vdd (INV2's PMOS, the latch's M2): it rode at
 * 0.52 VDD on a 10 us ramp. CO holds it near 0.1 VDD.
 xco det_out vss cap_cmim w=3u l=3u
+* CF: det_out to d1, 3 x 3 um cmim, 13.5 fF. As INV1 trips, o1's fall kicks
+* d1 down through INV1's gate-drain capacitance (about 1.6 fF, some 40 mV),
+* back below the trip: det_out gave a runt pulse and the latch went
+* metastable (ramp_1ms, tt, mismatch sample 27). CF kicks d1 up by about
+* 0.3 V as det_out rises, so the trip regenerates into one clean edge; the
+* kick decays in about 10 ns (d1's Thevenin 300 kohm), after the latch has
+* set (3 to 5 ns). No DC effect on the release threshold.
+xcf det_out d1 cap_cmim w=3u l=3u
 .ends por_detector
