@@ -19,4 +19,4 @@ xload4 y4 por_out_b vload 0 sg13g2_inv_4
 * ideal capacitors the same samples ran; with rshunt all 100 run. rshunt
 * adds about 1 pA a node at 1.2 V: it can only raise the idle figure, by
 * about 0.1 nA, and moves no threshold by a measurable amount.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11

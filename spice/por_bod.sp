@@ -8,22 +8,13 @@
 * Leak M10 sets the ceiling of cap_vdd at hot, fast corners (see below).
 * Sized on benches fall.sp and chg2.sp (run folder of the bod helper).
 .subckt por_bod vdd vss cap_vdd bo
-* M4: W/L = 0.15/100 makes the diode weak enough that M10's hot leakage
-* holds cap_vdd <= ~1.05 V after 10 ms at 1.32 V (ff, 70 C), while at ss 0 C
-* C1 still reaches 0.82 V 2 ms after a 10 us ramp to 1.2 V (floor 0.80 V).
-* Drawn as ten 0.15/10 um PMOS in series with one gate (on cap_vdd): the kit's
-* model holds for L up to 10 um, and one 100 um device stopped 3 of 100
-* mismatch samples at release with "timestep too small" at node vdd.
-xm4a vdd     cap_vdd m4n1    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4b m4n1    cap_vdd m4n2    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4c m4n2    cap_vdd m4n3    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4d m4n3    cap_vdd m4n4    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4e m4n4    cap_vdd m4n5    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4f m4n5    cap_vdd m4n6    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4g m4n6    cap_vdd m4n7    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4h m4n7    cap_vdd m4n8    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4i m4n8    cap_vdd m4n9    cap_vdd sg13_lv_pmos w=0.15u l=10u
-xm4j m4n9    cap_vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=10u
+* M4: 0.15/10 um, the longest the kit's model is made for. A 0.15/100 um
+* device (one, or ten in series) would hold the ceiling lower, but the one
+* device lay outside the model and the series stack's floating inner nodes
+* stopped transients with "timestep too small" (design notes). At 10 um the
+* floor at ss rises and C1 charges faster after power-up (R9); the ceiling
+* at ff rises with it, which the droop and ripple benches check (R4).
+xm4 vdd cap_vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=10u
 * C1: 80 um x 80 um cmim, 9.6 pF (budget 10 pF); 3000x the bo load, so
 * charge sharing onto bo costs < 1 mV.
 xc1 cap_vdd vss cap_cmim w=80u l=80u

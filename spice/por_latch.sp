@@ -52,21 +52,11 @@ xm7 pl4 bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 * bo at Vtn + 0.15 V while VDD is still near 0.6 V (ss), so the reset is
 * done before the rail is too low for INV3's PMOS to lift pl5
 xm8 latch_out bo vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1
-* M9: pulls pl5 above VDD from cap_vdd once VDD falls |Vtp9| below cap_vdd;
-* gate vdd, n-well on cap_vdd. Its current flows on into the fallen rail
-* through INV3's and INV5's PMOS (pl5 above vdd), so it drains C1: at
-* L = 2 um C1 fell 0.9 -> 0.6 V in the 10 us hold, at 100 um 16 mV (tt).
-* W/L = 0.15/100: a few nA at most, nothing during a droop. Drawn as ten
-* 0.15/10 um PMOS in series with one gate: the kit's model holds for L up to
-* 10 um (one 100 um device stopped mismatch runs, see por_bod's M4)
-xm9a cap_vdd vdd m9n1 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9b m9n1    vdd m9n2 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9c m9n2    vdd m9n3 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9d m9n3    vdd m9n4 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9e m9n4    vdd m9n5 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9f m9n5    vdd m9n6 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9g m9n6    vdd m9n7 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9h m9n7    vdd m9n8 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9i m9n8    vdd m9n9 cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xm9j m9n9    vdd pl5  cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* M9: pulls pl5 up to cap_vdd once VDD falls |Vtp9| below cap_vdd; gate
+* vdd, n-well on cap_vdd. Its current flows on into the fallen rail through
+* INV3's and INV5's PMOS (pl5 above vdd), so it drains C1: 0.15 um wide and
+* 10 um long, the weakest one device in the kit's model range (a 100 um
+* device or stack stopped transients, design notes); M8 and the buffer's MB
+* carry the reset, M9 only keeps INV4's PMOS off while bo is high.
+xm9 pl5 vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
 .ends por_latch

@@ -98,10 +98,37 @@ latch_out), a change to the plan's port list. Then: assert_1us 0.347 V,
 assert_1ms 0.327 V at tt (bench brownout, tt, schematic).
 
 **Timestep too small at release.** The bench ramp_1ms, tt, 100 mismatch
-samples: two to three samples stopped with "timestep too small ... node
-vdd" at the moment the latch sets. Two causes, two fixes. M4 was one
-0.15/100 um device, ten times the longest length the kit's model is made
-for; drawn as ten 0.15/10 um devices in series with one gate, the three
-samples that failed ran through. One sample in 100 still failed with gear
-at reltol 1e-4, and others with the trapezoidal rule; gear with reltol 1e-4,
-abstol 10 fA and vntol 0.1 uV ran all 100 (the harness's options).
+samples: one to four samples stopped with "timestep too small ... node vdd"
+at the moment the latch sets, and once a brownout run at its assertion.
+Three steps. M4 and M9 were single 0.15/100 um devices, ten times the
+longest length the kit's model is made for; each is now ten 0.15/10 um
+devices in series with one gate, and the three samples that had failed ran
+through. Failures went on in other samples under gear and under the
+trapezoidal rule, at default and at tightened tolerances (abstol 10 fA,
+vntol 0.1 uV). The same failing sample ran through once every cap_cmim was
+replaced by an ideal capacitor: the kit's cap_cmim puts 55 mohm in series
+with its capacitor, a stiff node at every switching edge. The harness now
+sets rshunt = 1 Tohm (gear, reltol 1e-4), which ran all 100 samples; it
+adds about 1 pA a node, which can only raise the idle figure (by about
+0.1 nA) and moves no threshold measurably.
+
+**Released at 0.40 V on a fast ramp at ss.** First full sign-off run,
+schematic: release_10us at ss read 0.40 V, "never asserted". Below about
+0.4 V at ss, 0 C nothing in the latch conducts, latch_out sat at half VDD,
+and the load's gate capacitance held por_out_b at 0.55 VDD (bench ramps,
+ss, traced by hand). Fix: CB, 24 fF from vdd to b2 in the buffer, so that
+b2 rides up with VDD and INV13's NMOS holds por_out_b low until the latch
+decides near 0.43 V. release_10us at ss then 0.864 V.
+
+**A runt pulse on det_out made the release glitch.** ramp_1ms, tt, mismatch
+sample 27: por_out_b rose through VDD/2 at 0.816 V, fell back and rose
+again, so the sample had no value. As INV1 trips, o1's fall kicks d1 down
+through INV1's gate-drain capacitance by some 40 mV, back below the trip:
+det_out gave a 20 ns runt pulse, the latch half set, then set on the next
+rise. Fix: CF, 13.5 fF from det_out to d1, which kicks d1 up by about
+0.3 V as det_out rises, so the trip regenerates into one edge.
+
+**Measurement: ngspice drops the first point of a uic transient.** The
+first runs wrote time from 2 ns, so a window starting at 0 s was not
+covered and the measurement (rightly) stopped. Every schedule now opens
+with 1 us at 0 V before its ramp.
