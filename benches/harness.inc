@@ -10,13 +10,10 @@ xload1 y1 por_out_b vload 0 sg13g2_inv_4
 xload2 y2 por_out_b vload 0 sg13g2_inv_4
 xload3 y3 por_out_b vload 0 sg13g2_inv_4
 xload4 y4 por_out_b vload 0 sg13g2_inv_4
-* Integration: gear, reltol 1e-4, and rshunt: 1 Tohm from every node to
-* ground. The kit's cap_cmim is a 55 mohm resistor in series with its
-* capacitor; at the latch's switching edges that stiff node stopped one to
-* four of 100 mismatch samples of ramp_1ms, and a brownout run, with
-* "timestep too small" at node vdd, under gear or the trapezoidal rule at
-* any tolerance tried (design notes, "Timestep too small at release"). With
-* ideal capacitors the same samples ran; with rshunt all 100 run. rshunt
-* adds about 1 pA a node at 1.2 V: it can only raise the idle figure, by
-* about 0.1 nA, and moves no threshold by a measurable amount.
+* Integration: the tolerances that the kit's maintainers advise against
+* "timestep too small" (gear, reltol 5e-3, vntol 50 uV, abstol 10 pA,
+* rshunt 100 Gohm). Tighter settings stopped one to five of about 150 runs
+* of a sign-off where a trip or the latch switches (design notes, "Timestep
+* too small at release and at assertion"). rshunt adds about 10 pA a node at
+* 1.2 V: it can only raise the idle figure.
 .options method=gear reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11

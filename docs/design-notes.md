@@ -76,7 +76,8 @@ the floor at ss. Fix: M10, an off NMOS from cap_vdd to bo whose leakage is
 38 times higher at ff, 70 C than at tt and 2,500 times higher than at ss,
 0 C, with M4 at 0.15/100 um: cap_vdd after 10 ms at 1.32 V is 1.04 V (ff)
 and 0.99 V (fs); the floor at ss is 0.82 V (block alone). Its source is bo,
-so it stops draining C1 once bo is asserted.
+so it stops draining C1 once bo is asserted. (M4 is now 0.15/10 um; see
+"Timestep too small at release and at assertion".)
 
 **C1 followed VDD down on a 1 ms fall at ff.** With one pull-down M6, the
 1 ms fall at ff asserted at 0.12 to 0.16 V (block alone): between
@@ -97,20 +98,30 @@ nanoseconds whatever the rail. This adds bo to por_buffer's ports (after
 latch_out), a change to the plan's port list. Then: assert_1us 0.347 V,
 assert_1ms 0.327 V at tt (bench brownout, tt, schematic).
 
-**Timestep too small at release.** The bench ramp_1ms, tt, 100 mismatch
-samples: one to four samples stopped with "timestep too small ... node vdd"
-at the moment the latch sets, and once a brownout run at its assertion.
-Three steps. M4 and M9 were single 0.15/100 um devices, ten times the
-longest length the kit's model is made for; each is now ten 0.15/10 um
-devices in series with one gate, and the three samples that had failed ran
-through. Failures went on in other samples under gear and under the
-trapezoidal rule, at default and at tightened tolerances (abstol 10 fA,
-vntol 0.1 uV). The same failing sample ran through once every cap_cmim was
-replaced by an ideal capacitor: the kit's cap_cmim puts 55 mohm in series
-with its capacitor, a stiff node at every switching edge. The harness now
-sets rshunt = 1 Tohm (gear, reltol 1e-4), which ran all 100 samples; it
-adds about 1 pA a node, which can only raise the idle figure (by about
-0.1 nA) and moves no threshold measurably.
+**Timestep too small at release and at assertion.** Bench ramp_1ms, tt,
+100 mismatch samples, and later whole sign-off runs: one to five runs in
+about 150 stopped with "timestep too small ... node vdd", always where a
+trip or the latch switches (release on a ramp, assertion on a 1 ms fall).
+What was tried, in order, each judged by a whole run:
+- M4, a single 0.15/100 um device, ten times the longest length the kit's
+  model is made for: split into ten 0.15/10 um devices in series. The
+  samples that had failed ran, others failed.
+- gear and the trapezoidal rule, reltol 1e-4 and 1e-3, abstol 10 fA with
+  vntol 0.1 uV, trtol 20, maxord 1, KLU, rshunt 1 Tohm: each ran the
+  runs that had failed before and failed others.
+- every cap_cmim (55 mohm in series with its capacitor) replaced by an
+  ideal capacitor, in a scratch copy: runs still failed, so the kit's MIM
+  model is not the cause.
+- Traced failures sat on the inner nodes of the 10-device stacks of M4 and
+  of M9 (also 0.15/100 um), nodes with femtofarads and picoamperes.
+Fix: M4 and M9 are single 0.15/10 um devices (no stacks, within the
+model's range), and the harness uses the tolerances that the kit's
+maintainers advise for such trouble (gear, reltol 5e-3, vntol 50 uV,
+abstol 10 pA, rshunt 100 Gohm; IHP Open PDK issue "SG13G2_IOPad ngspice
+transient trouble with diode instance"). rshunt adds about 10 pA a node at
+1.2 V: it can only raise the idle figure. The stronger M4 raises cap_vdd
+(tt: 0.97 V before a fall, was 0.89 V) and lets the early brown-out assert
+at tt (0.198 V, bench early_brownout, tt).
 
 **Released at 0.40 V on a fast ramp at ss.** First full sign-off run,
 schematic: release_10us at ss read 0.40 V, "never asserted". Below about
