@@ -2,11 +2,13 @@
 #   make test                       install the Python packages, run the tests
 #   make signoff                    the whole sign-off (signoff run), then the pending list
 #   make sim BENCH=ramps CORNER=tt  one bench at one corner, on the schematic
+#                                   (SAMPLES=0 runs a mismatch bench's nominal only)
 #   make cases                      regenerate tests/cases/*.json from make_cases.py
 PYTHON ?= python3
 CONFIG := signoff/perrail_reset.toml
 BENCH ?= ramps
 CORNER ?= tt
+SAMPLES ?=
 
 .PHONY: test signoff sim cases deps lock
 
@@ -25,7 +27,7 @@ signoff: lock
 	exit $$status
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
