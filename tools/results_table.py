@@ -6,9 +6,16 @@ Reads the values that `signoff run signoff/perrail_reset.toml` leaves in
 spec/values.csv and the limits from signoff/perrail_reset.limits.toml and
 signoff/perrail_reset.toml; prints one markdown row a specification row:
 limit, value at tt, worst value and where, and the status that signoff
-wrote for the row in spec/table.md beside it.
+wrote for the row in spec/table.md beside it. Where signoff gives a row no
+value because some of its runs stopped, the figure is read from the
+post.log of each run that finished, with the count of those runs; for a
+mismatch row, the mean and 3 sigma of the samples that finished.
 """
 import csv
+import glob
+import os
+import re
+import statistics
 import sys
 import tomllib
 from collections import defaultdict
@@ -54,6 +61,43 @@ with open(TABLE) as fh:
         if len(cells) == 8 and cells[0] not in ("Row", "---"):
             status[cells[0]] = cells[7]
 
+def samples(row):
+    """Mean and 3 sigma of a mismatch row's samples that printed a value."""
+    bench, fig = row["figure"].split(".")
+    runs = glob.glob(os.path.join(os.path.dirname(CSV), bench, "*_sample_*", "post.log"))
+    got = []
+    for path in runs:
+        with open(path) as fh:
+            m = re.search(r"^%s = (\S+)$" % re.escape(fig), fh.read(), re.M)
+        if m:
+            got.append(float(m.group(1)))
+    if len(got) < 2:
+        return None
+    mu, sd = statistics.mean(got), statistics.stdev(got)
+    return "%d of %d samples: mean %.4g, 3 sigma %.3g (%.4g to %.4g)" % (
+        len(got), row["samples"], mu, 3 * sd, mu - 3 * sd, mu + 3 * sd)
+
+
+def from_logs(row):
+    """A row's figure from each corner run's post.log, where values.csv has none."""
+    bench, fig = row["figure"].split(".")
+    runs = [p for p in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*"))
+            if os.path.isdir(p) and "_sample_" not in p]
+    at = row.get("at", {})
+    if "vdd" in at:
+        runs = [p for p in runs if "vdd_%g" % at["vdd"] in os.path.basename(p)]
+    got = []
+    for path in sorted(runs):
+        try:
+            with open(os.path.join(path, "post.log")) as fh:
+                m = re.search(r"^%s = (\S+)$" % re.escape(fig), fh.read(), re.M)
+        except OSError:
+            m = None
+        if m:
+            got.append((os.path.basename(path).replace("_", " "), float(m.group(1))))
+    return got, len(runs)
+
+
 print("| row | limit | value at tt | worst (where) | status (signoff) |")
 print("|---|---|---|---|---|")
 for row in ROWS:
@@ -62,7 +106,16 @@ for row in ROWS:
     got = [(w, v) for w, v in values.get(name, []) if v is not None]
     tt = [v for w, v in got if w.split()[0] == "tt"]
     worst = min(got, key=lambda wv: margin(row, wv[1])) if got else None
+    if row.get("samples") and not tt:
+        tt = [samples(row)]
+    elif not got:
+        got, n_runs = from_logs(row)
+        tt = [v for w, v in got if w.startswith("tt")]
+        worst = min(got, key=lambda wv: margin(row, wv[1])) if got else None
+        if got:
+            worst = ("%s; %d of %d runs printed it" % (worst[0], len(got), n_runs), worst[1])
     print("| %s%s | %s | %s | %s | %s |" % (
-        name, kind, limit(row).strip(), "%.4g" % tt[0] if tt else "-",
+        name, kind, limit(row).strip(),
+        (tt[0] if isinstance(tt[0], str) else "%.4g" % tt[0]) if tt and tt[0] else "-",
         "%.4g (%s)" % (worst[1], worst[0]) if worst else "-",
         status.get(row.get("about", ""), "not in the run's table")))

@@ -56,7 +56,9 @@ signoff/perrail_reset.toml` (the benches of `benches/` at the five corners
 of the specification, section 2), on the **schematic** netlist; none is from
 extracted layout or from the model, which do not exist yet. The table is
 printed by `tools/results_table.py` from that run's `spec/values.csv` and
-`spec/table.md` (the status column is signoff's). "worst" is the value
+`spec/table.md` (the status column is signoff's); where a row has no value
+because some of its runs stopped, the script reads the figure from the runs
+that finished (their `post.log`) and says how many did. "worst" is the value
 nearest a limit and where it was found. Rows marked stretch gate nothing.
 
 | row | limit | value at tt | worst (where) | status (signoff) |
@@ -64,18 +66,18 @@ nearest a limit and where it was found. Rows marked stretch gate nothing.
 | release_10us | 0.65 to 1.02 V | 0.8288 | 0.856 (ss) | met on the schematic |
 | release_25ms | 0.65 to 1.02 V | 0.8183 | 0.8183 (tt) | met on the schematic |
 | ramp_shift | at most 50 mV | 10.46 | 20.01 (ss) | met on the schematic |
-| release_mismatch | 0.65 to 1.02 V | - | - | not measured |
+| release_mismatch | 0.65 to 1.02 V | 98 of 100 samples: mean 0.8132, 3 sigma 0.0217 (0.7914 to 0.8349) | - | not measured |
 | brownout_1us | at least 0.1 V | 0.3818 | 0.3051 (ss vdd=1.2) | met on the schematic |
 | brownout_1ms | at least 0.1 V | 0.3539 | 0.2341 (ff vdd=1.2) | met on the schematic |
 | recovery_1us | 0.65 to 1.02 V | 0.8285 | 0.8566 (ss vdd=1.2) | met on the schematic |
 | recovery_1ms | 0.65 to 1.02 V | 0.8285 | 0.8566 (ss vdd=1.2) | met on the schematic |
 | droop | at least 0.8 | 0.996 | 0.9952 (ss vdd=1.08) | met on the schematic |
-| ripple | at least 0.8 | - | - | not measured |
+| ripple | at least 0.8 | 0.9979 | 0.9976 (fs vdd 1.08; 4 of 5 runs printed it) | not measured |
 | stress_brownout | at least 0.1 V | 0.4152 | 0.3598 (fs temp=70 vdd=1.32) | met on the schematic |
 | idle_current | at most 20 nA | 1.753 | 1.753 (tt temp=27 vdd=1.2) | met on the schematic |
 | model_agreement | at most 30 mV | - | - | not measured |
 | idle_current_hot (stretch) | at most 200 nA | - | 32.41 (ff temp=70 vdd=1.32) | met on the schematic (stretch) |
-| brownout_25ms (stretch) | at least 0.25 V | - | - | not measured (stretch) |
+| brownout_25ms (stretch) | at least 0.25 V | - | 0.3156 (sf vdd 1.2; 2 of 5 runs printed it) | not measured (stretch) |
 | stress_recovery | 0.65 to 1.02 V | 0.8503 | 0.8984 (ss temp=70 vdd=1.32) | met on the schematic |
 | early_brownout_assert (stretch) | at least 0.1 V | 0.1978 | 0.1 (ss) | met on the schematic (stretch) |
 | early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8285 | 0.856 (ss) | met on the schematic (stretch) |

@@ -122,6 +122,13 @@ transient trouble with diode instance"). rshunt adds about 10 pA a node at
 1.2 V: it can only raise the idle figure. The stronger M4 raises cap_vdd
 (tt: 0.97 V before a fall, was 0.89 V) and lets the early brown-out assert
 at tt (0.198 V, bench early_brownout, tt).
+Still open: in a whole sign-off run two runs stop this way, both where
+INV1, INV2 and CF regenerate (mismatch sample 57 of ramp_1ms at tt; the
+ripple bench at ff, on its power-up ramp). A stricter step control
+(trtol 1) stopped both at the same place. CF at 2 x 2 um instead of
+3 x 3 um gave the runt pulse back (sample 62) and more stopped runs, so CF
+stays at 3 x 3 um. Both rows are on the pending list with the figures of
+the runs that finished.
 
 **Released at 0.40 V on a fast ramp at ss.** First full sign-off run,
 schematic: release_10us at ss read 0.40 V, "never asserted". Below about
