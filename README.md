@@ -146,7 +146,9 @@ budget for the extracted netlist ("perrail_reset architecture", section 3):
 | early_brownout | 22.9 | fall 20 us after the ramp | 60 |
 
 The whole sign-off took 1,106 CPU seconds (18 CPU-minutes, 155 s on 8
-cores) against a budget of 150 CPU-minutes.
+cores) against a budget of 150 CPU-minutes; that run came before the
+planted fault was added, whose check took 40 s more (wall, 8 cores) in the
+last CI run.
 
 ## Layout of the project
 
@@ -155,10 +157,12 @@ cores) against a budget of 150 CPU-minutes.
 | `spice/` | the hand-written blocks, one subcircuit a file: `por_detector.sp`, `por_latch.sp`, `por_bod.sp`, `por_buffer.sp`, and the top `perrail_reset.sp` |
 | `benches/` | plain ngspice decks, one a bench, and `harness.inc` (source, 10 ohm, the load of four sg13g2_inv_4 on their own supply) |
 | `pormeas/` | the measurement module: raw-file reader, the figures of the specification, section 4, the benches' schedules, and `post` |
-| `tests/` | pytest tests; `tests/cases/` holds the cases and `make_cases.py`, their generator |
+| `tests/` | pytest tests; `tests/cases/` holds the cases and `make_cases.py`, their generator; `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `docs/` | `design-notes.md` (each design failure, cause, fix) and `review.md` (the review table) |
 | `tools/results_table.py` | prints the table of results from a sign-off run |
 
-Not yet in the project: the layout, the model, the datasheet, the planted
-faults (see `signoff/pending`).
+Not yet in the project: the layout, the model, the datasheet, and two of
+the three planted faults of the plan (see `signoff/pending`). The one that
+exists, `tests/faults/bo_tied_low.patch` (bo tied to vss, design review R3),
+is applied by signoff to a copy and must make brownout_1us fail.
