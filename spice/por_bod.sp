@@ -3,10 +3,12 @@
 * creeping up in subthreshold). Sense PMOS M5 (gate vdd, source cap_vdd)
 * raises bo once VDD falls about |Vtp5| below cap_vdd and the pull-down stack
 * M6a..M6d (gate vdd) has gone weak with the rail. bo drives M7/M8 (latch,
-* ~2 fF); cap_vdd also feeds latch PMOS M9 (leakage only).
+* ~2 fF); cap_vdd also feeds latch PMOS M9, which draws from C1 only while
+* the rail is down (a brown-out).
 * M4, M5 n-wells on cap_vdd so C1 cannot empty into a falling rail.
 * Leak M10 sets the ceiling of cap_vdd at hot, fast corners (see below).
-* Sized on benches fall.sp and chg2.sp (run folder of the bod helper).
+* Sized on block-level decks that are not kept; the figures of the whole
+* block are from the benches (README).
 .subckt por_bod vdd vss cap_vdd bo
 * M4: 0.15/10 um, the longest the kit's model is made for. A 0.15/100 um
 * device (one, or ten in series) would hold the ceiling lower, but the one
@@ -32,8 +34,9 @@ xm6b s1 vdd s2 vss sg13_lv_nmos w=0.15u l=0.13u
 xm6c s2 vdd s3 vss sg13_lv_nmos w=0.15u l=0.13u
 xm6d s3 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u
 * M10: off NMOS (gate vss) from cap_vdd to bo, a bleed whose leakage rises
-* ~40x from tt 27 C to ff 70 C: ~1 nA at ff 70 C pulls cap_vdd ~0.25 V below
-* a 1.32 V rail (ceiling cap_vdd - |Vtp5| <= 0.80 V), ~25 pA at tt, <1 pA at
+* ~40x from tt 27 C to ff 70 C: ~1 nA at ff 70 C holds cap_vdd at 1.03 V
+* after 10 ms at 1.32 V and 1 ms at 1.08 V (bench droop, ff; 1.14 V at sf,
+* 0 C, where it barely leaks), ~25 pA at tt, <1 pA at
 * ss 0 C (floor untouched). Its source is bo, not vss: once bo is asserted
 * (bo ~ cap_vdd) its Vds collapses and it stops draining C1.
 xm10 cap_vdd vss bo vss sg13_lv_nmos w=1u l=0.13u

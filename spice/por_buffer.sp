@@ -3,7 +3,7 @@
 *   latch_out -INV12- b2 -INV13- por_out_b    (the output, four sg13g2_inv_4)
 *   bo -MB- pulls por_out_b to vss during a brown-out
 * det_en and por_out_b both follow latch_out, on two branches: det_en carries
-* M1's long gate (about 50 fF), which at a low rail would hold a single chain
+* M1's long gate (about 20 fF), which at a low rail would hold a single chain
 * for hundreds of us. MB asserts reset as soon as bo rises: bo sits near
 * cap_vdd (0.6 to 0.9 V) while VDD is already down at 0.1 to 0.4 V, where an
 * inverter chain takes microseconds (tt) to milliseconds (ss, 0 C) to switch.
@@ -14,7 +14,7 @@
 * INV10: minimum size, light load on latch_out (a latch node)
 xm10p b1 latch_out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xm10n b1 latch_out vss vss sg13_lv_nmos w=0.15u l=0.13u
-* INV11: drives det_en, M1's 0.5 x 13 um gate; 0.3 um NMOS turns M1 on again
+* INV11: drives det_en, M1's 0.3 x 8.2 um gate; 0.3 um NMOS turns M1 on again
 * within about 1 us at a 0.4 V rail after a brown-out
 xm11p det_en b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm11n det_en b1 vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -12,8 +12,9 @@
 .subckt por_latch vdd vss det_out bo cap_vdd latch_out
 * M2: pass PMOS; 0.3 um charges C2 in a few ns once det_out is high
 xm2 pl4 pl3 det_out vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* C2: 4 x 4 um, 24 fF on pl4; holds pl4 against coupling at power-up,
-* sets the ~100 ns bo filter with M7
+* C2: 4 x 4 um, 24 fF on pl4; holds pl4 against coupling at power-up. It
+* does not give a 100 ns bo filter: a 50 ns bo pulse at full VDD still
+* resets the latch (latch alone, tt, ss, ff)
 xc2 pl4 vss cap_cmim w=4u l=4u
 * M3: NMOS keeper from vdd, gate latch_out; long for its low Vt (0.17 V tt)
 xm3 vdd latch_out pl4 vss sg13_lv_nmos w=0.15u l=2u ng=1
