@@ -85,6 +85,23 @@ cap_vdd - |Vtp5| and Vtn6, M5 conducts while M6 still sinks its current,
 so C1 drains with the rail. Fix: M6 as four short NMOS in series (high
 threshold kept, subthreshold current cut) and M5 at L = 5 um: 0.23 V at ff.
 
+**M9 drained C1 through the latch.** With M9 at 0.15/2 um, C1 fell from
+0.90 to 0.60 V in the 10 us hold at 0.10 V and to 0.46 V on a 1 ms fall
+(latch alone with a 9.6 pF C1, tt, scratch decks). Cause: M9 lifts pl5
+above the fallen rail, and INV3's and INV5's PMOS (n-well on vdd) conduct
+pl5 on into vdd, so M9 runs at its full current from cap_vdd. Fix then: a
+weaker M9; it is now 0.15/10 um, the weakest single device within the
+model's range, and M8 and MB carry the reset.
+
+**The latch did not hold reset at ss after bo dropped.** In the 10 us hold
+at 0.10 V, latch_out rose to 0.14 V once bo fell (latch alone, ss, scratch
+decks). Cause: the falling rail drags pl5 (low in the set state) below vss
+through C0 and the PMOS well junctions, and at ss nothing lifts it below
+0.45 V. Fix: C0 from 13.5 to 6 fF, INV3's PMOS from 0.3 to 0.8 um, M8 from
+0.15/1 to 0.6/0.5 um: latch_out then peaks at 44 mV. The smaller C0 left
+power-up on the 10 us ramp near its limit at ss, which the next integration
+failure showed ("Released at 0.40 V on a fast ramp at ss").
+
 **The 1 us fall did not assert: the output chain was too slow at a low rail.**
 First integration at tt, bench brownout, schematic: bo rose at VDD = 0.37 V
 on the 1 us fall, latch_out fell at once, but por_out_b stayed at VDD
