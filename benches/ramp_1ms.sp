@@ -1,15 +1,20 @@
 * perrail_reset bench: ramp_1ms, the mismatch bench. VDD from 0 V to vdd in
 * 1 ms, then 20 us held: the whole ramp is simulated, so a sample that
-* re-asserts after release has no value. Figure: vrel (pormeas.post ramp_1ms).
+* re-asserts after release has no value. Figure: vrel; diagnostics: edge_ns
+* (det_out 10 % to 90 %) and set_margin_mv (pl4 less INV3's trip when pl3
+* closes M2), design review R12, R13 (pormeas.post ramp_1ms).
 * Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
 * uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
+* reltol 1e-3 here (harness 5e-3): the coarser step jumped 16 ns across the
+* whole release and left the two diagnostics unresolved; costs about 25 % CPU.
+.options reltol=1e-3
 vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})
 .control
 set num_threads=1
-save v(vdd) v(por_out_b)
+save v(vdd) v(por_out_b) v(xdut.det_out) v(xdut.xlat.pl3) v(xdut.xlat.pl4) v(xdut.xlat.pl5)
 tran 200n 1.021m 0 200n uic
-write ramp_1ms.raw v(vdd) v(por_out_b)
+write ramp_1ms.raw v(vdd) v(por_out_b) v(xdut.det_out) v(xdut.xlat.pl3) v(xdut.xlat.pl4) v(xdut.xlat.pl5)
 .endc
 .end

@@ -139,3 +139,42 @@ def mean_current(t, i, t0, t1):
     tc, ic = clip(t, [i], t0, t1)
     return float(np.trapezoid(ic, tc) / (t1 - t0)) if hasattr(np, "trapezoid") \
         else float(np.trapz(ic, tc) / (t1 - t0))
+
+
+def _first_time(t, g, rising=True, after=None):
+    """Time of the first crossing of g through zero (after `after`); None if never."""
+    idx = _rising(g) if rising else _falling(g)
+    for i in idx:
+        tx = float(_at_crossing(i, g, t))
+        if after is None or tx >= after:
+            return tx
+    return None
+
+
+def edge_time(t, vdd, x, t0, t1):
+    """Diagnostic: first 10 % to 90 % rise of x (fractions of VDD) in [t0, t1], in s.
+
+    The 90 % crossing taken is the first after the 10 % one; None if x never
+    reaches 90 % of VDD in the window (design review R13)."""
+    tc, vc, xc = clip(t, [vdd, x], t0, t1)
+    t10 = _first_time(tc, xc - 0.1 * vc)
+    if t10 is None:
+        return None
+    t90 = _first_time(tc, xc - 0.9 * vc, after=t10)
+    return None if t90 is None else t90 - t10
+
+
+def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
+    """Diagnostic: the latch's set margin in [t0, t1], in V (design review R12, R23).
+
+    INV3's trip is read where it switches: pl4 when pl5 first falls through
+    VDD/2. M2 closes where pl3 first rises through VDD/2 after that. The
+    margin is pl4 then, less the trip. None if either crossing is missing."""
+    tc, vc, p3, p4, p5 = clip(t, [vdd, pl3, pl4, pl5], t0, t1)
+    ts = _first_time(tc, p5 - vc / 2, rising=False)
+    if ts is None:
+        return None
+    tm = _first_time(tc, p3 - vc / 2, after=ts)
+    if tm is None:
+        return None
+    return float(np.interp(tm, tc, p4) - np.interp(ts, tc, p4))

@@ -90,9 +90,17 @@ def figures_of(bench, waves, runs):
         f["shift_mv"] = (abs(b - a) * 1e3 if a is not None and b is not None else None,
                          "a release threshold has no value")
     elif bench == "ramp_1ms":
-        v, n, why = _release(waves["1ms"], runs["1ms"].edge(1), runs["1ms"].stop)
+        w, t0, t1 = waves["1ms"], runs["1ms"].edge(1), runs["1ms"].stop
+        v, n, why = _release(w, t0, t1)
         f["vrel"] = (v, why)
         f["reasserts"] = (n, "")
+        edge = fg.edge_time(w["time"], w["v(vdd)"], w["v(xdut.det_out)"], t0, t1)
+        f["edge_ns"] = (None if edge is None else edge * 1e9,
+                        "det_out never rises from 10 % to 90 % of VDD")
+        m = fg.set_margin(w["time"], w["v(vdd)"], w["v(xdut.xlat.pl3)"], w["v(xdut.xlat.pl4)"],
+                          w["v(xdut.xlat.pl5)"], t0, t1)
+        f["set_margin_mv"] = (None if m is None else m * 1e3,
+                              "pl5 never falls or pl3 never rises through VDD/2")
     elif bench == "brownout":
         for key in ("1us", "1ms"):
             f.update(fall_figures(runs[key], waves[key], "_" + key))
@@ -123,7 +131,8 @@ def figures_of(bench, waves, runs):
     return f
 
 
-UNITS = {"shift_mv": "%.2f", "i_na": "%.3f", "min_ratio": "%.4f"}
+UNITS = {"shift_mv": "%.2f", "i_na": "%.3f", "min_ratio": "%.4f", "edge_ns": "%.2f",
+         "set_margin_mv": "%.1f"}
 
 
 def _fmt(name):

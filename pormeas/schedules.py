@@ -55,6 +55,8 @@ def level_of(level, vdd):
 
 BASIC = ["v(vdd)", "v(por_out_b)"]
 BOD = BASIC + ["v(xdut.bo)", "v(xdut.cap_vdd)"]
+# the release race (design review R12, R13): det_out's edge and the latch's set margin
+LATCH = BASIC + ["v(xdut.det_out)", "v(xdut.xlat.pl3)", "v(xdut.xlat.pl4)", "v(xdut.xlat.pl5)"]
 
 
 def _fall_run(raw, t_hold, t_fall, bottom):
@@ -79,7 +81,7 @@ BENCHES = {
         "25ms": Run("ramps_25ms.raw", [(25 * MS, "vdd"), (1 * MS, "vdd")], BASIC),
     },
     "ramp_1ms": {
-        "1ms": Run("ramp_1ms.raw", [(1 * MS, "vdd"), (20 * US, "vdd")], BASIC),
+        "1ms": Run("ramp_1ms.raw", [(1 * MS, "vdd"), (20 * US, "vdd")], LATCH),
     },
     "brownout": {
         "1us": _fall_run("brownout_1us.raw", 2 * MS, 1 * US, V_BOTTOM),
