@@ -151,30 +151,48 @@ def _first_time(t, g, rising=True, after=None):
     return None
 
 
-def edge_time(t, vdd, x, t0, t1):
-    """Diagnostic: first 10 % to 90 % rise of x (fractions of VDD) in [t0, t1], in s.
+def _above_floor(tc, vc):
+    """Start of the part of a rising window where VDD has reached RELEASE_FLOOR_V."""
+    up = np.nonzero(vc >= RELEASE_FLOOR_V)[0]
+    return None if len(up) == 0 else tc[up[0]]
 
-    The 90 % crossing taken is the first after the 10 % one; None if x never
-    reaches 90 % of VDD in the window (design review R13)."""
+
+def edge_time(t, vdd, x, t0, t1):
+    """Diagnostic: the 10 % to 90 % rise of x (fractions of VDD) at its first
+    reach of 90 % of VDD in [t0, t1] with VDD at or above 0.4 V, in s: from the
+    last rise through 10 % before that (design review R13). None if x never
+    reaches 90 % of VDD there."""
     tc, vc, xc = clip(t, [vdd, x], t0, t1)
-    t10 = _first_time(tc, xc - 0.1 * vc)
-    if t10 is None:
+    tf = _above_floor(tc, vc)
+    if tf is None:
         return None
-    t90 = _first_time(tc, xc - 0.9 * vc, after=t10)
-    return None if t90 is None else t90 - t10
+    t90 = _first_time(tc, xc - 0.9 * vc, after=tf)
+    if t90 is None:
+        return None
+    g10 = xc - 0.1 * vc
+    ups = [float(_at_crossing(i, g10, tc)) for i in _rising(g10)]
+    ups = [u for u in ups if u <= t90]
+    return None if not ups else t90 - ups[-1]
 
 
 def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
     """Diagnostic: the latch's set margin in [t0, t1], in V (design review R12, R23).
 
-    INV3's trip is read where it switches: pl4 when pl5 first falls through
-    VDD/2. M2 closes where pl3 first rises through VDD/2 after that. The
-    margin is pl4 then, less the trip. None if either crossing is missing."""
+    M2 closes where pl3 first rises through VDD/2 with VDD at or above 0.4 V.
+    INV3's trip is read where it switched before that: pl4 at the last fall
+    of pl5 through VDD/2. The margin is pl4 when M2 closes, less the trip.
+    None if either crossing is missing."""
     tc, vc, p3, p4, p5 = clip(t, [vdd, pl3, pl4, pl5], t0, t1)
-    ts = _first_time(tc, p5 - vc / 2, rising=False)
-    if ts is None:
+    tf = _above_floor(tc, vc)
+    if tf is None:
         return None
-    tm = _first_time(tc, p3 - vc / 2, after=ts)
+    tm = _first_time(tc, p3 - vc / 2, after=tf)
     if tm is None:
         return None
+    g5 = p5 - vc / 2
+    falls = [float(_at_crossing(i, g5, tc)) for i in _falling(g5)]
+    falls = [f for f in falls if f <= tm]
+    if not falls:
+        return None
+    ts = falls[-1]
     return float(np.interp(tm, tc, p4) - np.interp(ts, tc, p4))

@@ -5,9 +5,9 @@
 * threshold, and again after VDD has fallen well below the level stored on C1.
 .subckt perrail_reset vdd vss por_out_b
 xdet vdd vss det_en det_out por_detector
-xlat vdd vss det_out bo cap_vdd latch_out por_latch
+xlat vdd vss det_out bo cap_vdd latch_out det_en por_latch
 xbod vdd vss cap_vdd bo por_bod
-xbuf vdd vss latch_out bo det_en por_out_b por_buffer
+xbuf vdd vss latch_out bo por_out_b por_buffer
 * CV: the rail's own capacitance (design review R21), a real device: the MOS
 * models carry no n-well junction and Magic extracts none, so without it the
 * vdd pin is 10 ohm into a few fF, a picosecond pole that stalls the
@@ -16,7 +16,7 @@ xcv vdd vss cap_cmim w=11.5u l=11.5u
 * Wire loads between the blocks: estimates until the top is drawn (0.1 fF/um
 * of Metal2 over field). LVS refuses ideal elements: these lines go when the
 * layout key is set.
-cw_en det_en vss 6f         $ det_en, buffer to detector, 60 um
+cw_en det_en vss 4f         $ det_en, latch to detector, 40 um
 cw_dout det_out vss 3f      $ det_out, detector to latch, 30 um
 cw_lo latch_out vss 3f      $ latch_out, latch to buffer, 30 um
 cw_bo bo vss 8f             $ bo, brown-out detector to latch and buffer, 80 um

@@ -17,9 +17,20 @@
 * floor at ss rises and C1 charges faster after power-up (R9); the ceiling
 * at ff rises with it, which the droop and ripple benches check (R4).
 xm4 vdd cap_vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=10u
-* C1: 80 um x 80 um cmim, 9.6 pF (budget 10 pF); 3000x the bo load, so
-* charge sharing onto bo costs < 1 mV.
-xc1 cap_vdd vss cap_cmim w=80u l=80u
+* C1: nine equal 26.7 x 26.7 um cmim units, 1.07 pF each, 9.7 pF in all
+* (budget 10 pF); 3000x the bo load, so charge sharing onto bo costs < 1 mV.
+* Units, not one 80 um plate: the kit's generator clamps cap_cmim at 30 um
+* and its DRC deck allows 5,625 um2 a MIM device (design review R19); each
+* unit its own instance, so each draws its own mismatch.
+xc1a cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1b cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1c cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1d cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1e cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1f cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1g cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1h cap_vdd vss cap_cmim w=26.7u l=26.7u
+xc1i cap_vdd vss cap_cmim w=26.7u l=26.7u
 * M5: L = 5 um. Longer drains less of C1 on a 1 ms fall (ff) but is too slow
 * to charge bo on a 1 us fall at ss; 5 um keeps both falls asserting at VDD
 * >= 0.22 V at every corner.

@@ -1,23 +1,13 @@
 * por_buffer: output buffer of perrail_reset.
-*   latch_out -INV10- b1 -INV11- det_en       (M1's gate in the detector)
 *   latch_out -INV12- b2 -INV13- por_out_b    (the output, four sg13g2_inv_4)
 *   bo -MB- pulls por_out_b to vss during a brown-out
-* det_en and por_out_b both follow latch_out, on two branches: det_en carries
-* M1's long gate (about 20 fF), which at a low rail would hold a single chain
-* for hundreds of us. MB asserts reset as soon as bo rises: bo sits near
-* cap_vdd (0.6 to 0.9 V) while VDD is already down at 0.1 to 0.4 V, where an
-* inverter chain takes microseconds (tt) to milliseconds (ss, 0 C) to switch.
+* MB asserts reset as soon as bo rises: bo sits near cap_vdd (0.6 to 0.9 V)
+* while VDD is already down at 0.1 to 0.4 V, where an inverter chain takes
+* microseconds (tt) to milliseconds (ss, 0 C) to switch. det_en comes from
+* the latch's delay chain (after M2 closes), no longer from here.
 * All devices at L = 0.13 um: short NMOS leak least in this kit (tt: 26 pA/um
-* at 0.13 um against 280 pA/um at 1 um); widths near the minimum except INV13
-* and MB.
-.subckt por_buffer vdd vss latch_out bo det_en por_out_b
-* INV10: minimum size, light load on latch_out (a latch node)
-xm10p b1 latch_out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xm10n b1 latch_out vss vss sg13_lv_nmos w=0.15u l=0.13u
-* INV11: drives det_en, M1's 0.3 x 8.2 um gate; 0.3 um NMOS turns M1 on again
-* within about 1 us at a 0.4 V rail after a brown-out
-xm11p det_en b1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm11n det_en b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* at 0.13 um against 280 pA/um at 1 um).
+.subckt por_buffer vdd vss latch_out bo por_out_b
 * INV12: drives INV13's gates (about 6 fF); taper of about 3
 xm12p b2 latch_out vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xm12n b2 latch_out vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -39,10 +29,8 @@ xmb por_out_b bo vss vss sg13_lv_nmos w=1u l=0.13u
 * Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
 * these lines go when the layout key is set.
 cw_vdd vdd vss 5f          $ vdd strap, 20 um, and the n-well of the PMOS (about 30 um2)
-cw_lo latch_out vss 1f     $ latch_out to INV10 and INV12, 10 um
+cw_lo latch_out vss 1f     $ latch_out to INV12, 10 um
 cw_bo bo vss 0.5f          $ bo to MB, 5 um
-cw_b1 b1 vss 0.5f          $ INV10 to INV11, 5 um
 cw_b2 b2 vss 1f            $ INV12 to INV13 and CB, 10 um
-cw_en det_en vss 1f        $ INV11 to the port, 10 um
 cw_out por_out_b vss 2f    $ INV13 and MB to the port, 20 um
 .ends por_buffer

@@ -78,7 +78,7 @@ xcf det_out d1 cap_cmim w=3u l=3u
 * Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
 * these lines go when the layout key is set.
 cw_vdd vdd vss 8f      $ vdd strap along the block, 40 um, and the n-well of M1, INV1, INV2 (about 40 um2)
-cw_en det_en vss 3f     $ det_en from the buffer along the block, 30 um
+cw_en det_en vss 3f     $ det_en from the latch along the block, 30 um
 cw_out det_out vss 3f   $ det_out to the latch, 30 um
 cw_r0 r0 vss 1f         $ M1 to the first R1 unit, 10 um
 cw_d1 d1 vss 2f         $ tap between R1 and R2 to INV1 and CF, 20 um

@@ -3,13 +3,18 @@
 * reset when bo rises or VDD falls about |Vtp| below cap_vdd.
 *   det_out -M2(pass, gate pl3)- pl4 -INV3- pl5 -INV4- latch_out
 *                                       pl5 -INV5- latch_out (cross-coupled)
-*   pl5 -INV6- pl6 -INV7- pl7 -INV8- pl3 (closes M2 three gates after set)
-* Reset state: pl4 low, pl5 high, latch_out low, pl3 low (M2 open).
-* Set state:   pl4 high, pl5 low, latch_out high, pl3 high (M2 closed).
+*   pl5 -INV6- pl6 -INV7- pl7 -INV8- pl3 (closes M2) -INV9- en_b -INV10- det_en
+* Reset state: pl4 low, pl5 high, latch_out low, pl3 low (M2 open), det_en low.
+* Set state:   pl4 high, pl5 low, latch_out high, pl3 high (M2 closed), det_en high.
+* The set is ordered, not raced (design review R12, R23): INV6 and INV7 are
+* slow in the set direction only, so M2 stays open while det_out drives pl4
+* to the rail and the keepers take over; det_en, which turns M1 off and ends
+* det_out, comes from pl3, so it can rise only after M2 has closed.
 * Power-up: INV3's PMOS (gate pl4, held near 0 by C2 and M7's leakage) and
 * C0 pull pl5 up with VDD; INV4 is skewed low (weak PMOS), so latch_out
-* starts low on every ramp.
-.subckt por_latch vdd vss det_out bo cap_vdd latch_out
+* starts low on every ramp; C6 and C7 hold pl6 low and pl7 high, so pl3 and
+* det_en start low (M2 open, M1 on).
+.subckt por_latch vdd vss det_out bo cap_vdd latch_out det_en
 * M2: pass PMOS; 0.3 um charges C2 in a few ns once det_out is high
 xm2 pl4 pl3 det_out vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * C2: 4 x 4 um, 24 fF on pl4; holds pl4 against coupling at power-up. It
@@ -39,13 +44,29 @@ xm5in pl5 latch_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * C0: vdd to pl5, 2 x 2 um, 6 fF; drags pl5 up with fast ramps. Not
 * larger: on a fall it drags pl5 below vss, toward the set state
 xc0 vdd pl5 cap_cmim w=2u l=2u
-* INV6 to INV8: minimum inverters, pl5 -> pl3 (three delays)
-xm6ip pl6 pl5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xm6in pl6 pl5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* INV6, INV7: the set delay, slow in the set direction only (pl6 rising,
+* pl7 falling) so M2 stays open at least 11 ns after INV3 trips at ff (R23).
+* INV6's PMOS and INV7's NMOS are long and load C6, C7; the other two are
+* short so the reset direction stays fast at a low rail. Long PMOS and short
+* NMOS leak least (design notes, device facts): INV6's NMOS and INV7's PMOS
+* are the devices off in the set state.
+xm6ip pl6 pl5 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xm6in pl6 pl5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* C6: 3 x 3 um, 13.5 fF to vss; holds pl6 low at power-up
+xc6 pl6 vss cap_cmim w=3u l=3u
 xm7ip pl7 pl6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xm7in pl7 pl6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm7in pl7 pl6 vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+* C7: 3 x 3 um, 13.5 fF to vdd; holds pl7 high at power-up
+xc7 vdd pl7 cap_cmim w=3u l=3u
+* INV8: minimum, drives M2's gate (pl3) and INV9
 xm8ip pl3 pl7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm8in pl3 pl7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* INV9, INV10: det_en after pl3, so M1 turns off only once M2 has closed.
+* INV10 drives M1's gate (about 3 fF) and det_en's wire (about 10 fF)
+xm9ip en_b pl3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm9in en_b pl3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm10ip det_en en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm10in det_en en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * M7: bo pulls pl4 low; narrow and 1 um long (Vtn 0.19 V tt) so a short bo
 * pulse cannot discharge C2 before it ends
 xm7 pl4 bo vss vss sg13_lv_nmos w=0.15u l=1u ng=1
@@ -68,9 +89,11 @@ cw_cvdd cap_vdd vss 3f     $ M9's own cap_vdd n-well, about 15 um2, and 15 um to
 cw_dout det_out vss 1f     $ det_out inside the block, 10 um
 cw_bo bo vss 1f            $ bo to M7 and M8, 10 um
 cw_lo latch_out vss 2f     $ latch_out to INV5, M3 and the port, 20 um
-cw_pl3 pl3 vss 1f          $ INV8 back to M2's gate, 10 um
+cw_pl3 pl3 vss 1f          $ INV8 back to M2's gate and INV9, 10 um
 cw_pl4 pl4 vss 1f          $ M2, C2, M3, M3P, M7, INV3: 10 um
 cw_pl5 pl5 vss 1f          $ INV3, INV4, INV5, C0, M9, INV6: 10 um
 cw_pl6 pl6 vss 0.5f        $ INV6 to INV7, 5 um
 cw_pl7 pl7 vss 0.5f        $ INV7 to INV8, 5 um
+cw_enb en_b vss 0.5f       $ INV9 to INV10, 5 um
+cw_en det_en vss 1f        $ INV10 to the port, 10 um
 .ends por_latch
