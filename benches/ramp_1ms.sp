@@ -7,12 +7,6 @@
 * uic transient, and the windows must be covered from their start.
 .include ../spice/perrail_reset.sp
 .include harness.inc
-* Tighter step control here than the harness (reltol 1e-3, trtol 1, chgtol
-* 1e-17 C): with the defaults the integrator took one 16 to 27 ns step across
-* the whole release (det_out's pulse, the latch's set) and the diagnostics had
-* nothing to read; chgtol's default of 1e-14 C is more charge than a few-fF
-* node ever holds. About 5 s a sample at tt.
-.options reltol=1e-3 trtol=1 chgtol=1e-17
 vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})
 .control
 set num_threads=1

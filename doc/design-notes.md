@@ -167,3 +167,73 @@ rise. Fix: CF, 13.5 fF from det_out to d1, which kicks d1 up by about
 first runs wrote time from 2 ns, so a window starting at 0 s was not
 covered and the measurement (rightly) stopped. Every schedule now opens
 with 1 us at 0 V before its ramp.
+
+## Second stage: closure on the schematic with wire loads
+
+Every net of each leaf block and of the top now carries an estimated wire
+load (design review R14), and the top has CV, a 200 fF cap_cmim on vdd
+(R21). Runs below are on that schematic.
+
+**The latch's set was a race (R12, R23).** Bench ramp_1ms, 100 mismatch
+samples, tt, schematic with wire loads: sample 50 released, fell back and
+released again, so it had no value. ramp_1ms now prints the set margin
+(pl4 when pl3 closes M2, less INV3's trip read where pl5 fell through
+VDD/2); at tt nominal it was 31 mV. Cause: pl3 closed M2 three minimum
+gates (about 3 ns) after INV3 tripped, while det_out was still rising, and
+det_en, two gates after latch_out, turned M1 off about 35 ns later; the
+latch was left near its metastable point in the samples where det_out was
+slow. Fix: the delay chain is slow in the set direction only (INV6's PMOS
+and INV7's NMOS 2 um long, loading C6 and C7 of 13.5 fF), so M2 stays open
+about 15 ns after INV3 trips; det_en comes from pl3 through INV9 and INV10
+in the latch (no longer from the buffer), so M1 turns off only after M2 has
+closed. The buffer lost its det_en branch, det_en moved from the buffer's
+ports to the latch's. Then: set margin 191 to 304 mV at tt, ss, sf, fs,
+ss_rbcs and ff_rwcs nominal, 1 ms ramp; 100 of 100 tt samples release once
+(least margin 191 mV in the samples whose edge was resolved).
+
+**The integrator stepped over the whole release.** ramp_1ms at tt and ff
+with the harness's tolerances: one time step of 16 to 27 ns held det_out's
+whole pulse, pl4's rise and the latch's set, so neither diagnostic could
+be read; tt mismatch sample 87 stopped with "timestep too small ... node
+vdd" at release. Cause: ngspice's charge tolerance chgtol (default 1e-14 C)
+is more charge than any node of a few femtofarads holds, so the truncation
+error of those nodes never limited the step. Fix: ramp_1ms runs with
+reltol 1e-3, trtol 1 and chgtol 1e-17 C; sample 87 then runs to the end and
+about 90 of 100 samples resolve both diagnostics, at about 5 s a sample.
+Still open: in about 10 of 100 samples the step still spans the edge and
+the diagnostics print "no value" (the release figure itself is unaffected).
+
+**The ff ripple run still stopped at its power-up release.** Bench ripple,
+ff, 1.08 V, schematic with wire loads and CV: "timestep too small ... node
+vdd" at 7.26 us, the release on the 10 us ramp, with the harness's reltol
+5e-3. Adding chgtol 1e-17 C alone stopped at the same time point. Fix: the
+harness now runs every bench with reltol 1e-3, trtol 1 and chgtol 1e-17 C
+(as ramp_1ms already did); the run then ends, min_ratio 0.9978. brownout at
+tt took 94 CPU s against 80 before.
+
+**The release still rides on rhigh's absolute value (R17, R22): three
+attempts, none kept.** A helper's runs on the detector alone (det_en held
+low; its release tracks the block's within 5 mV), 1 ms ramp, schematic.
+With rhigh held at typical, the first cut spans 0.712 V (ff) to 0.929 V (ss)
+at 27 C, so the MOS corners alone already take the +-110 mV budget; moving
+rhigh from 920 to 1,800 ohm/sq at tt moves the release 222 mV.
+1. M1 as a 2/0.5 um switch and a diode-connected PMOS (5.3/1 um) in the
+   string, R1 6 units and R2 16 (or 3 and 19): the rhigh dependence fell to
+   51 to 69 mV, but ss and ff moved +159 to +196 and -189 to -246 mV from
+   tt (ss_rbcs +227, ff_rwcs -304 mV). Cause: the release becomes about
+   Vtn + |Vtp|, both rise at ss and fall at ff, and the diode's drop falls
+   about 110 mV over 0 to 70 C. Dropped.
+2. A weak M1 (0.8/8.2 um) beside a diode (12.8/1.06 um), R1 5 units, R2 17,
+   INV1's PMOS 0.75/1 um, the best of a 60-step search: rhigh dependence
+   119 mV, ss +155 mV, ff -152 mV. Cause: the slope that M1 adds to d1 is
+   bought with rhigh dependence, about 350 mV per unit of ln R for 0.25 of
+   slope. Dropped.
+3. One to three rhigh units as source resistance under INV1's NMOS, meant
+   to lift the trip with rhigh: the release at 1,800 ohm/sq fell further
+   (0.65 to 0.66 V against 0.736 V) and ff never tripped. Dropped.
+Also tried for a faster det_out (R13): INV2 at 2/0.13 and 1/0.5 um, CO and
+CF at 2.6 um, a hysteresis NMOS across the lowest R1 unit: the detector
+alone edged in 6.6 ns (tt) and 7.4 ns (ss), but in the block the set margin
+fell (then with the first latch). Reverted.
+The first cut's detector stays; the crossings' figures and the rows they
+miss are on the pending list.
