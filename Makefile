@@ -4,6 +4,8 @@
 #   make sim BENCH=ramps CORNER=tt  one bench at one corner, on the schematic
 #                                   (SAMPLES=0 runs a mismatch bench's nominal only)
 #   make cases                      regenerate tests/cases/*.json from make_cases.py
+#   make gds                        the layout: each block's Magic script (layout/*.tcl) to
+#                                   build/gds/CELL.gds, with the rhigh layers added
 #   make mismatch-corners           100 mismatch samples of ramp_1ms at ss, ff, ss_rbcs and
 #                                   ff_rwcs (outside CI), one summary row a corner
 PYTHON ?= python3
@@ -12,7 +14,7 @@ BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
 
-.PHONY: test signoff sim cases deps lock mismatch-corners
+.PHONY: test signoff sim cases deps lock mismatch-corners gds
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -45,3 +47,21 @@ mismatch-corners:
 	$(PYTHON) -c "print('| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |'); print('|---|---|---|---|---|---|---|---|---|---|---|')" > build/mismatch_corners.md; \
 	cat build/mismatch_corners.md.part >> build/mismatch_corners.md; rm -f build/mismatch_corners.md.part; \
 	cat build/mismatch_corners.md
+
+# Layout. Magic exits 0 after a script error, so each GDS is removed first
+# and must exist after; tools/gds_fix.py adds the rhigh layers Magic omits.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LEAVES := $(basename $(notdir $(filter-out layout/perrail_reset.tcl layout/magic_common.tcl,$(wildcard layout/*.tcl))))
+TOP := $(if $(wildcard layout/perrail_reset.tcl),perrail_reset)
+
+gds: $(LEAVES:%=build/gds/%.gds) $(TOP:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/magic_common.tcl tools/gds_fix.py
+	@mkdir -p build/gds build/mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -f $@ || { echo "make gds: $< wrote no GDS (build/gds/$*.log):"; grep -i error build/gds/$*.log; exit 1; }
+	$(PYTHON_EXE) tools/gds_fix.py $@
+
+build/gds/perrail_reset.gds: $(LEAVES:%=build/gds/%.gds)
