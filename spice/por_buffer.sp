@@ -25,12 +25,4 @@ xm13n por_out_b b2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 * of uA, far above what INV13's PMOS gives at a 0.5 V rail, so reset asserts
 * within nanoseconds of bo; off (bo at 0) it leaks about 26 pA at tt
 xmb por_out_b bo vss vss sg13_lv_nmos w=1u l=0.13u
-* Wire loads: estimates until the block is drawn (0.1 fF/um of Metal1 or
-* Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
-* these lines go when the layout key is set.
-cw_vdd vdd vss 5f          $ vdd strap, 20 um, and the n-well of the PMOS (about 30 um2)
-cw_lo latch_out vss 1f     $ latch_out to INV12, 10 um
-cw_bo bo vss 0.5f          $ bo to MB, 5 um
-cw_b2 b2 vss 1f            $ INV12 to INV13 and CB, 10 um
-cw_out por_out_b vss 2f    $ INV13 and MB to the port, 20 um
 .ends por_buffer
