@@ -38,7 +38,7 @@ def by_kind(kind):
 
 def test_cases_exist():
     kinds = {load(c)["kind"] for c in CASES}
-    assert kinds == {"release", "assertion", "ratio", "mean", "raw", "post"}
+    assert kinds == {"release", "assertion", "ratio", "mean", "raw", "post", "edge", "margin"}
 
 
 @pytest.mark.parametrize("path", by_kind("release"))
@@ -94,6 +94,21 @@ def test_raw(path, tmp_path):
     else:
         with pytest.raises(RawError):
             read_one(str(raw), c["vectors"])
+
+
+@pytest.mark.parametrize("path", by_kind("edge"))
+def test_edge_time(path):
+    c = load(path)
+    value = fg.edge_time(arr(c["t"]), arr(c["vdd"]), arr(c["x"]), *c["window"])
+    assert value == pytest.approx(c["expect"]["value"], abs=1e-12)
+
+
+@pytest.mark.parametrize("path", by_kind("margin"))
+def test_set_margin(path):
+    c = load(path)
+    value = fg.set_margin(arr(c["t"]), arr(c["vdd"]), arr(c["pl3"]), arr(c["pl4"]), arr(c["pl5"]),
+                          *c["window"])
+    assert value == pytest.approx(c["expect"]["value"], abs=1e-9)
 
 
 def test_window_not_covered():

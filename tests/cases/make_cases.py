@@ -223,6 +223,33 @@ def post_cases():
          about="the 1 us run's raw file holds two plots", expect="error"))
 
 
+def diagnostic_cases():
+    # VDD ramps 0 to 1.0 V in 200 ns, then holds to 1 us. det_out follows VDD
+    # while VDD is below 0.25 V (the bottom of a ramp, below the 0.4 V floor,
+    # ignored), is 0 after, then rises linearly from 0 at 400 ns to VDD at
+    # 500 ns: 10 % at 410 ns, 90 % at 490 ns, an 80 ns edge.
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.minimum(t / 200e-9, 1.0)
+    x = np.where(v < 0.25, v, 0.0)
+    x = np.where(t >= 400e-9, np.minimum((t - 400e-9) / 100e-9, 1.0) * v, x)
+    save("edge_after_floor", dict(kind="edge", about="80 ns rise at 400 ns; an early one below 0.4 V",
+                                  t=lst(t), vdd=lst(v), x=lst(x), window=[0.0, 1e-6],
+                                  expect={"value": 80e-9}))
+    # The latch's set: pl5 dips below VDD/2 below the floor (ignored), falls
+    # through VDD/2 for good at 600 ns with pl4 at 0.45 V (pl4 rises 0.3 to
+    # 1.0 V linearly from 500 to 850 ns: 0.002 V/ns), pl3 rises through VDD/2
+    # at 700 ns with pl4 at 0.65 V: margin 0.20 V.
+    pl4 = np.clip(0.3 + (t - 500e-9) * 2e6, 0.3, 1.0)
+    pl5 = np.where(t < 600e-9, v, 0.0)
+    pl5 = np.where((t > 20e-9) & (t < 40e-9), 0.0, pl5)
+    pl5 = np.where((t >= 590e-9) & (t < 610e-9), v * (0.5 - (t - 600e-9) / 20e-9), pl5)
+    pl3 = np.where(t >= 690e-9, np.minimum((t - 690e-9) / 20e-9, 1.0) * v, 0.0)
+    save("set_margin_after_floor", dict(kind="margin", about="pl5 falls at 600 ns (pl4 0.45 V), "
+                                        "pl3 rises at 700 ns (pl4 0.65 V); a dip of pl5 below the floor",
+                                        t=lst(t), vdd=lst(v), pl3=lst(pl3), pl4=lst(pl4), pl5=lst(pl5),
+                                        window=[0.0, 1e-6], expect={"value": 0.20}))
+
+
 if __name__ == "__main__":
     for old in os.listdir(HERE):
         if old.endswith(".json"):
@@ -233,4 +260,5 @@ if __name__ == "__main__":
     mean_cases()
     raw_cases()
     post_cases()
+    diagnostic_cases()
     print("cases written to %s" % HERE)
