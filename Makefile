@@ -1,6 +1,7 @@
 # perrail_reset: power-on reset and brown-out detector, IHP SG13G2.
 #   make test                       install the Python packages, run the tests
-#   make signoff                    the whole sign-off (signoff run), then the pending list
+#   make signoff                    make gds, then the whole sign-off of both configurations
+#                                   (signoff run), then the pending list
 #   make sim BENCH=ramps CORNER=tt  one bench at one corner, on the schematic
 #                                   (SAMPLES=0 runs a mismatch bench's nominal only)
 #   make cases                      regenerate tests/cases/*.json from make_cases.py
@@ -10,6 +11,7 @@
 #                                   ff_rwcs (outside CI), one summary row a corner
 PYTHON ?= python3
 CONFIG := signoff/perrail_reset.toml
+LAYOUT_CONFIG := signoff/perrail_reset_layout.toml
 BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
@@ -25,8 +27,12 @@ test: deps
 lock:
 	signoff lock
 
-signoff: lock
-	signoff run $(CONFIG); status=$$?; \
+# Both configurations, whole, on the GDS that `make gds` writes; the pending
+# list is printed whatever the verdicts. Exit non-zero if either run fails.
+signoff: lock gds
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(LAYOUT_CONFIG) || status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; \
 	exit $$status
 
