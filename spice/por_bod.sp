@@ -51,13 +51,4 @@ xm6d s3 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u
 * ss 0 C (floor untouched). Its source is bo, not vss: once bo is asserted
 * (bo ~ cap_vdd) its Vds collapses and it stops draining C1.
 xm10 cap_vdd vss bo vss sg13_lv_nmos w=1u l=0.13u
-* Wire loads: estimates until the block is drawn (0.1 fF/um of Metal1 or
-* Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
-* these lines go when the layout key is set.
-cw_vdd vdd vss 4f          $ vdd to the gates of M5, M6 and to M4, 40 um
-cw_cvdd cap_vdd vss 4f     $ the cap_vdd n-well of M4 and M5, about 20 um2, and 20 um of strap
-cw_bo bo vss 1f            $ M5, M6a, M10 to the port, 10 um
-cw_s1 s1 vss 0.2f          $ links inside the M6 stack, 2 um each
-cw_s2 s2 vss 0.2f
-cw_s3 s3 vss 0.2f
 .ends por_bod
