@@ -44,14 +44,15 @@ cases:
 
 MISMATCH_CORNERS ?= ss ff ss_rbcs ff_rwcs
 
+# Each corner's run empties the bench's run folder, so each is summarised
+# right after it; the table is left in build/mismatch_corners.md.
 mismatch-corners:
-	@for c in $(MISMATCH_CORNERS); do \
-	  signoff sim $(CONFIG) ramp_1ms --corner $$c --samples 100 > build/mismatch_$$c.log 2>&1; \
-	  tail -n 3 build/mismatch_$$c.log; \
-	  $(PYTHON) tools/mismatch_corners.py $$c | tail -n 1 >> build/mismatch_corners.md.part; \
-	done; \
-	$(PYTHON) -c "print('| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |'); print('|---|---|---|---|---|---|---|---|---|---|---|')" > build/mismatch_corners.md; \
-	cat build/mismatch_corners.md.part >> build/mismatch_corners.md; rm -f build/mismatch_corners.md.part; \
+	mkdir -p build
+	$(PYTHON) tools/mismatch_corners.py --header > build/mismatch_corners.md
+	for c in $(MISMATCH_CORNERS); do \
+	  signoff sim $(CONFIG) ramp_1ms --corner $$c --samples 100 | tail -n 3; \
+	  $(PYTHON) tools/mismatch_corners.py $$c >> build/mismatch_corners.md || exit 1; \
+	done
 	cat build/mismatch_corners.md
 
 # Layout. Magic exits 0 after a script error, so each GDS is removed first

@@ -74,33 +74,4 @@ xco det_out vss cap_cmim w=3u l=3u
 * kick decays in about 10 ns (d1's Thevenin 300 kohm), after the latch has
 * set (3 to 5 ns). No DC effect on the release threshold.
 xcf det_out d1 cap_cmim w=3u l=3u
-* Wire loads: estimates until the block is drawn (0.1 fF/um of Metal1 or
-* Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
-* these lines go when the layout key is set.
-cw_vdd vdd vss 8f      $ vdd strap along the block, 40 um, and the n-well of M1, INV1, INV2 (about 40 um2)
-cw_en det_en vss 3f     $ det_en from the latch along the block, 30 um
-cw_out det_out vss 3f   $ det_out to the latch, 30 um
-cw_r0 r0 vss 1f         $ M1 to the first R1 unit, 10 um
-cw_d1 d1 vss 2f         $ tap between R1 and R2 to INV1 and CF, 20 um
-cw_o1 o1 vss 1f         $ INV1 to INV2, 5 um
-cw_r1a r1a vss 0.3f     $ each link between adjacent rhigh units, 3 um
-cw_r1b r1b vss 0.3f
-cw_r1c r1c vss 0.3f
-cw_r1d r1d vss 0.3f
-cw_r1e r1e vss 0.3f
-cw_r1f r1f vss 0.3f
-cw_r1g r1g vss 0.3f
-cw_r2a r2a vss 0.3f
-cw_r2b r2b vss 0.3f
-cw_r2c r2c vss 0.3f
-cw_r2d r2d vss 0.3f
-cw_r2e r2e vss 0.3f
-cw_r2f r2f vss 0.3f
-cw_r2g r2g vss 0.3f
-cw_r2h r2h vss 0.3f
-cw_r2i r2i vss 0.3f
-cw_r2j r2j vss 0.3f
-cw_r2k r2k vss 0.3f
-cw_r2l r2l vss 0.3f
-cw_r2m r2m vss 0.3f
 .ends por_detector

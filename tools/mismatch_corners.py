@@ -1,6 +1,7 @@
 """Summarise the 1 ms ramp mismatch runs at each corner (make mismatch-corners).
 
-    python3 tools/mismatch_corners.py CORNER [CORNER ...]
+    python3 tools/mismatch_corners.py CORNER [CORNER ...]   one row a corner
+    python3 tools/mismatch_corners.py --header              the table's head
 
 Reads the post.log of every sample that `signoff sim signoff/perrail_reset.toml
 ramp_1ms --corner CORNER --samples 100` left in
@@ -53,9 +54,13 @@ def summary(corner):
                             "%.1f (%d printed)" % (max(edges), len(edges)) if edges else "none printed"))
 
 
+HEAD = ("| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) "
+          "| lowest | highest | least set margin (mV) | slowest edge (ns) |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|")
+
 if __name__ == "__main__":
-    print("| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) "
-          "| lowest | highest | least set margin (mV) | slowest edge (ns) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for c in sys.argv[1:]:
-        print(summary(c))
+    if sys.argv[1:] == ["--header"]:
+        print(HEAD)
+    else:
+        for c in sys.argv[1:]:
+            print(summary(c))
