@@ -81,19 +81,4 @@ xm8 latch_out bo vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1
 * device or stack stopped transients, design notes); M8 and the buffer's MB
 * carry the reset, M9 only keeps INV4's PMOS off while bo is high.
 xm9 pl5 vdd cap_vdd cap_vdd sg13_lv_pmos w=0.15u l=10u ng=1
-* Wire loads: estimates until the block is drawn (0.1 fF/um of Metal1 or
-* Metal2 over field; n-well 0.1 fF/um2 of area). LVS refuses ideal elements:
-* these lines go when the layout key is set.
-cw_vdd vdd vss 6f          $ vdd strap, 30 um, and the n-well of the PMOS (about 30 um2)
-cw_cvdd cap_vdd vss 3f     $ M9's own cap_vdd n-well, about 15 um2, and 15 um to it
-cw_dout det_out vss 1f     $ det_out inside the block, 10 um
-cw_bo bo vss 1f            $ bo to M7 and M8, 10 um
-cw_lo latch_out vss 2f     $ latch_out to INV5, M3 and the port, 20 um
-cw_pl3 pl3 vss 1f          $ INV8 back to M2's gate and INV9, 10 um
-cw_pl4 pl4 vss 1f          $ M2, C2, M3, M3P, M7, INV3: 10 um
-cw_pl5 pl5 vss 1f          $ INV3, INV4, INV5, C0, M9, INV6: 10 um
-cw_pl6 pl6 vss 0.5f        $ INV6 to INV7, 5 um
-cw_pl7 pl7 vss 0.5f        $ INV7 to INV8, 5 um
-cw_enb en_b vss 0.5f       $ INV9 to INV10, 5 um
-cw_en det_en vss 1f        $ INV10 to the port, 10 um
 .ends por_latch
