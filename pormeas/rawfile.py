@@ -72,10 +72,26 @@ def read_plots(path):
     return plots
 
 
+def flat_name(name):
+    """The name of an inner net's vector in a flat extracted netlist.
+
+    Extraction flattens each block below the top instance: the probe
+    v(xdut.xlat.pl3) is written as v(xdut.xlat_pl3) (a net n of instance x1
+    becomes x1_n, "signoff help drawn")."""
+    inner = name[name.index("(") + 1:name.rindex(")")] if "(" in name else name
+    head, dot, rest = inner.partition(".")
+    if not dot:
+        return name
+    flat = head + "." + rest.replace(".", "_")
+    return name.replace(inner, flat)
+
+
 def read_one(path, vectors):
     """Read a raw file that must hold exactly one plot with these vectors.
 
-    Vector names are compared in lower case.  Returns a dict name -> array.
+    Vector names are compared in lower case; an inner net missing under its
+    hierarchical name is looked up under its flat extracted name
+    (flat_name). Returns a dict name -> array, keyed by the names asked.
     """
     plots = read_plots(path)
     if len(plots) != 1:
@@ -85,10 +101,12 @@ def read_one(path, vectors):
         raise RawError("%s: no time vector" % path)
     out = {"time": plot["time"]}
     for name in vectors:
-        key = name.lower()
+        key = flat = name.lower()
         if key not in plot:
+            flat = flat_name(key)
+        if flat not in plot:
             raise RawError("%s: vector %s missing (has %s)" % (path, name, ", ".join(sorted(plot))))
-        out[name] = plot[key]
+        out[name] = plot[flat]
     for name, vec in out.items():
         if len(vec) < 2:
             raise RawError("%s: vector %s has fewer than two points" % (path, name))

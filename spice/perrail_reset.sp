@@ -13,13 +13,4 @@ xbuf vdd vss latch_out bo por_out_b por_buffer
 * vdd pin is 10 ohm into a few fF, a picosecond pole that stalls the
 * integrator. 11.5 x 11.5 um cmim: 1.5 fF/um2 x 132 um2 + perimeter = 200 fF.
 xcv vdd vss cap_cmim w=11.5u l=11.5u
-* Wire loads between the blocks: estimates until the top is drawn (0.1 fF/um
-* of Metal2 over field). LVS refuses ideal elements: these lines go when the
-* layout key is set.
-cw_en det_en vss 4f         $ det_en, latch to detector, 40 um
-cw_dout det_out vss 3f      $ det_out, detector to latch, 30 um
-cw_lo latch_out vss 3f      $ latch_out, latch to buffer, 30 um
-cw_bo bo vss 8f             $ bo, brown-out detector to latch and buffer, 80 um
-cw_cvdd cap_vdd vss 6f      $ cap_vdd, C1's strap to M9 in the latch, 60 um
-cw_out por_out_b vss 5f     $ por_out_b to the pin, 50 um
 .ends perrail_reset

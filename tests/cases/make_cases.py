@@ -163,6 +163,13 @@ def raw_cases():
                          expect="error"))
     save("raw_header_only", dict(kind="raw", about="header and no data",
          plots=[plot], truncate_short=808 * 3, vectors=want, expect="error"))
+    flat = dict(plot)
+    flat["v(xdut.xlat_pl3)"] = plot["v(vdd)"]
+    save("raw_flat_inner_name", dict(kind="raw", about="v(xdut.xlat.pl3) asked, written flat as "
+                                     "v(xdut.xlat_pl3) by an extracted netlist",
+                                     plots=[flat], vectors=want + ["v(xdut.xlat.pl3)"], expect="ok"))
+    save("raw_inner_name_missing", dict(kind="raw", about="v(xdut.xlat.pl4) asked, only pl3 written",
+                                        plots=[flat], vectors=want + ["v(xdut.xlat.pl4)"], expect="error"))
 
 
 def schedule_wave(run, vdd, per_segment=150):
