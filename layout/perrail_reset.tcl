@@ -69,6 +69,7 @@ via 14 5.4 2 3
 via 44 17.2 3 4
 w3 44 17.2 48.5 17.2
 via 48.5 17.2 2 3
+box values 48.3um 17.0um 48.7um 17.4um; label bo c metal3
 # cap_vdd: latch (right edge) to por_bod (left edge), Metal3
 via 41.8 23.5 2 3
 w3 41.8 23.5 47 23.5
@@ -83,7 +84,6 @@ r metal3 11.2 1.5 12.2 2.5
 box values 20um 28.8um 20.4um 29.2um; label det_en c metal3
 box values 20um 28.0um 20.4um 28.4um; label det_out c metal4
 box values 9um 15.3um 9.4um 15.7um; label latch_out c metal3
-box values 30um 5.2um 30.4um 5.6um; label bo c metal3
 box values 44.5um 23.3um 44.9um 23.7um; label cap_vdd c metal3
 pin vdd metal1 45 30 46 31
 pin vss metal1 0.5 10 1.5 11
