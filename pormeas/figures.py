@@ -151,6 +151,23 @@ def _first_time(t, g, rising=True, after=None):
     return None
 
 
+RESOLVED_STEP_S = 2e-9   # a diagnostic's crossing must lie in a time step no longer than this
+
+
+def _resolved(tc, *times):
+    """True if each crossing time lies in a simulator step of at most RESOLVED_STEP_S.
+
+    The integrator can step over a whole trip in one step of tens of ns
+    (design notes); a crossing read inside such a step is an interpolation,
+    not a figure."""
+    for tx in times:
+        i = int(np.searchsorted(tc, tx))
+        lo, hi = tc[max(i - 1, 0)], tc[min(i, len(tc) - 1)]
+        if hi - lo > RESOLVED_STEP_S:
+            return False
+    return True
+
+
 def _above_floor(tc, vc):
     """Start of the part of a rising window where VDD has reached RELEASE_FLOOR_V."""
     up = np.nonzero(vc >= RELEASE_FLOOR_V)[0]
@@ -161,7 +178,7 @@ def edge_time(t, vdd, x, t0, t1):
     """Diagnostic: the 10 % to 90 % rise of x (fractions of VDD) at its first
     reach of 90 % of VDD in [t0, t1] with VDD at or above 0.4 V, in s: from the
     last rise through 10 % before that (design review R13). None if x never
-    reaches 90 % of VDD there."""
+    reaches 90 % of VDD there, or if a crossing is not resolved (_resolved)."""
     tc, vc, xc = clip(t, [vdd, x], t0, t1)
     tf = _above_floor(tc, vc)
     if tf is None:
@@ -172,7 +189,9 @@ def edge_time(t, vdd, x, t0, t1):
     g10 = xc - 0.1 * vc
     ups = [float(_at_crossing(i, g10, tc)) for i in _rising(g10)]
     ups = [u for u in ups if u <= t90]
-    return None if not ups else t90 - ups[-1]
+    if not ups or not _resolved(tc, ups[-1], t90):
+        return None
+    return t90 - ups[-1]
 
 
 def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
@@ -181,7 +200,7 @@ def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
     M2 closes where pl3 first rises through VDD/2 with VDD at or above 0.4 V.
     INV3's trip is read where it switched before that: pl4 at the last fall
     of pl5 through VDD/2. The margin is pl4 when M2 closes, less the trip.
-    None if either crossing is missing."""
+    None if either crossing is missing or not resolved (_resolved)."""
     tc, vc, p3, p4, p5 = clip(t, [vdd, pl3, pl4, pl5], t0, t1)
     tf = _above_floor(tc, vc)
     if tf is None:
@@ -195,4 +214,6 @@ def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
     if not falls:
         return None
     ts = falls[-1]
+    if not _resolved(tc, ts, tm):
+        return None
     return float(np.interp(tm, tc, p4) - np.interp(ts, tc, p4))

@@ -108,7 +108,10 @@ def test_set_margin(path):
     c = load(path)
     value = fg.set_margin(arr(c["t"]), arr(c["vdd"]), arr(c["pl3"]), arr(c["pl4"]), arr(c["pl5"]),
                           *c["window"])
-    assert value == pytest.approx(c["expect"]["value"], abs=1e-9)
+    if c["expect"]["value"] is None:
+        assert value is None
+    else:
+        assert value == pytest.approx(c["expect"]["value"], abs=1e-9)
 
 
 def test_window_not_covered():

@@ -237,3 +237,70 @@ alone edged in 6.6 ns (tt) and 7.4 ns (ss), but in the block the set margin
 fell (then with the first latch). Reverted.
 The first cut's detector stays; the crossings' figures and the rows they
 miss are on the pending list.
+
+## Second stage: the drawn block
+
+Each leaf is drawn by its own Magic script in layout/ from the kit's device
+generators (layout/magic_common.tcl holds the few Magic idioms the scripts
+share: a device from the kit's generator procedure, placing, painting, via
+stacks, labels). Results are signoff's DRC (the kit's KLayout deck) and LVS
+on the GDS that `make gds` writes, unless stated.
+
+**Magic's gencell does not work in batch.** Under `magic -dnull`,
+`magic::gencell` painted the device into whatever cell held the box. Fix:
+each device is made by calling the kit's `sg13g2::<device>_check` and
+`_draw` on a cell of its own, all devices before the parent is opened, then
+placed with `getcell`.
+
+**LVS found no resistor in the detector.** Magic writes rhigh without
+EXTBlock (111/0) and nSD (7/0), so the kit's extraction saw no device.
+Marking only the resistor heads gave DRC Rhi.a and Rhi.f and two short
+resistors. Fix: tools/gds_fix.py adds both layers over heads and body,
+grown 0.18 um as Magic grows pSD, in every rhigh cell; `make gds` runs it.
+Units 1.0 um apart then failed EXT.b (the per-unit EXTBlock shapes 0.14 um
+apart); the row is drawn at 0.8 um pitch, where they overlap.
+
+**Small-area errors on generator stubs.** The detector's M1 drain and
+INV2's PMOS drain left 0.063 um2 of Metal1 (M1.d), a rhigh head's Metal2
+stub is 0.133 um2 (M2.d), the buffer's small NMOS source stub likewise, and
+the latch's pads were only their via's 0.3 um Metal2. Fix: a patch of metal
+on each (0.75 x 0.21 um Metal1, stubs grown to 0.36 x 0.445 um, 1 x 1 um
+pads).
+
+**TopMetal1 notches beside MIM plates.** A 1.7 um TopMetal1 strip joining
+two top plates left a 1.35 um notch (TM1.b, detector CO and CF) or a
+1.12 um step (TM1.a, latch C2). Fix: one TopMetal1 rectangle over both
+plates and the gap; a strip run along the plate's full height.
+
+**Via4 near a MIM.** Magic's own check flagged Via4 0.1 um from the MIM edge
+of the latch's C7 and C0 (MIM.i, 0.81 um), which the kit's deck does not
+check. Fix: the capacitors moved and reached by Metal5 tabs, every Via4 at
+least 0.9 um from a MIM.
+
+**Metal1 over the ntap.** Magic's own check found M1.c1 on por_bod's ntap:
+its Metal1 was exactly the contact's size. Fix: Metal1 0.05 um longer at
+each end.
+
+**pl3 coupled to pl5.** The latch's extraction gave 3.5 fF between pl3 and
+pl5, whose Metal2 tracks ran 20 um side by side 0.25 um apart. Fix: the
+pl3 track moved up 0.45 um: 1.36 fF.
+
+**The kit's deck misses the spacing between two wide lines.** It reported
+M1.e for a narrow line beside a wide one, but nothing for two 2 um Metal1
+lines 0.21 um apart, two Metal2 lines 0.22 um apart or two 11 um Metal3
+plates 0.5 um apart (scratch cells). tools/gds_rules.py measures these; C1's
+Metal5 plates sit exactly 0.6 um apart (Mn.f, 0.6 um) and it prints 0.600.
+
+**Inner probes missing on the extracted top.** ramp_1ms on the whole
+extracted top, tt: post stopped, "vector v(xdut.xlat.pl3) missing": the
+flat extracted netlist names the net xlat_pl3. Fix: pormeas looks an inner
+net up under its flat name when the hierarchical one is missing (test cases
+raw_flat_inner_name and raw_inner_name_missing).
+
+**Wire loads against extraction.** The estimates were low on the latch: the
+extracted per-net capacitance of pl5 is 9.2 fF (estimate 1), bo 5.9 fF (1),
+pl3 4.9 fF (1), pl4 5.3 fF (1); the detector's d1 4.4 fF (2), o1 4.6 fF (1).
+por_bod's cap_vdd gets 42.6 fF from its TopMetal1 bridges, beside 9.7 pF.
+On the whole extracted top at tt the release moved from 0.8165 V (schematic
+with wire loads) to 0.8158 V (ramp_1ms, tt) and the set margin from 232 to
+221 mV.
