@@ -151,19 +151,22 @@ def _first_time(t, g, rising=True, after=None):
     return None
 
 
-RESOLVED_STEP_S = 2e-9   # a diagnostic's crossing must lie in a time step no longer than this
+RESOLVED_STEP_S = 2e-9   # a step this short always resolves a diagnostic's crossing
+RESOLVED_SHARE = 0.25    # else the step must be at most this share of the interval read
 
 
-def _resolved(tc, *times):
-    """True if each crossing time lies in a simulator step of at most RESOLVED_STEP_S.
+def _resolved(tc, t_a, t_b):
+    """True if the crossings at t_a and t_b each lie in a simulator step of at
+    most RESOLVED_STEP_S or RESOLVED_SHARE of the interval between them.
 
     The integrator can step over a whole trip in one step of tens of ns
     (design notes); a crossing read inside such a step is an interpolation,
     not a figure."""
-    for tx in times:
+    limit = max(RESOLVED_STEP_S, RESOLVED_SHARE * abs(t_b - t_a))
+    for tx in (t_a, t_b):
         i = int(np.searchsorted(tc, tx))
         lo, hi = tc[max(i - 1, 0)], tc[min(i, len(tc) - 1)]
-        if hi - lo > RESOLVED_STEP_S:
+        if hi - lo > limit:
             return False
     return True
 

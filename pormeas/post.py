@@ -97,12 +97,12 @@ def figures_of(bench, waves, runs):
         edge = fg.edge_time(w["time"], w["v(vdd)"], w["v(xdut.det_out)"], t0, t1)
         f["edge_ns"] = (None if edge is None else edge * 1e9,
                         "det_out never rises from 10 % to 90 % of VDD, or a simulator "
-                        "step of over 2 ns spans the edge")
+                        "step too long to resolve it spans a crossing")
         m = fg.set_margin(w["time"], w["v(vdd)"], w["v(xdut.xlat.pl3)"], w["v(xdut.xlat.pl4)"],
                           w["v(xdut.xlat.pl5)"], t0, t1)
         f["set_margin_mv"] = (None if m is None else m * 1e3,
                               "pl5 never falls or pl3 never rises through VDD/2, or a "
-                              "simulator step of over 2 ns spans a crossing")
+                              "simulator step too long to resolve it spans a crossing")
     elif bench == "brownout":
         for key in ("1us", "1ms"):
             f.update(fall_figures(runs[key], waves[key], "_" + key))

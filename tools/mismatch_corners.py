@@ -25,6 +25,18 @@ def figure(text, name):
     return float(m.group(1)) if m else None
 
 
+def why_failed(folder, post):
+    """A word on a sample without a release figure: the simulator's stop or the
+    measurement's reason."""
+    log = os.path.join(folder, "run.log")
+    if os.path.exists(log) and "Timestep too small" in open(log, errors="replace").read():
+        return "timestep too small"
+    n = figure(post, "reasserts")
+    if n:
+        return "re-asserted %d times" % n
+    return "no release figure"
+
+
 def summary(corner):
     logs = sorted(glob.glob(os.path.join(RUNS, "%s_sample_*" % corner)),
                   key=lambda d: int(d.rsplit("_", 1)[1]))
@@ -36,7 +48,7 @@ def summary(corner):
         text = open(path).read() if os.path.exists(path) else ""
         v = figure(text, "vrel")
         if v is None:
-            fails.append(d.rsplit("_", 1)[1])
+            fails.append("%s (%s)" % (d.rsplit("_", 1)[1], why_failed(d, text)))
             continue
         vrel.append((v, d.rsplit("_", 1)[1]))
         for name, into in (("set_margin_mv", margins), ("edge_ns", edges)):

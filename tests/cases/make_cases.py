@@ -255,12 +255,20 @@ def diagnostic_cases():
                                         "pl3 rises at 700 ns (pl4 0.65 V); a dip of pl5 below the floor",
                                         t=lst(t), vdd=lst(v), pl3=lst(pl3), pl4=lst(pl4), pl5=lst(pl5),
                                         window=[0.0, 1e-6], expect={"value": 0.20}))
-    # The same set, seen only at 25 ns steps, as when the integrator steps
-    # over the trip: the crossings are not resolved, so no value.
+    # The same set at 25 ns steps: each crossing lies in a step of a quarter
+    # of the 100 ns between them, which still counts as resolved.
     k = slice(None, None, 25)
-    save("set_margin_unresolved", dict(kind="margin", about="the same set at 25 ns steps: no value",
+    save("set_margin_unresolved", dict(kind="margin", about="the same set at 25 ns steps: a step a "
+                                       "quarter of the interval still resolves it",
                                        t=lst(t[k]), vdd=lst(v[k]), pl3=lst(pl3[k]), pl4=lst(pl4[k]),
-                                       pl5=lst(pl5[k]), window=[0.0, 1e-6], expect={"value": None}))
+                                       pl5=lst(pl5[k]), window=[0.0, 1e-6], expect={"value": 0.20}))
+    # The same set seen at 200 ns steps, as when the integrator steps over
+    # the whole trip: both crossings inside one step, no value.
+    k = slice(None, None, 200)
+    save("set_margin_stepped_over", dict(kind="margin", about="the same set at 200 ns steps: both "
+                                         "crossings in one step, no value",
+                                         t=lst(t[k]), vdd=lst(v[k]), pl3=lst(pl3[k]), pl4=lst(pl4[k]),
+                                         pl5=lst(pl5[k]), window=[0.0, 1e-6], expect={"value": None}))
 
 
 if __name__ == "__main__":

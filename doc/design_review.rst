@@ -1,0 +1,221 @@
+perrail_reset design review table
+=================================
+
+One row for each finding of "perrail_reset design review" (R1 to R23) and
+for the case of the second review of the plan: the failing case in short,
+its severity, the fix or the reason for none, the test or run that covers
+it, and its result now. Severity: **high**, a row could pass on a broken
+block or a block that works could fail a row; **medium**, a budget or a
+margin of the plan; **low**, a flaw of the checks or the records.
+
+"Sign-off run" is the whole run of both configurations recorded in the
+README ("Results"), on the extracted netlist of the drawn block. Other runs
+are named with their bench, corner and netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 7 23 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Result now
+   * - R1
+     - Release sensitivity is 1/(dd1/dVDD - dVtrip1/dVDD): a fixed divider
+       into a subthreshold INV1 gains about 20 on any trip offset.
+     - high
+     - M1, long and weak, carries most of the string's drop near release,
+       so d1 rises faster than INV1's trip.
+     - INV1's trip swept against its own supply at the five corners
+       (design notes, "INV1's trip and the slope difference"); benches
+       ramps and ramp_1ms.
+     - Slope difference 0.44 (sf) to 0.71 (fs), detector alone, DC, first
+       cut (the detector is unchanged). Release at every corner: sign-off
+       run.
+   * - R2
+     - The NMOS keeper M3 holds pl4 at VDD - Vgs3, so INV3 conducts tens of
+       nA after release.
+     - high
+     - PMOS keeper M3P (gate pl5) beside M3 pulls pl4 to VDD.
+     - Bench idle at tt (idle_current) and ff (idle_current_hot).
+     - idle 2.12 nA at tt, 27 C, 1.2 V (bench idle, tt, extracted); ff:
+       sign-off run.
+   * - R3
+     - The brown-out rows passed with bo tied to vss: the latch returned to
+       reset on the recovery by itself.
+     - high
+     - Assertion and recovery are separate figures; planted fault
+       bo_tied_low.
+     - Test cases assert_*; fault bo_tied_low (schematic and top layout
+       script, build make gds) must fail brownout_1us.
+     - With the fault, brownout_1us has no value at tt (bench brownout,
+       tt, extracted, patched copy, by hand); signoff's faults check:
+       sign-off run.
+   * - R4
+     - C1 keeps the highest rail, so a droop after 10 ms at 1.32 V could
+       fire the detector at ff and fs, 70 C.
+     - high
+     - Droop and ripple benches hold 1.32 V for 10 ms first; M10 bleeds C1
+       at hot, fast corners.
+     - Benches droop and ripple at every corner (they print bo_max and
+       cap_vdd).
+     - droop 0.9959, bo_max 7 mV; ripple 0.9979, bo_max 4 mV (tt,
+       extracted); every corner: sign-off run.
+   * - R5
+     - The cap_vdd floor at ss, 0 C was too low for M5 to fire.
+     - high
+     - M4 at 0.15/10 um; the floor checked at ss.
+     - Bench brownout prints cap_vdd before the fall and bo_level.
+     - ss: cap_vdd 0.893 V, assertion 0.224 V on the 1 us fall (bench
+       brownout, ss, schematic with wire loads); sign-off run.
+   * - R6
+     - The brown-out ceiling was unbudgeted: bo could hold the recovery's
+       release up to 1.02 V at ff, 70 C.
+     - medium
+     - bo_off printed; the recovery rows and stress_recovery.
+     - Benches brownout and stress (bo_off, rearm).
+     - bo_off at most 0.52 V (bench brownout, seven corners, schematic
+       with wire loads); recovery rows: sign-off run.
+   * - R7
+     - An aborted simulation could still give a passing figure.
+     - high
+     - One raw file an analysis; plot count, vectors, NaN, stop time and
+       windows checked.
+     - Test cases raw_*, post_brownout_*, test_post_real_truncation.
+     - All pass (make test).
+   * - R8
+     - The release figure took its stretch from the waveform and a first
+       crossing.
+     - high
+     - Windows from the schedule; a fall after release leaves no value.
+     - Test cases release_never_asserted_dip, release_then_dip,
+       release_then_drop, release_false_then_real.
+     - All pass (make test).
+   * - R9
+     - The detector is blind until C1 has charged.
+     - medium
+     - A project bench early_brownout (stretch rows).
+     - early_brownout_assert and early_brownout_rearm at every corner.
+     - tt: asserts at 0.100 V, the fall's bottom (bench early_brownout, tt,
+       extracted); every corner: sign-off run.
+   * - R10
+     - The simulation budget did not add up.
+     - medium
+     - Mismatch samples of about 6 s; one thread a run.
+     - CPU seconds of each bench at tt on the extracted netlist (README).
+     - Every bench within its budget at tt (README, "CPU time").
+   * - R11
+     - The release budget's arithmetic left 25 mV.
+     - medium
+     - Release centred at 0.82 V at tt.
+     - Bench ramp_1ms at tt, nominal and 100 samples.
+     - 0.8158 V nominal (ramp_1ms, tt, extracted); mismatch: sign-off run.
+   * - R12
+     - The latch's set was a race: tt sample 4 and ss sample 95 released,
+       fell back and released again.
+     - high
+     - The set path of the delay chain is slow (M2 open about 15 ns after
+       INV3 trips), and det_en comes from pl3, so M1 turns off only after
+       M2 has closed.
+     - ramp_1ms prints set_margin_mv in every sample; 100 samples at tt in
+       CI, and at ss, ff, ss_rbcs, ff_rwcs by make mismatch-corners.
+     - Every tt sample releases once (sign-off run); the corners' counts
+       and least margins in the README ("Mismatch at the corners").
+   * - R13
+     - The trip was a slow slide, and the integrator stalled on it ("timestep
+       too small ... node vdd").
+     - high
+     - Wire loads and CV; every bench runs with reltol 1e-3, trtol 1 and
+       chgtol 1e-17 C (chgtol's default hid the small nodes from the step
+       control).
+     - ramp_1ms prints edge_ns; every run of the sign-off must end.
+     - det_out's edge 24.8 ns at tt, 40.9 ns at ss (ramp_1ms, extracted);
+       the runs that stop: README ("Mismatch at the corners").
+   * - R14
+     - The schematic had no wire loads: the vdd pin was 10 ohm into a few
+       fF.
+     - high
+     - Estimated wire loads on every net until each block was drawn; CV.
+     - The sign-off on the schematic with wire loads, then on the extracted
+       layout.
+     - Every block is drawn and its estimates are gone; the extracted
+       figures against the estimates are in the design notes.
+   * - R15
+     - Two planted faults of the first plan (BOD well on vdd in the
+       schematic, C2 removed) are tolerated by the design.
+     - low
+     - Both dropped from the plan and the pending list; the layout fault
+       cap_vdd_well_on_vdd replaces the first.
+     - Fault cap_vdd_well_on_vdd in perrail_reset_layout.toml (LVS of
+       por_bod must fail).
+     - Caught: signoff run --only faults on the layout configuration.
+   * - R16
+     - Once drawn, a fault patched into the schematic alone reaches nothing.
+     - high
+     - bo_tied_low patches spice/perrail_reset.sp and
+       layout/perrail_reset.tcl alike, with build = "make gds".
+     - signoff's faults check on the main configuration.
+     - Sign-off run.
+   * - R17
+     - The release rides on rhigh's absolute value: ss MOS with bcs
+       passives released at 1.000 V, ff MOS with wcs at 0.654 V.
+     - high
+     - Not fixed. Three attempts (a diode in the string, a weak M1 with a
+       diode, rhigh under INV1's NMOS) each cut the rhigh dependence and
+       widened the MOS spread more (design notes). The two crossings are
+       corners of the project, so every row is held there.
+     - ss_rbcs and ff_rwcs in signoff/perrail_reset.toml; make
+       mismatch-corners.
+     - Open, on the pending list with its figures: ss_rbcs 0.9987 V,
+       ff_rwcs 0.6538 V (ramp_1ms, schematic with wire loads); extracted:
+       sign-off run.
+   * - R18
+     - A shift of a millivolt or two read as a figure without its unit.
+     - low
+     - ramps lists shift_mv in as_printed.
+     - Bench ramps at every corner.
+     - Sign-off run.
+   * - R19
+     - C1 could not be drawn as one 80 um cap_cmim.
+     - high
+     - C1 as nine 26.7 um units, each its own instance.
+     - DRC and LVS of por_bod and of the top.
+     - Pass (signoff run --only drc,lvs, layout configuration).
+   * - R20
+     - The main configuration could not list the drawn top alone.
+     - medium
+     - Both configurations list all five cells, each with its layout.
+     - signoff/perrail_reset.toml, signoff/perrail_reset_layout.toml.
+     - The benches run on the whole extracted top (ramp_1ms, tt: the flat
+       names xdut.xlat_pl3 in its raw file).
+   * - R21
+     - Extraction gives vdd no well capacitance.
+     - high
+     - CV, a 200 fF cap_cmim from vdd to vss in the top, drawn.
+     - LVS of the top; the mismatch runs and ripple at ff on the extracted
+       block.
+     - Drawn and matched; runs: sign-off run and README.
+   * - R22
+     - stress_recovery at ss_rbcs, 70 C: the lowest rhigh reaches about
+       1.05 V.
+     - high
+     - Not fixed (see R17).
+     - stress_recovery at ss_rbcs in the sign-off.
+     - Missed: 1.0804 V (bench stress, ss_rbcs, schematic with wire
+       loads); pending with its figure.
+   * - R23
+     - A 50 ns det_out edge cannot give 0.15 V of set margin if M2 closes
+       3 to 5 ns after INV3 trips.
+     - medium
+     - M2 held open about 15 ns after INV3 trips (the slow set path).
+     - set_margin_mv in ramp_1ms.
+     - 221 mV at tt, 180 mV at ss, 281 mV at ff (ramp_1ms, extracted).
+   * - Second review, case 1
+     - The mismatch bench stopped just after release and could not see a
+       later re-assertion.
+     - high
+     - ramp_1ms runs the whole 1 ms ramp and 20 us after it.
+     - Test case release_then_drop.
+     - Fixed; passes (make test).
