@@ -12,6 +12,7 @@ set gcd  [dev cap_cmim w 2.6 l 2.6]
 set gi2n [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0]
 set gi2p [dev sg13_lv_pmos w 0.3 l 1 nf 1 topc 0 viagate 0 viasrc 0]
 set gc3  [dev cap_cmim w 3 l 3]
+set gmh  [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0]
 
 start por_detector
 set W 35.5; set H 29.3
@@ -133,6 +134,17 @@ via 28.9 10.5 2 6
 via 23.8 14 2 5
 via 24.5 4.6 1 5
 r metal1 24.2 1 24.8 4.9
+
+# MH below R1's last bottom link: D up to r1g (that link), S along Metal2 to
+# d1's riser (extended down), gate on a Metal3 jumper to det_out's riser
+place $gmh xmh 19.0 2.4
+r metal2 18.645 2.4 18.845 4.33
+r metal2 19.155 1.6 23.7 1.9
+r metal2 23.5 1.6 23.7 13.7
+r metal1 18.87 2.945 20.2 3.105
+via 20.2 3.2 1 3
+r metal3 19.9 3.0 28.845 3.4
+via 28.545 3.2 2 3
 
 # rails, with the substrate tie under vss and the n-well ties under vdd
 r metal1 0 0 $W 1

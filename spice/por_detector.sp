@@ -74,4 +74,11 @@ xco det_out vss cap_cmim w=3u l=3u
 * kick decays in about 10 ns (d1's Thevenin 300 kohm), after the latch has
 * set (3 to 5 ns). No DC effect on the release threshold.
 xcf det_out d1 cap_cmim w=3u l=3u
+* MH: NMOS across R1h (r1g to d1), gate det_out. Once det_out rises it
+* shorts one of R1's eight units and lifts d1 by about 10 mV more: positive
+* feedback that makes the trip one decisive edge (design review R13). Without
+* it, ff mismatch sample 45 (ramp_1ms, extracted) released, fell back and
+* released again. Before the trip det_out is low and MH is off, so the
+* release threshold does not move; 1/0.13 um, strong against one 59 kohm unit.
+xmh r1g det_out d1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends por_detector
