@@ -304,3 +304,48 @@ por_bod's cap_vdd gets 42.6 fF from its TopMetal1 bridges, beside 9.7 pF.
 On the whole extracted top at tt the release moved from 0.8165 V (schematic
 with wire loads) to 0.8158 V (ramp_1ms, tt) and the set margin from 232 to
 221 mV.
+
+**A false partial set at ff.** make mismatch-corners, ff, sample 45
+(ramp_1ms, extracted): por_out_b rose at 0.828 V, fell back and rose again
+50 ns later, so the sample had no value. In one 11 ns step, with det_out
+still at 0.04 V and sliding up, pl4 jumped to 0.32 V and pl5 fell to 0.44 V,
+then the latch fell back; det_out's real edge came after. Cause: the trip's
+slow slide (R13) with only CF's decaying kick and no DC hysteresis: the
+detector alone, det_en held low, let det_out fall back 80 to 250 ns after
+rising (a helper's run on the first cut). Fix: MH, an NMOS across R1's last
+unit gated by det_out, so a rising det_out lifts d1 further; sample 45 then
+releases once at 0.8262 V (the same run by hand with MH added to the
+extracted netlist), and the block's release at tt, ss and ff moved by less
+than 1 mV (ramp_1ms, extracted).
+
+**Release diagnostics read inside one step.** ss mismatch sample 36
+(ramp_1ms, extracted) printed a set margin of 0.3 mV: one 24 ns step held
+the whole set, so both crossings were interpolated inside it. Fix: a
+diagnostic crossing counts only where the step that holds it is at most
+2 ns or a quarter of the interval read; otherwise "no value".
+
+## The corner crossings, run once (outside CI)
+
+Each block's shortest bench at the crossings that the seven corners leave
+out, `signoff sim signoff/perrail_reset.toml BENCH --corner C --at ...`, on
+the schematic with wire loads (the detector as first cut, without MH; the
+latch as in "The latch's set was a race"). ramp_1ms covers the detector and
+the latch, early_brownout the brown-out detector and the buffer (assertion
+20 us after release, recovery), idle the leakage of all four.
+
+| crossing | ramp_1ms vrel (V) | edge (ns) | set margin (mV) | early_brownout assert / rearm (V) | idle (nA) |
+|---|---|---|---|---|---|
+| ss, 70 C, 1.08 V | 0.8814 | 25.3 | 261 | 0.100 / 0.8957 | 1.19 |
+| ff, 0 C, 1.32 V | 0.7858 | 9.8 | 546 | 0.308 / 0.7956 | 6.68 |
+| ff, 70 C, 1.08 V | 0.8247 | 15.1 | 288 | 0.170 / 0.8296 | 26.7 |
+| ss, 0 C, 1.32 V | 0.8347 | 38.0 | 191 | 0.100 / 0.8620 | 1.09 |
+| ss_rbcs, 70 C (1.2 V; idle also 1.32 V) | 1.0720 | 13.2 | 380 | 0.100 / **1.0773** | 1.41; 1.73 |
+
+Every block works at every crossing. What misses: at ss_rbcs, 70 C the
+release is 1.07 V, over 1.02 V (the rhigh dependence, R17 and R22); the
+project already holds it there through stress_recovery (stress runs at
+1.32 V and 70 C at every corner), which is on the pending list. A helper's
+run of the first cut at ff_rwcs, 0 C (ramp_1ms, schematic, first latch)
+gave 0.6348 V, under 0.65 V: on the pending list too. The idle current at
+ff, 70 C, 1.08 V (26.7 nA) is no row's case: idle_current is at tt, 1.2 V,
+27 C only, and the hot stretch row at ff, 1.32 V, 70 C allows 200 nA.
