@@ -7,6 +7,8 @@
 #   make cases                      regenerate tests/cases/*.json from make_cases.py
 #   make gds                        the layout: each block's Magic script (layout/*.tcl) to
 #                                   build/gds/CELL.gds, with the rhigh layers added
+#   make gds-rules                  the layout's own rule figures (LU.b, wide-line spacing)
+#                                   on every GDS; fails on a rule not met or a GDS not read
 #   make mismatch-corners           100 mismatch samples of ramp_1ms at ss, ff, ss_rbcs and
 #                                   ff_rwcs (outside CI), one summary row a corner
 PYTHON ?= python3
@@ -16,7 +18,7 @@ BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
 
-.PHONY: test signoff sim cases deps lock mismatch-corners gds
+.PHONY: test signoff sim cases deps lock mismatch-corners gds gds-rules
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -72,3 +74,8 @@ build/gds/%.gds: layout/%.tcl layout/magic_common.tcl tools/gds_fix.py
 	$(PYTHON_EXE) tools/gds_fix.py $@
 
 build/gds/perrail_reset.gds: $(LEAVES:%=build/gds/%.gds)
+
+gds-rules: gds
+	status=0; for c in $(LEAVES) $(TOP); do \
+	  echo "--- $$c"; $(PYTHON_EXE) tools/gds_rules.py build/gds/$$c.gds $$c || status=1; \
+	done; exit $$status
