@@ -2,7 +2,7 @@
 #   make test                       install the Python packages, run the tests
 #   make signoff                    make gds, then the whole sign-off of both configurations
 #                                   (signoff run), then the pending list
-#   make sim BENCH=ramps CORNER=tt  one bench at one corner, on the schematic
+#   make sim BENCH=ramps CORNER=tt  one bench at one corner, on the extracted top (runs make gds)
 #                                   (SAMPLES=0 runs a mismatch bench's nominal only)
 #   make cases                      regenerate tests/cases/*.json from make_cases.py
 #   make gds                        the layout: each block's Magic script (layout/*.tcl) to
@@ -38,7 +38,7 @@ signoff: lock gds
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; \
 	exit $$status
 
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 cases:
@@ -48,7 +48,7 @@ MISMATCH_CORNERS ?= ss ff ss_rbcs ff_rwcs
 
 # Each corner's run empties the bench's run folder, so each is summarised
 # right after it; the table is left in build/mismatch_corners.md.
-mismatch-corners:
+mismatch-corners: gds
 	mkdir -p build
 	$(PYTHON) tools/mismatch_corners.py --header > build/mismatch_corners.md
 	for c in $(MISMATCH_CORNERS); do \

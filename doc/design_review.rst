@@ -32,16 +32,17 @@ are named with their bench, corner and netlist.
        (design notes, "INV1's trip and the slope difference"); benches
        ramps and ramp_1ms.
      - Slope difference 0.44 (sf) to 0.71 (fs), detector alone, DC, first
-       cut (the detector is unchanged). Release at every corner: sign-off
-       run.
+       cut (the detector has gained only MH, which acts after the trip).
+       Release 0.8328 V at tt on the 10 us ramp; 0.6554 to 1.0099 V over
+       seven corners and both ramps (sign-off run).
    * - R2
      - The NMOS keeper M3 holds pl4 at VDD - Vgs3, so INV3 conducts tens of
        nA after release.
      - high
      - PMOS keeper M3P (gate pl5) beside M3 pulls pl4 to VDD.
      - Bench idle at tt (idle_current) and ff (idle_current_hot).
-     - idle 2.12 nA at tt, 27 C, 1.2 V (bench idle, tt, extracted); ff:
-       sign-off run.
+     - idle 2.12 nA at tt, 27 C, 1.2 V; 34.7 nA at ff, 70 C, 1.32 V
+       (sign-off run; limits 20 and 200 nA).
    * - R3
      - The brown-out rows passed with bo tied to vss: the latch returned to
        reset on the recovery by itself.
@@ -51,8 +52,8 @@ are named with their bench, corner and netlist.
      - Test cases assert_*; fault bo_tied_low (schematic and top layout
        script, build make gds) must fail brownout_1us.
      - With the fault, brownout_1us has no value at tt (bench brownout,
-       tt, extracted, patched copy, by hand); signoff's faults check:
-       sign-off run.
+       tt, extracted, patched copy, by hand); signoff's faults check
+       passes: the fault is caught (sign-off run).
    * - R4
      - C1 keeps the highest rail, so a droop after 10 ms at 1.32 V could
        fire the detector at ff and fs, 70 C.
@@ -62,14 +63,16 @@ are named with their bench, corner and netlist.
      - Benches droop and ripple at every corner (they print bo_max and
        cap_vdd).
      - droop 0.9959, bo_max 7 mV; ripple 0.9979, bo_max 4 mV (tt,
-       extracted); every corner: sign-off run.
+       extracted); worst over seven corners: droop 0.995 (ss), ripple
+       0.9976 (fs) (sign-off run).
    * - R5
      - The cap_vdd floor at ss, 0 C was too low for M5 to fire.
      - high
      - M4 at 0.15/10 um; the floor checked at ss.
      - Bench brownout prints cap_vdd before the fall and bo_level.
      - ss: cap_vdd 0.893 V, assertion 0.224 V on the 1 us fall (bench
-       brownout, ss, schematic with wire loads); sign-off run.
+       brownout, ss, schematic with wire loads); extracted, worst over
+       seven corners 0.2006 V at ss (sign-off run).
    * - R6
      - The brown-out ceiling was unbudgeted: bo could hold the recovery's
        release up to 1.02 V at ff, 70 C.
@@ -77,7 +80,8 @@ are named with their bench, corner and netlist.
      - bo_off printed; the recovery rows and stress_recovery.
      - Benches brownout and stress (bo_off, rearm).
      - bo_off at most 0.52 V (bench brownout, seven corners, schematic
-       with wire loads); recovery rows: sign-off run.
+       with wire loads); recovery rows met at every corner, worst 1.0101 V
+       at ss_rbcs (sign-off run).
    * - R7
      - An aborted simulation could still give a passing figure.
      - high
@@ -98,8 +102,9 @@ are named with their bench, corner and netlist.
      - medium
      - A project bench early_brownout (stretch rows).
      - early_brownout_assert and early_brownout_rearm at every corner.
-     - tt: asserts at 0.100 V, the fall's bottom (bench early_brownout, tt,
-       extracted); every corner: sign-off run.
+     - Asserts at 0.100 V, the fall's bottom, at tt and ss; up to 0.277 V
+       elsewhere; recovery met at every corner, worst 1.0088 V at ss_rbcs
+       (sign-off run, stretch rows).
    * - R10
      - The simulation budget did not add up.
      - medium
@@ -111,7 +116,9 @@ are named with their bench, corner and netlist.
      - medium
      - Release centred at 0.82 V at tt.
      - Bench ramp_1ms at tt, nominal and 100 samples.
-     - 0.8158 V nominal (ramp_1ms, tt, extracted); mismatch: sign-off run.
+     - 0.8170 V nominal (ramp_1ms, tt, extracted, the layout
+       configuration); 100 samples: mean 0.8123 V, 3 sigma 26.0 mV
+       (sign-off run).
    * - R12
      - The latch's set was a race: tt sample 4 and ss sample 95 released,
        fell back and released again.
@@ -121,8 +128,10 @@ are named with their bench, corner and netlist.
        M2 has closed.
      - ramp_1ms prints set_margin_mv in every sample; 100 samples at tt in
        CI, and at ss, ff, ss_rbcs, ff_rwcs by make mismatch-corners.
-     - Every tt sample releases once (sign-off run); the corners' counts
-       and least margins in the README ("Mismatch at the corners").
+     - 100 of 100 tt samples release once, least set margin 190 mV where
+       resolved (sign-off run); ss, ss_rbcs, ff_rwcs 100 of 100, ff 99 of
+       100 (sample 25 stops), least margin 149 mV (README, "Mismatch at
+       the corners").
    * - R13
      - The trip was a slow slide, and the integrator stalled on it ("timestep
        too small ... node vdd").
@@ -131,8 +140,9 @@ are named with their bench, corner and netlist.
        chgtol 1e-17 C (chgtol's default hid the small nodes from the step
        control).
      - ramp_1ms prints edge_ns; every run of the sign-off must end.
-     - det_out's edge 24.8 ns at tt, 40.9 ns at ss (ramp_1ms, extracted);
-       the runs that stop: README ("Mismatch at the corners").
+     - det_out's edge 40.7 ns at ss, 16.4 ns at ff (ramp_1ms, extracted);
+       no run of the sign-off stops; one mismatch sample of 500 outside CI
+       does (ff sample 25, pending).
    * - R14
      - The schematic had no wire loads: the vdd pin was 10 ohm into a few
        fF.
@@ -150,14 +160,14 @@ are named with their bench, corner and netlist.
        cap_vdd_well_on_vdd replaces the first.
      - Fault cap_vdd_well_on_vdd in perrail_reset_layout.toml (LVS of
        por_bod must fail).
-     - Caught: signoff run --only faults on the layout configuration.
+     - Caught (sign-off run of the layout configuration).
    * - R16
      - Once drawn, a fault patched into the schematic alone reaches nothing.
      - high
      - bo_tied_low patches spice/perrail_reset.sp and
        layout/perrail_reset.tcl alike, with build = "make gds".
      - signoff's faults check on the main configuration.
-     - Sign-off run.
+     - Caught (sign-off run, faults check).
    * - R17
      - The release rides on rhigh's absolute value: ss MOS with bcs
        passives released at 1.000 V, ff MOS with wcs at 0.654 V.
@@ -168,15 +178,15 @@ are named with their bench, corner and netlist.
        corners of the project, so every row is held there.
      - ss_rbcs and ff_rwcs in signoff/perrail_reset.toml; make
        mismatch-corners.
-     - Open, on the pending list with its figures: ss_rbcs 0.9987 V,
-       ff_rwcs 0.6538 V (ramp_1ms, schematic with wire loads); extracted:
-       sign-off run.
+     - Open, on the pending list: ss_rbcs 1.0099 V on the 10 us ramp,
+       ff_rwcs 0.6554 V on the 25 ms ramp, both inside the limits with
+       less than the plan's 40 mV (sign-off run).
    * - R18
      - A shift of a millivolt or two read as a figure without its unit.
      - low
      - ramps lists shift_mv in as_printed.
      - Bench ramps at every corner.
-     - Sign-off run.
+     - Printed and judged at every corner, 4.7 to 25.1 mV (sign-off run).
    * - R19
      - C1 could not be drawn as one 80 um cap_cmim.
      - high
@@ -196,22 +206,24 @@ are named with their bench, corner and netlist.
      - CV, a 200 fF cap_cmim from vdd to vss in the top, drawn.
      - LVS of the top; the mismatch runs and ripple at ff on the extracted
        block.
-     - Drawn and matched; runs: sign-off run and README.
+     - Drawn and matched; the 100 tt samples and ripple at ff run to the
+       end on the extracted block (sign-off run).
    * - R22
      - stress_recovery at ss_rbcs, 70 C: the lowest rhigh reaches about
        1.05 V.
      - high
      - Not fixed (see R17).
      - stress_recovery at ss_rbcs in the sign-off.
-     - Missed: 1.0804 V (bench stress, ss_rbcs, schematic with wire
-       loads); pending with its figure.
+     - Missed: 1.0800 V (sign-off run, extracted); pending with its
+       figure.
    * - R23
      - A 50 ns det_out edge cannot give 0.15 V of set margin if M2 closes
        3 to 5 ns after INV3 trips.
      - medium
      - M2 held open about 15 ns after INV3 trips (the slow set path).
      - set_margin_mv in ramp_1ms.
-     - 221 mV at tt, 180 mV at ss, 281 mV at ff (ramp_1ms, extracted).
+     - 180 mV at ss, 280 mV at ff (ramp_1ms, extracted, the layout
+       configuration); at tt not resolved by the simulator in that run.
    * - Second review, case 1
      - The mismatch bench stopped just after release and could not see a
        later re-assertion.

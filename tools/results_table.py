@@ -98,8 +98,24 @@ def from_logs(row):
     return got, len(runs)
 
 
-print("| row | limit | value at tt | worst (where) | status (signoff) |")
-print("|---|---|---|---|---|")
+def netlist(row):
+    """The netlist a row's runs simulated, from the head of their cells.spice.
+
+    signoff writes the block's cells into each run's cells.spice, opening with
+    "* perrail_reset, extracted by Magic" where the drawn top was simulated;
+    its own table and values.csv call every figure of the main configuration
+    "schematic" (signoff/pending, tool_netlist_label)."""
+    bench = row["figure"].split(".")[0]
+    heads = set()
+    for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice")):
+        with open(path) as fh:
+            text = fh.read(2000)
+        heads.add("extracted" if "perrail_reset, extracted by Magic" in text else "schematic")
+    return " and ".join(sorted(heads)) if heads else "-"
+
+
+print("| row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |")
+print("|---|---|---|---|---|---|")
 for row in ROWS:
     name = row["name"]
     kind = " (stretch)" if row.get("stretch") else ""
@@ -114,8 +130,9 @@ for row in ROWS:
         worst = min(got, key=lambda wv: margin(row, wv[1])) if got else None
         if got:
             worst = ("%s; %d of %d runs printed it" % (worst[0], len(got), n_runs), worst[1])
-    print("| %s%s | %s | %s | %s | %s |" % (
+    print("| %s%s | %s | %s | %s | %s | %s |" % (
         name, kind, limit(row).strip(),
-        (tt[0] if isinstance(tt[0], str) else "%.4g" % tt[0]) if tt and tt[0] else "-",
-        "%.4g (%s)" % (worst[1], worst[0]) if worst else "-",
+        (tt[0] if isinstance(tt[0], str) else "%.5g" % tt[0]) if tt and tt[0] else "-",
+        "%.5g (%s)" % (worst[1], worst[0]) if worst else "-",
+        netlist(row) if "." in row["figure"] else "-",
         status.get(row.get("about", ""), "not in the run's table")))

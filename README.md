@@ -11,9 +11,11 @@ and returns the latch, and por_out_b, to reset when the rail falls well
 below the level stored on C1. The requirement is "perrail_reset
 specification"; the plan is "perrail_reset architecture".
 
-Status: first cut, schematic only. Every row below runs on the hand-written
-SPICE netlist; the block is not drawn, extracted or modelled yet, and the
-sign-off is not passed (see "Sign-off" and `signoff/pending`).
+Status: second stage. The whole block is drawn in Magic by the scripts in
+`layout/`, passes DRC and LVS cell by cell, and every row runs on its
+extracted netlist. Not signed off: the sign-off ends SIGNOFF OPEN, with
+what is missed or not built on `signoff/pending` (the release at the
+passive crossing ss_rbcs, and the model of the third stage).
 
 ## Block diagram
 
@@ -22,28 +24,28 @@ sign-off is not passed (see "Sign-off" and `signoff/pending`).
        │                      │                          │                  │
   ┌────┴───────────┐ det_out ┌┴──────────────────┐ latch_out ┌──────────────┴┐
   │ por_detector   ├────────►│    por_latch      ├──────────►│  por_buffer   ├─► por_out_b
-  │ M1 R1 R2       │         │ M2 C2 M3 M3P INV3 │           │ INV10..INV13  │
-  │ INV1 INV2      │         │ INV4/INV5 C0      │           │ CB, MB (bo)   │
-  │ CD CO CF       │         │ INV6..8 M7 M8 M9  │           └──┬─────────▲──┘
-  └────▲───────────┘         └────▲───────▲──────┘              │ det_en  │ bo
-       │                        bo│       │cap_vdd              │         │
-       │                     ┌────┴───────┴──────┐              │         │
-       │                     │      por_bod      ├──────────────┼─────────┘
-       │                     │ M4 C1 M5 M6 M10   │ bo           │
-       │                     └───────────────────┘              │
-       └────────────────────────────────────────────────────────┘
-                            det_en (high: M1 off, detector dead)
+  │ M1 R1 R2 MH    │         │ M2 C2 M3 M3P INV3 │           │ INV12 INV13   │
+  │ INV1 INV2      │ det_en  │ INV4/INV5 C0      │           │ CB, MB (bo)   │
+  │ CD CO CF       │◄────────┤ INV6..INV10 C6 C7 │           └────────▲──────┘
+  └────────────────┘         │ M7 M8 M9          │                    │ bo
+                             └────▲───────▲──────┘                    │
+                                bo│       │cap_vdd                    │
+                             ┌────┴───────┴──────┐                    │
+                             │      por_bod      ├────────────────────┘
+                             │ M4 C1 M5 M6 M10   │ bo
+                             └───────────────────┘
+      CV: 200 fF cap_cmim from vdd to vss in the top (the rail's own capacitance)
 ```
 
 Power-up: C0 and CB hold the latch and the output in reset while the rail
 rises. M1 (gate det_en, low) lets R1 and R2 set d1; when d1 crosses INV1's
-trip, det_out rises (CF makes it one clean edge), M2 passes it to pl4, the
-latch sets, pl3 closes M2, and the buffer raises det_en, which turns M1 off:
-from then on the divider and INV1 carry no current, and por_out_b is
-released. C1 charges through M4 toward VDD - |Vtp|. When the rail falls
-well below cap_vdd, M5 raises bo against M6 (four NMOS gated by vdd); M7,
-M8 and M9 return the latch to reset, and MB pulls por_out_b low at once.
-The next rise releases at the normal threshold.
+trip, det_out rises (CF and MH make it one edge), M2 passes it to pl4, the
+latch sets, and only then does the delay chain close M2 (pl3) and, two
+gates later, raise det_en, which turns M1 off: from then on the divider
+and INV1 carry no current, and por_out_b is released. C1 charges through
+M4 toward VDD - |Vtp|. When the rail falls well below cap_vdd, M5 raises bo
+against M6; M7, M8 and M9 return the latch to reset, and MB pulls
+por_out_b low at once. The next rise releases at the normal threshold.
 
 Ports of the hard block: `perrail_reset vdd vss por_out_b`
 (`spice/perrail_reset.sp`). Load por_out_b with standard-cell inputs (the
@@ -51,118 +53,191 @@ benches use four sg13g2_inv_4).
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run
-signoff/perrail_reset.toml` (the benches of `benches/` at the five corners
-of the specification, section 2), on the **schematic** netlist; none is from
-extracted layout or from the model, which do not exist yet. The table is
-printed by `tools/results_table.py` from that run's `spec/values.csv` and
-`spec/table.md` (the status column is signoff's); where a row has no value
-because some of its runs stopped, the script reads the figure from the runs
-that finished (their `post.log`) and says how many did. "worst" is the value
-nearest a limit and where it was found. Rows marked stretch gate nothing.
+Every figure in this table is from one whole sign-off run, `make signoff`
+as CI runs it (`.ci/run` on a clean clone of the commit before this
+README's), at the seven corners of signoff/perrail_reset.toml: the five of
+"perrail_reset specification", section 2, and the project's two passive
+crossings ss_rbcs (ss MOS, 1.08 V, 0 C, rhigh and cap_cmim at bcs) and
+ff_rwcs (ff MOS, 1.32 V, 70 C, wcs). Every bench ran on the **extracted**
+netlist of the whole drawn top (Magic, capacitance only); the column
+"netlist simulated" is read from each run's cells.spice, because signoff's
+own table calls every figure of this configuration "on the schematic"
+(a `tool:` row on the pending list). The table is printed by
+`tools/results_table.py` from that run's spec/values.csv and spec/table.md.
+"worst" is the value nearest a limit and where it was found. Rows marked
+stretch gate nothing. release_mismatch is the 100 fixed-seed samples at tt.
 
-| row | limit | value at tt | worst (where) | status (signoff) |
-|---|---|---|---|---|
-| release_10us | 0.65 to 1.02 V | 0.8288 | 0.856 (ss) | met on the schematic |
-| release_25ms | 0.65 to 1.02 V | 0.8183 | 0.8183 (tt) | met on the schematic |
-| ramp_shift | at most 50 mV | 10.46 | 20.01 (ss) | met on the schematic |
-| release_mismatch | 0.65 to 1.02 V | 98 of 100 samples: mean 0.8132, 3 sigma 0.0217 (0.7914 to 0.8349) | - | not measured |
-| brownout_1us | at least 0.1 V | 0.3818 | 0.3051 (ss vdd=1.2) | met on the schematic |
-| brownout_1ms | at least 0.1 V | 0.3539 | 0.2341 (ff vdd=1.2) | met on the schematic |
-| recovery_1us | 0.65 to 1.02 V | 0.8285 | 0.8566 (ss vdd=1.2) | met on the schematic |
-| recovery_1ms | 0.65 to 1.02 V | 0.8285 | 0.8566 (ss vdd=1.2) | met on the schematic |
-| droop | at least 0.8 | 0.996 | 0.9952 (ss vdd=1.08) | met on the schematic |
-| ripple | at least 0.8 | 0.9979 | 0.9976 (fs vdd 1.08; 4 of 5 runs printed it) | not measured |
-| stress_brownout | at least 0.1 V | 0.4152 | 0.3598 (fs temp=70 vdd=1.32) | met on the schematic |
-| idle_current | at most 20 nA | 1.753 | 1.753 (tt temp=27 vdd=1.2) | met on the schematic |
-| model_agreement | at most 30 mV | - | - | not measured |
-| idle_current_hot (stretch) | at most 200 nA | - | 32.41 (ff temp=70 vdd=1.32) | met on the schematic (stretch) |
-| brownout_25ms (stretch) | at least 0.25 V | - | 0.3156 (sf vdd 1.2; 2 of 5 runs printed it) | not measured (stretch) |
-| stress_recovery | 0.65 to 1.02 V | 0.8503 | 0.8984 (ss temp=70 vdd=1.32) | met on the schematic |
-| early_brownout_assert (stretch) | at least 0.1 V | 0.1978 | 0.1 (ss) | met on the schematic (stretch) |
-| early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8285 | 0.856 (ss) | met on the schematic (stretch) |
-| brownout_1us_108 (stretch) | at least 0.1 V | 0.3208 | 0.1975 (ss vdd=1.08) | met on the schematic (stretch) |
+| row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |
+|---|---|---|---|---|---|
+| release_10us | 0.65 to 1.02 V | 0.8328 | 1.0099 (ss_rbcs) | extracted | met on the schematic |
+| release_25ms | 0.65 to 1.02 V | 0.8183 | 0.6554 (ff_rwcs) | extracted | met on the schematic |
+| ramp_shift | at most 50 mV | 14.55 | 25.1 (ss) | extracted | met on the schematic |
+| release_mismatch | 0.65 to 1.02 V | 100 of 100 samples: mean 0.8123, 3 sigma 0.0262 (0.7861 to 0.8385) | 0.78613 (tt, 3sigma of 100 samples) | extracted | met on the schematic |
+| brownout_1us | at least 0.1 V | 0.3192 | 0.2006 (ss vdd=1.2) | extracted | met on the schematic |
+| brownout_1ms | at least 0.1 V | 0.3516 | 0.233 (ff vdd=1.2) | extracted | met on the schematic |
+| recovery_1us | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
+| recovery_1ms | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
+| droop | at least 0.8 | 0.9959 | 0.995 (ss vdd=1.08) | extracted | met on the schematic |
+| ripple | at least 0.8 | 0.9979 | 0.9976 (fs vdd=1.08) | extracted | met on the schematic |
+| stress_brownout | at least 0.1 V | 0.3724 | 0.317 (fs temp=70 vdd=1.32) | extracted | met on the schematic |
+| idle_current | at most 20 nA | 2.121 | 2.121 (tt temp=27 vdd=1.2) | extracted | met on the schematic |
+| model_agreement | at most 30 mV | - | - | - | not measured |
+| idle_current_hot (stretch) | at most 200 nA | - | 34.703 (ff temp=70 vdd=1.32) | extracted | met on the schematic (stretch) |
+| brownout_25ms (stretch) | at least 0.25 V | - | 0.3086 (sf vdd 1.2; 3 of 7 runs printed it) | extracted | not measured (stretch) |
+| stress_recovery | 0.65 to 1.02 V | 0.8534 | 1.08 (ss_rbcs temp=70 vdd=1.32) | extracted | missed on the schematic |
+| early_brownout_assert (stretch) | at least 0.1 V | 0.1 | 0.1 (tt) | extracted | met on the schematic (stretch) |
+| early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8314 | 1.0088 (ss_rbcs) | extracted | met on the schematic (stretch) |
+| brownout_1us_108 (stretch) | at least 0.1 V | 0.243 | 0.1 (ss vdd=1.08) | extracted | met on the schematic (stretch) |
 
-Where the table has no value:
-- **release_mismatch** (ramp_1ms, tt, 100 fixed-seed samples): 2 samples stop
-  with ngspice "timestep too small" at release, so signoff gives the row no
-  value. The 98 samples that run give mean 0.8132 V, sigma 7.25 mV,
-  mean - 3 sigma 0.7914 V and mean + 3 sigma 0.8349 V (limit 0.65 to
-  1.02 V); nominal tt, 1 ms ramp: 0.817 V (`make sim BENCH=ramp_1ms SAMPLES=0`). Pending.
-- **ripple**: the ff run stops with "timestep too small" at the release on
-  its power-up ramp, before the ripple; tt, ss, sf and fs give 0.9976 to
-  0.9982. Pending.
-- **model_agreement**: no model yet. Pending.
-- **brownout_25ms** (stretch): on a 25 ms fall to 0.25 V reset asserts at ss
-  and sf only. Pending.
+Verdicts of that run: signoff/perrail_reset.toml (kind models, every row):
+**SIGNOFF OPEN**, 12 of its 14 binding rows met (the specification's 13 and the
+project's stress_recovery); open, both on
+`signoff/pending`: stress_recovery (1.0800 V at ss_rbcs, 1.32 V, 70 C, over
+1.02 V) and model_agreement (no model yet); planted fault bo_tied_low
+caught. signoff/perrail_reset_layout.toml (kind analog, the drawn block):
+**SIGNOFF PASS**: DRC and LVS of all five cells, release_1ms_drawn 0.8170 V
+(tt), 0.8348 V (ss), 0.8252 V (ff) on the extracted top, planted fault
+cap_vdd_well_on_vdd caught by LVS.
 
-Diagnostics of the same run (schematic): cap_vdd before the 1 us fall from
-1.2 V is 0.90 V (ss) to 1.02 V (ff); bo passes 0.35 V at VDD 0.32 to 0.46 V
-and clears on recovery at VDD 0.33 to 0.49 V; through the droop at 1.08 V
-after 10 ms at 1.32 V, cap_vdd is 1.03 to 1.14 V and bo stays below 4 mV at
-every corner (design review R4).
+What is short of the plan, with its figure, is on `signoff/pending`; the
+main items:
+- **The release rides on rhigh's absolute value** (design review R17, R22).
+  The five specification corners release within 0.83 to 0.86 V (10 us
+  ramp), but the passive crossings move it: ss_rbcs 1.0099 V (10 us ramp),
+  ff_rwcs 0.6554 V (25 ms ramp), and the stress recovery at ss_rbcs, 70 C,
+  1.32 V misses at 1.0800 V. Three recorded attempts (design notes) cut the
+  rhigh dependence but widened the MOS spread more; the row stays open.
+- **The 25 ms stretch fall** asserts at ss, sf and ss_rbcs only.
+- **ff mismatch sample 25 stops** with "timestep too small" (outside CI).
+
+## Mismatch at the corners (outside CI)
+
+`make mismatch-corners`: ramp_1ms, 100 fixed-seed samples at ss, ff,
+ss_rbcs and ff_rwcs, extracted netlist of the drawn top, summarised by
+`tools/mismatch_corners.py`; the tt row is the sign-off run's
+release_mismatch samples. "clean releases" counts samples with a release
+figure and no re-assertion; the set margin (pl4 when pl3 closes M2, less
+INV3's trip read where pl5 falls through VDD/2) and det_out's 10 % to 90 %
+edge are printed only where the simulator resolved the crossings.
+
+| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 100 | none | 0.8123 | 26.0 | 0.7863 to 0.8384 | 0.7910 (sample 21) | 0.8330 (sample 4) | 190 (88 printed) | 28.2 (88 printed) |
+| ss | 100 | 100 | none | 0.8313 | 24.4 | 0.8069 to 0.8557 | 0.8118 (sample 21) | 0.8514 (sample 4) | 149 (94 printed) | 48.0 (94 printed) |
+| ff | 100 | 99 | 25 (timestep too small) | 0.8204 | 32.0 | 0.7883 to 0.8524 | 0.7937 (sample 21) | 0.8445 (sample 4) | 248 (73 printed) | 18.2 (70 printed) |
+| ss_rbcs | 100 | 100 | none | 0.9945 | 28.4 | 0.9661 to 1.0229 | 0.9714 (sample 21) | 1.0182 (sample 4) | 247 (85 printed) | 18.3 (86 printed) |
+| ff_rwcs | 100 | 100 | none | 0.6502 | 26.0 | 0.6242 to 0.6763 | 0.6283 (sample 21) | 0.6698 (sample 4) | 155 (87 printed) | 36.2 (87 printed) |
+
+ff sample 25 stops with ngspice "timestep too small ... node vdd" at
+0.624 ms, at release; any change of the integrator's options runs it and
+stops another run (design notes). At ff_rwcs the mean minus 3 sigma,
+0.6242 V, is under 0.65 V: the same rhigh dependence; the specification's
+mismatch row is at tt only.
+
+## Layout
+
+![the drawn block](doc/layout.png)
+
+`doc/layout.png`: build/gds/perrail_reset.gds as `make gds` writes it,
+drawn by `tools/layout_png.py` (KLayout, the kit's layer colours). Core
+142.9 x 86.9 um, 12,375 um2 (budget 15,000 um2, aspect 1.64, budget 2:1);
+C1's 3 x 3 array of 26.7 um cap_cmim units is most of it, the detector
+(top left, the 24-unit rhigh row), the latch and the buffer with CV sit in
+a column on its left. Cell areas (signoff, pex): por_bod 8,246.8 um2,
+por_detector 1,040.2, por_latch 408.7, por_buffer 279.8. Each cell is drawn
+by its own Magic script in `layout/` from the kit's device generators;
+`layout/magic_common.tcl` holds the few Magic idioms they share.
+
+The layout's own rule figures, `make gds-rules` (`tools/gds_rules.py`,
+on the GDS of each cell; run in CI): largest distance from an N+ area
+outside a well to a substrate tie 6.16 um on the top (LU.b, 20 um);
+smallest spacing beside a wide line 0.300 um on Metal1 (M1.e 0.22 um),
+1.755 um on Metal2 (Mn.e 0.24 um), 0.600 um on Metal5 beside lines wider
+than 10 um (Mn.f 0.6 um: C1's plates); no Metal1 to Metal4 line wider than
+10 um. Every rule met. The kit's DRC deck does not check the spacing
+between two wide lines, which is why the script measures it.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff
-help`); the project does not write, wrap or test its checks. Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. Now it ends **SIGNOFF
-OPEN**: everything that fails is on `signoff/pending`, which CI prints; the
-block is not signed off. The locked limits are `signoff/perrail_reset.limits.toml`
-(`signoff lock` compares them with the lead's copy).
+help`); the project does not write, wrap or test its checks. Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off. Two
+configurations: `signoff/perrail_reset.toml` (kind models, every row of
+the specification and the project's own rows, at seven corners) ends
+**SIGNOFF OPEN**, so the block is not signed off; everything that fails is
+on `signoff/pending`, which CI prints. `signoff/perrail_reset_layout.toml`
+(kind analog: DRC, LVS, the drawn block's release row and the layout fault)
+ends **SIGNOFF PASS**. The locked limits are
+`signoff/perrail_reset.limits.toml` and
+`signoff/perrail_reset_layout.limits.toml` (`signoff lock` compares them
+with the lead's copies).
 
 ## Use
 
 Two commands do all the set-up and work on a fresh machine:
 
     make test       # installs the pinned Python packages and runs the tests (pytest)
-    make signoff    # signoff lock, the whole sign-off, then the pending list
+    make signoff    # signoff lock, make gds, both whole sign-offs, then the pending list
 
-and, while designing, one bench at one corner on the schematic:
+and, while designing:
 
-    make sim BENCH=brownout CORNER=tt
+    make gds                          # the layout: layout/*.tcl to build/gds/*.gds
+    make gds-rules                    # the layout's own rule figures
+    make sim BENCH=brownout CORNER=tt # one bench at one corner, on the extracted top
+    make mismatch-corners             # 100 samples at ss, ff, ss_rbcs, ff_rwcs (outside CI)
 
-CI (`.ci/run`) runs `make test`, then `make signoff`; SIGNOFF FAIL or ERROR
-fails it. The tools it needs are on the machine: ngspice 45 with the kit's
-OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, Python 3.11
-and make.
+CI (`.ci/run`) checks the tools, installs KLayout's Python module if the
+kit's Python lacks it, then runs `make test`, `make gds`, `make gds-rules`
+and `make signoff`; SIGNOFF FAIL or ERROR, a rule not met or a GDS not
+written fails it. The tools it needs are on the machine: ngspice 45 with
+the kit's OSDI models, Magic, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, `signoff`, Python 3.11 and make. The last CI run took 7
+minutes on 8 cores.
 
 ## CPU time
 
 CPU seconds of `signoff sim signoff/perrail_reset.toml BENCH --corner tt`
-(schematic, one ngspice thread a run, this machine), against the plan's
-budget for the extracted netlist ("perrail_reset architecture", section 3):
+on the extracted top (one ngspice thread a run, this machine), against the
+plan's budget ("perrail_reset architecture", section 3):
 
-| bench | CPU s at tt | runs in it | budget (extracted) |
+| bench | CPU s at tt | runs in it | budget |
 |---|---|---|---|
-| ramps | 13.8 | 10 us and 25 ms ramps | 180 |
+| ramps | 14.5 | 10 us and 25 ms ramps | 180 |
 | ramp_1ms | 5.5 (one sample) | 1 ms ramp; 100 samples in the sign-off | 15 a sample |
-| brownout | 78.2 | 1 us and 1 ms falls, at 1.2 V and at 1.08 V (two rows' `at`) | 90 |
-| brownout_slow | 23.4 | 25 ms fall | 120 |
-| stress | 22.2 | 10 ms at 1.32 V, 70 C, 1 us fall | 60 |
-| droop | 9.2 | 10 ms history, droop | 60 |
-| ripple | 21.5 | 10 ms history, 2 us of ripple | 90 |
-| idle | 6.5 | at 1.2 V, 27 C and at 1.32 V, 70 C (two rows' `at`) | 60 |
-| early_brownout | 22.9 | fall 20 us after the ramp | 60 |
+| brownout | 89.5 | 1 us and 1 ms falls, at 1.2 V and at 1.08 V (two rows' `at`) | 90 |
+| brownout_slow | 28.4 | 25 ms fall | 120 |
+| stress | 24.6 | 10 ms at 1.32 V, 70 C, 1 us fall | 60 |
+| droop | 9.6 | 10 ms history, droop | 60 |
+| ripple | 35.8 | 10 ms history, 2 us of ripple | 90 |
+| idle | 8.6 | at 1.2 V, 27 C and at 1.32 V, 70 C (two rows' `at`) | 60 |
+| early_brownout | 26.0 | fall 20 us after the ramp | 60 |
 
-The whole sign-off took 1,106 CPU seconds (18 CPU-minutes, 155 s on 8
-cores) against a budget of 150 CPU-minutes; that run came before the
-planted fault was added, whose check took 40 s more (wall, 8 cores) in the
-last CI run.
+brownout (89.5 s, measured alone; the others were measured nine at once)
+is at its budget: it holds two runs, one for each row's `at`. The whole
+sign-off of both configurations took about 7 minutes on 8 cores in the
+last CI run (spec 268 s wall, the planted fault 56 s), against a budget of
+150 CPU-minutes (about 20 minutes on 8 cores).
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| `spice/` | the hand-written blocks, one subcircuit a file: `por_detector.sp`, `por_latch.sp`, `por_bod.sp`, `por_buffer.sp`, and the top `perrail_reset.sp` |
-| `benches/` | plain ngspice decks, one a bench, and `harness.inc` (source, 10 ohm, the load of four sg13g2_inv_4 on their own supply) |
-| `pormeas/` | the measurement module: raw-file reader, the figures of the specification, section 4, the benches' schedules, and `post` |
-| `tests/` | pytest tests; `tests/cases/` holds the cases and `make_cases.py`, their generator; `tests/faults/` the planted faults |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `docs/` | `design-notes.md` (each design failure, cause, fix) and `review.md` (the review table) |
-| `tools/results_table.py` | prints the table of results from a sign-off run |
+| `spice/` | the hand-written blocks, one subcircuit a file: `por_detector.sp`, `por_latch.sp`, `por_bod.sp`, `por_buffer.sp`, and the top `perrail_reset.sp` (with CV) |
+| `layout/` | one hand-written Magic Tcl script a cell (`por_*.tcl`, `perrail_reset.tcl` places and wires the four and CV) and `magic_common.tcl` (the Magic idioms they share) |
+| `benches/` | plain ngspice decks, one a bench, and `harness.inc` (source, 10 ohm, the load of four sg13g2_inv_4 on their own supply, the integrator's options) |
+| `pormeas/` | the measurement module: raw-file reader, the figures of the specification, section 4, the release diagnostics, the benches' schedules, and `post` |
+| `tests/` | pytest tests; `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`); `tests/faults/` the planted faults |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | `design-notes.md` (each design failure, cause, fix; the corner crossings), `design_review.rst` (the review table, R1 to R23), `layout.png` |
+| `tools/` | `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py` |
 
-Not yet in the project: the layout, the model, the datasheet, and two of
-the three planted faults of the plan (see `signoff/pending`). The one that
-exists, `tests/faults/bo_tied_low.patch` (bo tied to vss, design review R3),
-is applied by signoff to a copy and must make brownout_1us fail.
+Planted faults: `tests/faults/bo_tied_low.patch` (bo tied to vss at the
+latch and the buffer, in the schematic and the top's layout script alike,
+design review R3, R16) must make brownout_1us fail;
+`tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5 tied to
+vdd in por_bod's layout script) must make LVS of por_bod fail. The two
+faults of the first plan, the brown-out detector's well on vdd in the
+schematic and C2 removed, are dropped: the design tolerates both, so no row
+can catch them (design review R15). Not yet in the project: the model, the
+model bench, the datasheet and the third planted fault
+(divider_tap_misplaced), the plan's third stage.
