@@ -1,6 +1,7 @@
 * por_detector: threshold detector of perrail_reset.
 *   vdd -M1(gate det_en)- r0 -R1 (8 units)- d1 -R2 (14 units)- vss
 *   d1 -INV1 (skewed low)- o1 -INV2 (skewed low)- det_out
+*   MH across R1's last unit, gate det_out; CF from det_out to d1
 * det_out rises once d1 passes INV1's trip. Release is the root of
 * d1(VDD) = Vtrip1(VDD). M1 (long, weak) carries most of the string's drop
 * near release, so d1 rises 0.74 to 0.97 V/V there against INV1's 0.23 to
@@ -8,8 +9,10 @@
 * of a fixed ratio into a subthreshold inverter.
 * Corner compensation: at ss R (wcs, 0 C) is high, so a slow M1 still lifts d1;
 * at sf/fs the resistor TC (-2300 ppm/K) moves M1's share against INV1's
-* Vtn shift. Release 0.820 V tt (1 ms ramp), 0.820 to 0.838 V over the five
-* corners, 0.859 V worst on the 10 us ramp (ss).
+* Vtn shift. It holds only while rhigh follows the MOS corner: release
+* 0.833 to 0.861 V over the five corners on the 10 us ramp, but 1.010 V at
+* ss_rbcs and 0.655 V at ff_rwcs (25 ms ramp) (sign-off run, extracted;
+* design review R17, on the pending list). MH makes the trip regenerative.
 * While det_en is high M1 is off, d1 sits at 0 and only leakage flows
 * (0.3 nA at tt 1.2 V 27 C, 7 nA at ff 1.32 V 70 C, mostly INV1's NMOS).
 .subckt por_detector vdd vss det_en det_out

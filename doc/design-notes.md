@@ -349,3 +349,19 @@ run of the first cut at ff_rwcs, 0 C (ramp_1ms, schematic, first latch)
 gave 0.6348 V, under 0.65 V: on the pending list too. The idle current at
 ff, 70 C, 1.08 V (26.7 nA) is no row's case: idle_current is at tt, 1.2 V,
 27 C only, and the hot stretch row at ff, 1.32 V, 70 C allows 200 nA.
+
+**Release diagnostics read the wrong crossings.** ramp_1ms at fs and ff
+(schematic with wire loads): set_margin_mv read 15 mV at fs and edge_ns
+6.2e5 ns at ff. Cause: the first crossings were taken from the window's
+start, where at a rail of a few tens of mV pl5 dips below VDD/2 and
+det_out passes 10 % of VDD. Fix: both diagnostics start where VDD reaches
+0.4 V (the release figure's floor), the edge from the last 10 % crossing
+before the first 90 % one and the set from the last fall of pl5 before pl3
+rises; fs then read 304 mV (test cases edge_after_floor,
+set_margin_after_floor).
+
+**An ss_rbcs mismatch sample stopped before MH.** make mismatch-corners,
+ss_rbcs, sample 58 (extracted, before MH): "timestep too small ... node
+vdd" at 0.932 ms, at release. With MH the same 100 samples all ran (the
+draw of each sample changed with the added device, so this is not proof
+that MH cured it); the one stop left is ff sample 25 (pending).
