@@ -1,0 +1,81 @@
+"""Run one ngspice deck of a block and read what it wrote.
+
+Every characterisation deck opens with the corner's header and the cells'
+netlist that signoff gives the command bench ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), so the model sees the very netlist that the transistor
+benches simulate. A run that exits non-zero, prints an error, or leaves its
+raw file short or missing raises SimError, and the bench prints no figure.
+"""
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from pormeas.rawfile import RawError, read_plots
+
+OPTIONS = ".options method=gear reltol=1e-3 trtol=1 chgtol=1e-17 vntol=5e-5 abstol=1e-11 rshunt=1e11"
+ERROR_LINE = re.compile(r"^\s*(error|fatal|.*timestep too small|.*singular matrix|.*no convergence)",
+                        re.IGNORECASE)
+
+
+class SimError(Exception):
+    """A characterisation run failed; no model figure can be given."""
+
+
+class Setup:
+    """Where and against what the decks run: header, netlist, run folder."""
+
+    def __init__(self, header, netlist, folder, temp=27.0):
+        self.temp = float(temp)
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
+        self.folder = os.path.abspath(folder)
+        os.makedirs(self.folder, exist_ok=True)
+
+    def deck(self, title, body):
+        return "\n".join(["* " + title,
+                          '.include "%s"' % self.header,
+                          '.include "%s"' % self.netlist,
+                          OPTIONS, body, ".end", ""])
+
+
+def run(setup, name, title, body):
+    """Write NAME.sp, run ngspice on it in the run folder, return its log text."""
+    path = os.path.join(setup.folder, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(setup.deck(title, body))
+    log = os.path.join(setup.folder, name + ".log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=setup.folder,
+                              stdout=out, stderr=subprocess.STDOUT)
+    with open(log) as fh:
+        text = fh.read()
+    bad = [ln for ln in text.splitlines() if ERROR_LINE.match(ln)]
+    if proc.returncode != 0 or bad:
+        raise SimError("%s: ngspice exit %d%s (%s)" % (name, proc.returncode,
+                       ": " + bad[0].strip() if bad else "", log))
+    return text
+
+
+def raw(setup, filename, plots=1):
+    """The plots of a raw file the deck wrote, as dicts name -> array."""
+    try:
+        got = read_plots(os.path.join(setup.folder, filename))
+    except RawError as exc:
+        raise SimError(str(exc))
+    if len(got) != plots:
+        raise SimError("%s: %d plots, expected %d" % (filename, len(got), plots))
+    for plot in got:
+        for name, vec in plot.items():
+            if not np.all(np.isfinite(vec)):
+                raise SimError("%s: vector %s holds a NaN" % (filename, name))
+    return got
+
+
+def printed(text, name):
+    """A value that the deck printed as 'name = value' in its log."""
+    found = re.findall(r"^%s\s*=\s*([-+0-9.eE]+)\s*$" % re.escape(name), text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimError("the log prints %s %d times, expected once" % (name, len(found)))
+    return float(found[0])
