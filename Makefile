@@ -11,6 +11,13 @@
 #                                   on every GDS; fails on a rule not met or a GDS not read
 #   make mismatch-corners           100 mismatch samples of ramp_1ms at ss, ff, ss_rbcs and
 #                                   ff_rwcs (outside CI), one summary row a corner
+#   make model-sweeps               the model's sweeps of ramp and fall times (10 us to 25 ms)
+#                                   at every corner, with transistor points beside them, to
+#                                   doc/model_*.csv and their plots (outside CI)
+#   make idle-sweep                 idle current at the five corners, 0 to 70 C, to
+#                                   doc/idle_vs_temp.csv and its plot (outside CI)
+#   make datasheet-data             release at the corners and the tt mismatch samples from
+#                                   the last whole sign-off run (make signoff) to doc/*.csv
 PYTHON ?= python3
 CONFIG := signoff/perrail_reset.toml
 LAYOUT_CONFIG := signoff/perrail_reset_layout.toml
@@ -18,7 +25,7 @@ BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
 
-.PHONY: test signoff sim cases deps lock mismatch-corners gds gds-rules
+.PHONY: test signoff sim cases deps lock mismatch-corners model-sweeps idle-sweep datasheet-data gds gds-rules
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -56,6 +63,30 @@ mismatch-corners: gds
 	  $(PYTHON) tools/mismatch_corners.py $$c >> build/mismatch_corners.md || exit 1; \
 	done
 	cat build/mismatch_corners.md
+
+# The model bench at every corner, with the transistor benches whose figures
+# stand beside its curves. signoff sim exits non-zero when a row fails or has
+# no value (the 25 ms stretch fall at some corners); the collector records
+# each missing figure in the CSV, and fails if a model run left nothing.
+model-sweeps: gds
+	mkdir -p build
+	status=0; signoff sim $(CONFIG) model ramps brownout brownout_slow --out build/model_sweeps \
+	  > build/model_sweeps.log 2>&1 || status=$$?; \
+	grep -E '^(model|ramps|brownout|brownout_slow) ' build/model_sweeps.log; \
+	[ $$status -eq 0 ] || echo "make model-sweeps: signoff sim exited $$status (a row failed or gave no value; see build/model_sweeps.log)"
+	$(PYTHON) -m pormodel.sweeps build/model_sweeps doc
+	$(PYTHON) tools/plots.py model
+
+idle-sweep: gds
+	mkdir -p build
+	signoff sim $(CONFIG) idle --corner tt,ss,ff,sf,fs --at temp=0,27,50,70 --out build/idle_sweep \
+	  > build/idle_sweep.log 2>&1 || { tail -n 20 build/idle_sweep.log; exit 1; }
+	$(PYTHON) tools/datasheet_data.py idle
+	$(PYTHON) tools/plots.py idle
+
+datasheet-data:
+	$(PYTHON) tools/datasheet_data.py signoff
+	$(PYTHON) tools/plots.py corners
 
 # Layout. Magic exits 0 after a script error, so each GDS is removed first
 # and must exist after; tools/gds_fix.py adds the rhigh layers Magic omits.

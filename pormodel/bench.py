@@ -103,7 +103,7 @@ def characterise_detector(s, vdd):
     det = m.detector_from(v, d1, r0, sv, sr, tv, trip)
     v0 = m.release_static(det)
     if v0 is not None:
-        det.t_det = ch.detection_delay(s, v0, vdd)
+        det.t_det = ch.detection_delay(s, v0)
         det.noise_d1 = ch.d1_noise(s, v0, JITTER_F_LOW)
     return det, v0
 

@@ -97,10 +97,12 @@ write trip.raw v(vdd) v(xdet.d1) v(xdet.o1)
     return np.array(vdd), np.array(trip)
 
 
-def detection_delay(s, v_root, vdd, t_ramp=10e-6):
-    """The detector's lag behind the static root: on a ramp of t_ramp to vdd,
-    the time from VDD passing v_root to det_out rising through VDD/2 (with
-    VDD at or above 0.4 V), det_out unloaded. Returns seconds."""
+def detection_delay(s, v_root, vdd=1.32, t_ramp=10e-6):
+    """The detector's lag behind the static root: on a ramp from 0 V to vdd
+    in t_ramp (1.32 V, the top of the supply range, so that a root above the
+    corner's supply is still reached), the time from VDD passing v_root to
+    det_out rising through VDD/2 (with VDD at or above 0.4 V), det_out
+    unloaded. Returns seconds."""
     t0 = 1e-6
     sim.run(s, "delay", "detection delay: detector alone on a ramp", f"""
 vsup vdd 0 pwl(0 0 {t0} 0 {t0 + t_ramp} {vdd} {t0 + 1.2 * t_ramp} {vdd})

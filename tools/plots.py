@@ -1,0 +1,137 @@
+"""The datasheet's plots, from the CSV files under doc/.
+
+    python3 tools/plots.py model     doc/release_vs_ramp.png, doc/brownout_vs_fall.png
+                                     (from doc/model_sweeps.csv, doc/model_points.csv)
+    python3 tools/plots.py corners   doc/release_corners.png
+                                     (from doc/release_corners.csv, doc/mismatch_tt.csv)
+    python3 tools/plots.py idle      doc/idle_vs_temp.png (from doc/idle_vs_temp.csv)
+
+Each CSV opens with a comment line naming the run that made it; each plot
+carries that line as its footnote.
+"""
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
+COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:green", "tab:orange",
+                             "tab:purple", "tab:brown"]))
+SIZE, DPI = (6.4, 3.6), 90
+
+
+def read(path):
+    with open(path) as fh:
+        head = fh.readline().lstrip("# ").strip()
+        rows = list(csv.DictReader(fh))
+    return head, rows
+
+
+def num(s):
+    return float(s) if s not in ("", None) else None
+
+
+def footnote(fig, text):
+    fig.text(0.01, 0.01, text, fontsize=5.5, color="0.35", wrap=True)
+
+
+def model_plots():
+    head, sweeps = read("doc/model_sweeps.csv")
+    _, points = read("doc/model_points.csv")
+    for kind, out, ylabel, title in (
+            ("ramp", "doc/release_vs_ramp.png", "release threshold (V)",
+             "Release threshold against ramp time (0 V to the corner's vdd)"),
+            ("fall", "doc/brownout_vs_fall.png", "VDD at assertion (V)",
+             "Brown-out level against fall time (1.2 V to 0.10 V)")):
+        fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+        for c in CORNERS:
+            pts = [(num(r["time_s"]), num(r["model_v"])) for r in sweeps
+                   if r["corner"] == c and r["kind"] == kind and num(r["model_v"]) is not None]
+            if pts:
+                ax.plot([p[0] for p in pts], [p[1] for p in pts], "-", color=COLOURS[c],
+                        lw=1.2, label=c + " model")
+            for r in points:
+                if r["corner"] != c or not r["kind"].startswith(kind) or num(r["transistor_v"]) is None:
+                    continue
+                marker = "s" if r["kind"] == "fall_to_0.25V" else "o"
+                ax.plot(num(r["time_s"]), num(r["transistor_v"]), marker, mfc="none",
+                        color=COLOURS[c], ms=6)
+        if kind == "ramp":
+            for lim in (0.65, 1.02):
+                ax.axhline(lim, color="0.5", ls="--", lw=0.8)
+        else:
+            ax.axhline(0.10, color="0.5", ls="--", lw=0.8)
+        ax.set_xscale("log")
+        ax.set_xlabel("%s time (s)" % ("ramp" if kind == "ramp" else "fall"))
+        ax.set_ylabel(ylabel)
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, which="both", lw=0.3)
+        ax.legend(fontsize=6, ncol=2, loc="best")
+        note = "lines: model; circles: transistors (extracted)"
+        if kind == "fall":
+            note += "; squares: 25 ms fall to 0.25 V (brownout_slow)"
+        footnote(fig, note + ". " + head)
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
+        fig.savefig(out)
+        print("wrote", out)
+
+
+def corner_plots():
+    head, rows = read("doc/release_corners.csv")
+    mhead, samples = read("doc/mismatch_tt.csv")
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), dpi=DPI,
+                                 gridspec_kw={"width_ratios": [1.4, 1]})
+    xs = range(len(rows))
+    for key, marker, label in (("vrel_10us", "o", "10 us ramp"), ("vrel_1ms", "s", "1 ms ramp"),
+                               ("vrel_25ms", "^", "25 ms ramp")):
+        ax.plot(list(xs), [num(r[key]) for r in rows], marker, mfc="none", label=label)
+    for lim in (0.65, 1.02):
+        ax.axhline(lim, color="0.5", ls="--", lw=0.8)
+    ax.set_xticks(list(xs))
+    ax.set_xticklabels([r["corner"] for r in rows], fontsize=7, rotation=30)
+    ax.set_ylabel("release threshold (V)")
+    ax.set_title("Release at the seven corners", fontsize=9)
+    ax.legend(fontsize=6)
+    ax.grid(True, lw=0.3)
+    vals = [num(r["vrel"]) for r in samples if num(r["vrel"]) is not None]
+    bx.hist(vals, bins=20, color="0.6")
+    bx.set_xlabel("release threshold (V)")
+    bx.set_title("1 ms ramp, %d mismatch samples, tt" % len(vals), fontsize=9)
+    footnote(fig, head + " | " + mhead)
+    fig.tight_layout(rect=(0, 0.08, 1, 1))
+    fig.savefig("doc/release_corners.png")
+    print("wrote doc/release_corners.png")
+
+
+def idle_plot():
+    head, rows = read("doc/idle_vs_temp.csv")
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for c in CORNERS:
+        pts = sorted((num(r["temp_c"]), num(r["i_na"])) for r in rows
+                     if r["corner"] == c and num(r["i_na"]) is not None)
+        if pts:
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", color=COLOURS[c], ms=3,
+                    label="%s, %s V" % (c, rows[[r["corner"] for r in rows].index(c)]["vdd"]))
+    ax.axhline(20, color="0.5", ls="--", lw=0.8)
+    ax.axhline(200, color="0.5", ls=":", lw=0.8)
+    ax.set_yscale("log")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("idle current (nA)")
+    ax.set_title("Steady-state current after release", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    footnote(fig, "dashed: 20 nA limit (tt, 1.2 V, 27 C); dotted: 200 nA stretch (ff, 1.32 V, 70 C). " + head)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.savefig("doc/idle_vs_temp.png")
+    print("wrote doc/idle_vs_temp.png")
+
+
+if __name__ == "__main__":
+    jobs = {"model": model_plots, "corners": corner_plots, "idle": idle_plot}
+    if len(sys.argv) != 2 or sys.argv[1] not in jobs:
+        print(__doc__)
+        sys.exit(2)
+    jobs[sys.argv[1]]()
