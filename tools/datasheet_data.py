@@ -90,7 +90,8 @@ def idle_data(spec):
         rows.append([corner, vdd or "", "%g" % temp, p.get("i_na", "")])
     rows.sort(key=lambda r: (ORDER.index(r[0]) if r[0] in ORDER else 99, float(r[2])))
     write("doc/idle_vs_temp.csv", "make idle-sweep: signoff sim signoff/perrail_reset.toml idle at "
-          "each corner's vdd and temp 0, 27, 50, 70 C, netlist %s" % " and ".join(sorted(nets)),
+          "the five corners, 1.2 V and 1.32 V (the two idle rows' supplies), 0, 27, 50 and "
+          "70 C, netlist %s" % " and ".join(sorted(nets)),
           ["corner", "vdd", "temp_c", "i_na"], rows)
 
 

@@ -110,11 +110,12 @@ def idle_plot():
     head, rows = read("doc/idle_vs_temp.csv")
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
     for c in CORNERS:
-        pts = sorted((num(r["temp_c"]), num(r["i_na"])) for r in rows
-                     if r["corner"] == c and num(r["i_na"]) is not None)
-        if pts:
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", color=COLOURS[c], ms=3,
-                    label="%s, %s V" % (c, rows[[r["corner"] for r in rows].index(c)]["vdd"]))
+        for vdd, style in (("1.2", "o-"), ("1.32", "s--")):
+            pts = sorted((num(r["temp_c"]), num(r["i_na"])) for r in rows
+                         if r["corner"] == c and r["vdd"] == vdd and num(r["i_na"]) is not None)
+            if pts:
+                ax.plot([p[0] for p in pts], [p[1] for p in pts], style, color=COLOURS[c], ms=3,
+                        lw=1, label="%s, %s V" % (c, vdd))
     ax.axhline(20, color="0.5", ls="--", lw=0.8)
     ax.axhline(200, color="0.5", ls=":", lw=0.8)
     ax.set_yscale("log")

@@ -365,3 +365,52 @@ ss_rbcs, sample 58 (extracted, before MH): "timestep too small ... node
 vdd" at 0.932 ms, at release. With MH the same 100 samples all ran (the
 draw of each sample changed with the added device, so this is not proof
 that MH cured it); the one stop left is ff sample 25 (pending).
+
+## Third stage: the model
+
+The model (pormodel) takes every parameter from a leaf simulated alone at
+the corner, on the netlist that signoff gives the command bench model
+(extracted in the sign-off): the divider with M1 on and det_out held low,
+the string with M1 off and r0 forced, INV1's trip with d1 forced at each
+supply, the detector's lag on a 10 us ramp, por_bod with cap_vdd forced,
+the latch's draw on cap_vdd through M9, the buffer's reset level, C1, and
+C1's level after the power-up ramp. Figures: doc/model_corners.csv and
+doc/model_points.csv (make model-sweeps, all seven corners, extracted).
+
+**rhigh makes noise in .noise.** One 0.5 x 20 um unit into an ideal
+noiseless 59 kohm at 0.5 V, tt, 27 C, SPARSE (no KLU): the white floor at
+1 GHz is 15.33 nV/sqrt(Hz) against 15.62 from 4kTR of the unit's simulated
+resistance; at 1 kHz the unit adds flicker noise (61 nV/sqrt(Hz) at 1 kHz
+with ideal resistors only 15.6). The model bench repeats the check at every
+corner (model.json, rhigh_noise_floor).
+
+**The model's lag run could not reach a root above the corner's supply.**
+With the fault divider_tap_misplaced at ss_rbcs the static root is 1.149 V,
+above the corner's 1.08 V, and the detector-alone ramp to 1.08 V never
+tripped: the bench stopped ("delay: det_out never rises through VDD/2").
+Fix: the lag is measured on a ramp to 1.32 V, the top of the supply range,
+and scaled by the ramp rate of the case modelled.
+
+**The buffer's reset level had no value at full rail.** With latch_out at
+VDD, MB alone cannot pull por_out_b to VDD/2 above about 1.1 V (it needs bo
+above VDD); the first model read that as "no level" and then as 0 V, so a
+fall started "asserted" and no level was found at any corner. Fix: infinite
+level there (the latch's M8 resets first at a high rail), 0 only where the
+buffer cannot hold por_out_b up even with bo at 0.
+
+**The model bench took 88 CPU-s a corner, over its 60 s budget.** A
+scipy grid interpolator called per step of the fall integration took most
+of it, the 1 mV trip sweep over 0 to 1 V 14 s. Fix: bilinear interpolation
+on the sweeps' uniform grids, the trip swept over 0.1 to 0.7 V, the cap_vdd
+grid at 10 mV: 28 CPU-s a corner (7 corners in 198 CPU-s).
+
+**The brown-out level is static: it misses bo's own lag on fast falls.**
+The model asserts when bo(VDD, Vc), the DC level that M5 and the M6 stack
+give, reaches the buffer's reset level. On 1 ms falls and slower it is
+within 3 to 19 mV of the transistors, and on the 25 ms fall to 0.25 V it
+finds the assertion at ss, sf and ss_rbcs (0.8 to 6.3 mV off) and none at
+the four corners where the transistors have none. On 1 us falls it is 56 to
+254 mV high (ss: 0.454 V against 0.201 V): M5 (0.15/5 um) charges bo's few
+fF in hundreds of ns, which a DC level does not hold. Not fixed: the rows
+are the transistors'; the datasheet gives the model's level for falls of
+10 us and slower only, and says so.
