@@ -1,6 +1,8 @@
 # por_bod: capacitor-stored brown-out detector (spice/por_bod.sp), hand-written.
 # Ports vdd vss cap_vdd bo. Origin lower left; box 0 0 94.9 86.9 um.
-# MOS strip x 0..9.7 on the left, C1 (3 x 3 cmim units) x 10..94.9.
+# MOS strip x 0..9.7 on the left, C1 (3 x 3 cmim units) x 10..94.9:
+# M10 and M6a..M6d at the bottom, M4 and M5 above them, M6e..M6l in two
+# rows at y 30 and 31.4 with a substrate tie of their own (LU.b).
 # vss: Metal1 rail along the bottom; vdd, bo, cap_vdd: Metal2 pads on the left edge.
 source layout/magic_common.tcl
 
@@ -19,6 +21,12 @@ place $g4 xm4 5.0 14.0 90
 place $g10 xm10 3.3 2.5
 set i 0
 foreach n {a b c d} {place $g6 xm6$n [expr {4.5 + 1.2 * $i}] 2.7; incr i}
+# M6e..M6h turned 180 (gate contact below), right to left; M6i..M6l upright,
+# left to right: the stack runs on as a serpentine
+set i 0
+foreach n {e f g h} {place $g6 xm6$n [expr {8.1 - 1.2 * $i}] 30.0 180; incr i}
+set i 0
+foreach n {i j k l} {place $g6 xm6$n [expr {4.5 + 1.2 * $i}] 31.4; incr i}
 # C1: unit (col, row) centred at (23.95 + 28.5 col, 15.95 + 28.5 row),
 # Metal5 plates 27.9 um, 0.6 um apart
 set units {a b c d e f g h i}
@@ -28,12 +36,11 @@ for {set k 0} {$k < 9} {incr k} {
   place $gc xc1[lindex $units $k] $cx($k) $cy($k)
 }
 
-# vss: rail, ptap under it, M10 gate, M6d source
+# vss: rail, ptap under it, M10 gate
 r metal1 0 0 94.9 1.0
 box values 1um 0.42um 9um 0.58um
 sg13g2::subconn_draw
 r metal1 3.17 1.0 3.43 1.955
-r metal1 8.255 1.0 8.515 2.645
 # C1 bottom plates: Metal5 bridges across the 0.6 um gaps, three tabs down to the rail
 for {set k 0} {$k < 9} {incr k} {
   set x $cx($k); set y $cy($k)
@@ -58,6 +65,29 @@ for {set i 0} {$i < 3} {incr i} {
 }
 r metal1 4.37 2.855 8.23 3.015
 r metal1 6.15 2.855 6.45 7.3
+# M6d source up a Metal1 line at x 8.5..8.7 to M6e (row at y 30)
+r metal1 8.255 2.485 8.7 2.645
+r metal1 8.5 2.485 8.7 30.215
+r metal1 8.255 30.055 8.7 30.215
+# rows at y 30 (contacts above the gates) and 31.4: S to next D links,
+# M6h to M6i on the left, gate rows out to the vdd trunk
+for {set i 0} {$i < 3} {incr i} {
+  set x [expr {4.5 + 1.2 * $i}]
+  r metal1 [expr {$x+0.155}] 30.055 [expr {$x+1.045}] 30.215
+  r metal1 [expr {$x+0.155}] 31.185 [expr {$x+1.045}] 31.345
+}
+r metal1 4.085 30.055 4.345 31.345
+r metal1 1.3 29.685 8.23 29.845
+r metal1 1.3 31.555 8.23 31.715
+# M6l source to vss: C1's bottom plate (Metal5, x >= 10) through a via
+# stack 1.1 um from the MIM edge (MIM.i), and a substrate tie above the rows
+r metal1 8.255 31.185 9.3 31.345
+via 9.3 31.265 1 5
+r metal5 9.0 30.965 10.1 31.565
+box values 4.9um 32.3um 8.0um 32.46um
+sg13g2::subconn_draw
+r metal1 7.95 32.3 9.5 32.46
+r metal1 9.2 31.565 9.5 32.46
 # bo: M10 source to M6a drain, up to a via, Metal2 column to M5 drain and the pad
 r metal1 3.425 2.485 4.345 2.645
 r metal1 3.425 2.485 3.685 3.6
@@ -81,7 +111,7 @@ r metal2 0 25.9 9.1 26.5
 r metal6 7.95 25.35 11.5 27.05
 via 8.8 26.2 2 6
 # vdd: trunk on the left, line under the well, M5 gate, M4 drain, pad via
-r metal1 1.3 7.0 1.7 22.0
+r metal1 1.3 7.0 1.7 31.715
 r metal1 1.3 7.0 6.45 7.3
 r metal1 1.3 13.8 3.285 14.2
 r metal1 4.82 19.2 4.98 19.9

@@ -414,3 +414,107 @@ the four corners where the transistors have none. On 1 us falls it is 56 to
 fF in hundreds of ns, which a DC level does not hold. Not fixed: the rows
 are the transistors'; the datasheet gives the model's level for falls of
 10 us and slower only, and says so.
+
+
+## The 25 ms fall (stretch row brownout_25ms) and por_bod's budgets
+
+The next attempt on two pending items: the plan's unmeasured brown-out
+budgets, and the 25 ms stretch fall, which asserted at ss, sf and ss_rbcs
+only (bench brownout_slow, extracted). Runs are `signoff sim` on the whole
+top, schematic, unless stated. Device figures are from scratch DC sweeps of
+single devices and stacks at each MOS corner and its temperature (not kept):
+|Vtp5| at 100 nA x W/L (3 nA), body at source: 0.344 V tt, 0.428 V ss,
+0.232 V ff, 0.349 V fs; Vtn7 at 15 nA, Vds 0.1 V: 0.190 V tt, 0.299 V ss,
+0.065 V ff.
+
+**Budgets measured on the first cut (four-device M6).**
+- C1's droop over 1 ms at ff, 70 C: bench droop, ff (10 ms at 1.32 V, then
+  1.08 V): cap_vdd 1.1387 V at the end of the hold, 1.1375 V after the
+  step, 1.0155 V 1 ms later: **122.0 mV** against the plan's 50 mV. The same
+  1 ms loses 101.1 mV at ff_rwcs, 53.1 mV at fs, 14.9 mV at tt and 10.6 mV
+  at ss (the droop runs of candidate A below, whose cap_vdd at ff matches to
+  0.1 mV). Cause: M10 leaks 0.89 nA at ff, 70 C (Vds 1 V, DC sweep), which
+  is what sets the ceiling; the bench's rshunt (100 Gohm on each of C1's ten
+  nodes) adds an estimated 0.1 nA at 1 V at every corner.
+- Ceiling, cap_vdd - |Vtp5| after that hold: ff 1.1387 - 0.232 = 0.907 V,
+  over the plan's 0.80 V; fs 1.0653 - 0.349 = 0.716 V (candidate A's run).
+  The droop row holds anyway (min_ratio 0.9968, bo_max 2.8 mV at ff): the
+  stack, not the ceiling, holds bo at 0.88 V. The two budgets pull M10
+  opposite ways.
+- bo clearing on the recovery (bench brownout, vdd 1.2 V), from VDD passing
+  cap_vdd - |Vtp5| to bo below Vtn7:
+
+| corner, fall | M5 off at VDD | bo below Vtn7 at VDD | time | rearm |
+|---|---|---|---|---|
+| tt, 1 us | 0.447 V | 0.413 V | 310 ns before | 0.8293 V |
+| tt, 1 ms | 0.183 V | 0.358 V | 1.59 us | 0.8293 V |
+| ss, 1 us | 0.369 V | 0.493 V | 1.13 us | 0.8581 V |
+| ss, 1 ms | 0.185 V | 0.475 V | 2.64 us | 0.8581 V |
+| ff, 1 us | 0.519 V | 0.341 V | 1.61 us before | 0.8295 V |
+| ff, 1 ms | 0.164 V | 0.237 V | 0.67 us | 0.8295 V |
+
+  The 0.2 us budget is missed after both 1 ms falls and the 1 us fall at
+  ss. The pull-down sets the clearing, not M5: at VDD 0.2 to 0.5 V the stack
+  carries nA. bo still clears at least 0.36 V below the release, so the
+  recovery release stays within 0.99 V (0.829 to 0.858 V).
+
+**Why the 25 ms fall did not assert.** On a slow fall, C1 can give only
+what it loses while it follows the rail: 9.7 pF x 38 mV/ms = 0.37 nA. Once
+M5 passes that, cap_vdd tracks VDD at a fixed offset (tt: 0.25 V, M5 at
+about 0.19 nA; the rest goes to M9, M10 and rshunt), and bo rises only where
+the stack sinks less than that. The assertion level is set by comparing
+those two currents. M5's size and C1's stored level do not set it. Stack
+current with bo at 0.3 V (DC sweep):
+
+| corner | VDD 0.25 V: 4 / 8 / 12 in series | VDD 0.30 V: 4 / 8 / 12 in series |
+|---|---|---|
+| tt | 0.37 / 0.18 / 0.12 nA | 1.51 / 0.74 / 0.49 nA |
+| ss | 4.5 / 2.2 / 1.5 pA | 24 / 12 / 7.7 pA |
+| sf | 26 / 13 / 8.4 pA | 130 / 63 / 42 pA |
+| ff | 12.3 / 6.0 / 4.0 nA | 38 / 19 / 12 nA |
+| fs | 4.4 / 2.1 / 1.4 nA | 14.5 / 7.1 / 4.7 nA |
+
+At tt the four-device stack sank what M5 gave down to the bottom (bo 25 mV
+at VDD 0.25 V). At 70 C, M10 also drains C1 faster than the rail falls, so
+cap_vdd stays below VDD for the whole fall (ff: 0.159 V at VDD 0.25 V in
+candidate A's run; M10 and M4 alone set it there) and M5 never conducts.
+
+**Candidate A, kept: M6 as twelve minimum NMOS in series.**
+brownout_slow asserts at tt **0.2671 V** (extracted top: 0.2663 V), ss
+0.3735 V, sf 0.3444 V, ss_rbcs 0.3569 V; still none at ff, fs and ff_rwcs
+(cap_vdd ends at 0.159 V (ff) and 0.245 V (fs), under the rail). Binding
+rows at all seven corners, schematic: brownout_1us at least 0.2984 V (ss),
+brownout_1ms at least 0.2722 V (ff; 0.2335 V with four), recovery 0.6682
+to 1.0085 V, droop at least 0.9953, ripple at least 0.9977 (bo_max at most
+15.8 mV and 8.8 mV), stress_brownout at least 0.3952 V (fs), idle_current
+2.242 nA (tt). stress_recovery at ss_rbcs is 1.0783 V with and without the
+change (rhigh, pending). Extracted top: brownout at ss gives 0.1985 V on
+the 1 us fall (0.2006 V in the last sign-off, so the plan's 0.20 V target
+is now missed by 1.5 mV, with the row's floor at 0.10 V; the cause was not
+traced) and 0.4553 V on the 1 ms fall; at ff 0.3756 and 0.2715 V. The cost
+is a slower clearing: after the 1 ms falls bo clears at VDD 0.402 V (tt,
+1.97 us), 0.514 V (ss, 2.99 us) and 0.281 V (ff, 0.97 us); after the 1 us
+fall at ss at 0.530 V (1.46 us); releases are unchanged. Layout: M6e..M6l
+in two rows at y 30 and 31.4 um of the MOS strip, with a substrate tie of
+their own, and M6l to vss through a via stack onto C1's bottom plate. The
+cell keeps its outline and area (8,246.8 um2). DRC and LVS of all five cells
+pass (`signoff run signoff/perrail_reset_layout.toml --only drc,lvs`), and
+`make gds-rules` meets every rule (por_bod LU.b at most 2.45 um).
+
+**Candidate B, not kept: A without M10.** The test was whether C1 alone
+holds above a 25 ms fall at 70 C. It holds, but nothing asserts: at
+VDD 0.25 V cap_vdd is 0.373 V (ff) and 0.494 V (fs), and bo only 1.7 and
+5.4 mV (brownout_slow, ff and fs). M5 passes what C1 can give, and twelve
+in series sink 4.0 nA (ff) and 1.4 nA (fs) at that rail, 4 to 11 times
+the 0.37 nA. Without M10 the ceiling also rises, so B was dropped after those two
+runs.
+
+**What is left for 70 C.** On a 25 ms fall, a 10 pF C1 gives bo at most
+0.37 nA, less the bench's rshunt (about 0.3 nA). To assert at 0.25 V, the
+pull-down must sink less than that at VDD 0.25 V and 70 C, and still hold
+bo at 0.88 V. That is 5 (fs) to 13 (ff) times less than twelve short NMOS
+in series sink: at about 1/N, some 60 to 160 devices, which no series stack
+in this strip can give. The 70 C corners need a pull-down or a detector that does
+not lean on C1's current during the fall. This attempt used two of its
+three candidates and 53 ngspice runs: 5 of them DC sweeps, the rest bench
+runs.
