@@ -1,10 +1,9 @@
-* perrail_reset bench: brownout. VDD from 0 V to vdd in 10 us, 2 ms held,
-* a fall to 0.10 V in 1 us, 10 us held, a 10 us recovery ramp to vdd, 20 us
-* held; again with a 1 ms fall. One raw file each. Figures: assert_1us,
-* rearm_1us, assert_1ms, rearm_1ms and diagnostics (pormeas.post brownout).
-* Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* brownout: 1 us and 1 ms falls to 0.10 V, each with its recovery
+* VDD from 0 V to vdd in 10 us, 2 ms held, a fall to 0.10 V in 1 us, 10 us
+* held, a 10 us recovery ramp to vdd, 20 us held; again with a 1 ms fall. One
+* raw file each. Figures: assert_1us, rearm_1us, assert_1ms, rearm_1ms and
+* diagnostics (pormeas.post brownout). Schedule mirrored in
+* pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tu=10u th=2m tf=1u tb=10u trc=10u te=20u vbot=0.10

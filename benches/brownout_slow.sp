@@ -1,9 +1,8 @@
-* perrail_reset bench: brownout_slow. VDD from 0 V to vdd in 10 us, 2 ms
-* held, a fall to 0.25 V in 25 ms, 10 us held, a 10 us recovery ramp to vdd,
-* 20 us held. Figures: assert, rearm and diagnostics (pormeas.post
-* brownout_slow). Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* brownout_slow: a 25 ms fall to 0.25 V and its recovery
+* VDD from 0 V to vdd in 10 us, 2 ms held, a fall to 0.25 V in 25 ms, 10 us
+* held, a 10 us recovery ramp to vdd, 20 us held. Figures: assert, rearm and
+* diagnostics (pormeas.post brownout_slow). Schedule mirrored in
+* pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tu=10u th=2m tf=25m tb=10u trc=10u te=20u vbot=0.25

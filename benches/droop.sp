@@ -1,11 +1,10 @@
-* perrail_reset bench: droop (design review R4). VDD from 0 V to 1.32 V in
-* 10 us, 10 ms held (C1 charges to the highest rail of the supply range), a
-* step to vdd (the row sets 1.08 V) in 10 us, 1 ms held, then a 200 mV droop:
-* 2 ns fall, 20 ns low, 2 ns rise, 300 ns held. Figure: min_ratio, the lowest
-* por_out_b / VDD from the droop's start to 200 ns after its end
-* (pormeas.post droop). Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* droop: a 200 mV, 20 ns droop at 1.08 V after 10 ms at 1.32 V
+* VDD from 0 V to 1.32 V in 10 us, 10 ms held (C1 charges to the highest rail
+* of the supply range), a step to vdd (the row sets 1.08 V) in 10 us, 1 ms
+* held, then a 200 mV droop: 2 ns fall, 20 ns low, 2 ns rise, 300 ns held.
+* Figure: min_ratio, the lowest por_out_b / VDD from the droop's start to 200
+* ns after its end (pormeas.post droop). Schedule mirrored in
+* pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param vhigh=1.32 vdip=0.2

@@ -1,10 +1,9 @@
-* perrail_reset bench: early_brownout (design review R9). VDD from 0 V to vdd
-* in 10 us, 20 us held (release comes during the ramp, so the fall starts
-* more than 20 us after it), a fall to 0.10 V in 1 us, 10 us held, a 10 us
-* recovery ramp to vdd, 20 us held. Figures: assert, rearm and diagnostics
-* (pormeas.post early_brownout). Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* early_brownout: a 1 us fall 20 us after power-up
+* VDD from 0 V to vdd in 10 us, 20 us held (release comes during the ramp, so
+* the fall starts more than 20 us after it), a fall to 0.10 V in 1 us, 10 us
+* held, a 10 us recovery ramp to vdd, 20 us held. Figures: assert, rearm and
+* diagnostics (pormeas.post early_brownout). Schedule mirrored in
+* pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tu=10u th=20u tf=1u tb=10u trc=10u te=20u vbot=0.10

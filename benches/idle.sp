@@ -1,9 +1,8 @@
-* perrail_reset bench: idle. 1 us at 0 V, VDD from 0 V to vdd in 10 us, then
-* held to 5.211 ms. Figure: i_na, the mean current into the vdd pin (through
-* vs) over 4.211 to 5.211 ms, at least 4 ms after release, in nA
-* (pormeas.post idle). Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* idle: steady-state current after release
+* 1 us at 0 V, VDD from 0 V to vdd in 10 us, then held to 5.211 ms. Figure:
+* i_na, the mean current into the vdd pin (through vs) over 4.211 to 5.211 ms,
+* at least 4 ms after release, in nA (pormeas.post idle). Schedule mirrored in
+* pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 vs src 0 pwl(0 0 1u 0 11u {vdd} 5.211m {vdd})

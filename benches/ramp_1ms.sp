@@ -1,10 +1,9 @@
-* perrail_reset bench: ramp_1ms, the mismatch bench. VDD from 0 V to vdd in
-* 1 ms, then 20 us held: the whole ramp is simulated, so a sample that
-* re-asserts after release has no value. Figure: vrel; diagnostics: edge_ns
-* (det_out 10 % to 90 %) and set_margin_mv (pl4 less INV3's trip when pl3
-* closes M2), design review R12, R13 (pormeas.post ramp_1ms).
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* ramp_1ms: a 1 ms ramp, the mismatch bench
+* VDD from 0 V to vdd in 1 ms, then 20 us held: the whole ramp is simulated,
+* so a sample that re-asserts after release has no value. Figure: vrel;
+* diagnostics: edge_ns (det_out 10 % to 90 %) and set_margin_mv (pl4 less
+* INV3's trip when pl3 closes M2), design review R12, R13 (pormeas.post
+* ramp_1ms).
 .include ../spice/perrail_reset.sp
 .include harness.inc
 vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})

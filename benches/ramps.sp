@@ -1,9 +1,7 @@
-* perrail_reset bench: ramps. VDD from 0 V to vdd in 10 us, then 20 us held;
-* again in 25 ms, then 1 ms held. One raw file each. Figures: vrel_10us,
-* vrel_25ms, shift_mv (pormeas.post ramps). Schedule mirrored in
-* pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* ramps: 10 us and 25 ms ramps
+* VDD from 0 V to vdd in 10 us, then 20 us held; again in 25 ms, then 1 ms
+* held. One raw file each. Figures: vrel_10us, vrel_25ms, shift_mv
+* (pormeas.post ramps). Schedule mirrored in pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tr=10u th=20u

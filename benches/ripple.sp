@@ -1,11 +1,9 @@
-* perrail_reset bench: ripple (design review R4). VDD from 0 V to 1.32 V in
-* 10 us, 10 ms held, a step to vdd (the row sets 1.08 V) in 10 us, 1 ms held,
-* then 100 mV peak-to-peak ripple at 250 MHz (500 whole periods, 2 us, from
-* phase 0), 300 ns held. Figure: min_ratio, the lowest por_out_b / VDD from
-* the ripple's start to 200 ns after its end (pormeas.post ripple). Schedule
-* mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* ripple: 100 mV p-p at 250 MHz on 1.08 V after 10 ms at 1.32 V
+* VDD from 0 V to 1.32 V in 10 us, 10 ms held, a step to vdd (the row sets
+* 1.08 V) in 10 us, 1 ms held, then 100 mV peak-to-peak ripple at 250 MHz (500
+* whole periods, 2 us, from phase 0), 300 ns held. Figure: min_ratio, the
+* lowest por_out_b / VDD from the ripple's start to 200 ns after its end
+* (pormeas.post ripple). Schedule mirrored in pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param vhigh=1.32 vpk=0.05 fr=250meg

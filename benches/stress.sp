@@ -1,9 +1,8 @@
-* perrail_reset bench: stress. VDD from 0 V to vdd in 10 us, 10 ms held (the
-* row sets 1.32 V and 70 C), a fall to 0.10 V in 1 us, 10 us held, a 10 us
-* recovery ramp to vdd, 20 us held. Figures: assert, rearm and diagnostics
-* (pormeas.post stress). Schedule mirrored in pormeas/schedules.py.
-* Every schedule opens with 1 us at 0 V: ngspice drops the t = 0 point of a
-* uic transient, and the windows must be covered from their start.
+* stress: 10 ms at 1.32 V and 70 C, then a 1 us fall
+* VDD from 0 V to vdd in 10 us, 10 ms held (the row sets 1.32 V and 70 C), a
+* fall to 0.10 V in 1 us, 10 us held, a 10 us recovery ramp to vdd, 20 us
+* held. Figures: assert, rearm and diagnostics (pormeas.post stress). Schedule
+* mirrored in pormeas/schedules.py.
 .include ../spice/perrail_reset.sp
 .include harness.inc
 .param tu=10u th=10m tf=1u tb=10u trc=10u te=20u vbot=0.10
