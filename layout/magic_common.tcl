@@ -1,4 +1,4 @@
-# Magic idioms shared by the block scripts in layout/ (sourced; units um).
+# magic_common: Magic idioms shared by the block scripts (sourced; units um).
 # Not a generator: every device comes from the kit's own generator
 # procedures (sg13g2::<device>_draw); these only place, paint and label.
 # draw a kit device from its generator into a cell of its own (left loaded);

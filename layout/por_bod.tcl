@@ -1,4 +1,4 @@
-# por_bod: capacitor-stored brown-out detector (spice/por_bod.sp), hand-written.
+# por_bod layout: brown-out detector (spice/por_bod.sp), hand-written.
 # Ports vdd vss cap_vdd bo. Origin lower left; box 0 0 94.9 86.9 um.
 # MOS strip x 0..9.7 on the left, C1 (3 x 3 cmim units) x 10..94.9:
 # M10 and M6a..M6d at the bottom, M4 and M5 above them, M6e..M6l in two

@@ -1,5 +1,5 @@
-# por_buffer layout: INV12, INV13, MB and CB between a vss rail (bottom) and
-# a vdd rail (top). Hand-written; devices from the kit's generators.
+# por_buffer layout: output buffer (spice/por_buffer.sp), hand-written.
+# INV12, INV13, MB and CB between a vss rail (bottom) and a vdd rail (top).
 # Cell 19.5 x 14 um, origin lower left; NMOS row at y 3.5, PMOS row at 9.5.
 source layout/magic_common.tcl
 

@@ -1,4 +1,4 @@
-# por_detector: threshold detector of perrail_reset (spice/por_detector.sp).
+# por_detector layout: threshold detector (spice/por_detector.sp).
 # Origin lower left, um. vss rail bottom, vdd rail top (Metal1, 1 um);
 # det_en and det_out pads (Metal2) in the bottom 3 um.
 source layout/magic_common.tcl

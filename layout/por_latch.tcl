@@ -1,4 +1,4 @@
-# por_latch: pulse latch of perrail_reset (spice/por_latch.sp), IHP SG13G2.
+# por_latch layout: pulse latch (spice/por_latch.sp).
 # One NMOS row over vss, one PMOS row under vdd, Metal2 tracks between them;
 # M9 in its own cap_vdd n-well at the right; the four cmim over the rows.
 source layout/magic_common.tcl
