@@ -5,7 +5,9 @@
         a whole `signoff run signoff/perrail_reset.toml`. Writes
         doc/release_corners.csv (release at each corner: 10 us and 25 ms ramps
         from the ramps bench, 1 ms from the model bench's transistor ramp) and
-        doc/mismatch_tt.csv (each ramp_1ms mismatch sample at tt).
+        doc/mismatch_tt.csv (each ramp_1ms mismatch sample at tt) and
+        doc/brownout_corners.csv (assertion, recovery, the early and the stress
+        falls at each corner, with the release of the 10 us ramp).
     python3 tools/datasheet_data.py idle [SPEC_DIR]
         SPEC_DIR (default build/idle_sweep/spec) from `make idle-sweep`. Writes
         doc/idle_vs_temp.csv.
@@ -63,6 +65,27 @@ def signoff_data(spec):
             "netlist %s" % " and ".join(sorted(nets)))
     write("doc/release_corners.csv", head,
           ["corner", "vrel_10us", "vrel_25ms", "vrel_1ms", "model_vrel_1ms"], rows)
+    falls = []
+    for c in ORDER:
+        def at(bench, suffix=None):
+            name = c if suffix is None else "%s_%s" % (c, suffix)
+            f = os.path.join(spec, bench, name)
+            if os.path.isdir(f):
+                nets.add(netlist(f))
+            return figures(os.path.join(f, "post.log"))
+        r, b, s = figures(os.path.join(spec, "ramps", c, "post.log")), at("brownout", "vdd_1.2"), \
+            at("brownout_slow", "vdd_1.2")
+        e, st = at("early_brownout"), at("stress", "temp_70_vdd_1.32")
+        falls.append([c, r.get("vrel_10us", ""), b.get("cap_vdd_1us", ""), b.get("assert_1us", ""),
+                      b.get("assert_1ms", ""), b.get("rearm_1us", ""), b.get("rearm_1ms", ""),
+                      s.get("assert", ""), e.get("cap_vdd", ""), e.get("assert", ""),
+                      e.get("rearm", ""), st.get("assert", ""), st.get("rearm", "")])
+    write("doc/brownout_corners.csv", "signoff run signoff/perrail_reset.toml (whole sign-off): "
+          "benches ramps, brownout (1.2 V), brownout_slow, early_brownout, stress (1.32 V, 70 C), "
+          "netlist %s" % " and ".join(sorted(nets)),
+          ["corner", "vrel_10us", "cap_vdd_before_fall", "assert_1us", "assert_1ms", "rearm_1us",
+           "rearm_1ms", "assert_25ms_to_0.25V", "early_cap_vdd", "early_assert", "early_rearm",
+           "stress_assert", "stress_rearm"], falls)
     samples = []
     for f in glob.glob(os.path.join(spec, "ramp_1ms", "tt_sample_*")):
         k = int(f.rsplit("_", 1)[1])

@@ -1,6 +1,6 @@
 """Print the README's table of results from a sign-off run.
 
-    python3 tools/results_table.py [build/signoff/perrail_reset/spec/values.csv]
+    python3 tools/results_table.py [--datasheet] [build/signoff/perrail_reset/spec/values.csv]
 
 Reads the values that `signoff run signoff/perrail_reset.toml` leaves in
 spec/values.csv and the limits from signoff/perrail_reset.limits.toml and
@@ -20,7 +20,9 @@ import sys
 import tomllib
 from collections import defaultdict
 
-CSV = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/perrail_reset/spec/values.csv"
+ARGS = [a for a in sys.argv[1:] if a != "--datasheet"]
+DATASHEET = "--datasheet" in sys.argv[1:]    # source column in the datasheet's words
+CSV = ARGS[0] if ARGS else "build/signoff/perrail_reset/spec/values.csv"
 ROWS = []
 for path in ("signoff/perrail_reset.limits.toml", "signoff/perrail_reset.toml"):
     with open(path, "rb") as fh:
@@ -114,7 +116,17 @@ def netlist(row):
     return " and ".join(sorted(heads)) if heads else "-"
 
 
-print("| row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |")
+def source(row):
+    """The datasheet's source of a figure: the model or the extracted layout."""
+    net = netlist(row)
+    layout = {"extracted": "extracted layout", "schematic": "schematic"}.get(net, net)
+    if row["figure"].startswith("model."):
+        return "model against the transistors, " + layout
+    return layout
+
+
+print("| row | limit | value at tt | worst (where) | %s | status (signoff) |"
+      % ("source" if DATASHEET else "netlist simulated"))
 print("|---|---|---|---|---|---|")
 for row in ROWS:
     name = row["name"]
@@ -134,5 +146,5 @@ for row in ROWS:
         name, kind, limit(row).strip(),
         (tt[0] if isinstance(tt[0], str) else "%.5g" % tt[0]) if tt and tt[0] else "-",
         "%.5g (%s)" % (worst[1], worst[0]) if worst else "-",
-        netlist(row) if "." in row["figure"] else "-",
+        (source(row) if DATASHEET else netlist(row)) if "." in row["figure"] else "-",
         status.get(row.get("about", ""), "not in the run's table")))
