@@ -1,7 +1,7 @@
-* perrail_reset: zero-steady-state-current power-on reset and brown-out
-* detector, IHP SG13G2, sg13_lv MOS, 1.2 V rail. The hard block's top: it
-* instantiates the four leaf blocks, whose subcircuits are spice/por_*.sp.
-* por_out_b is low (reset) from power-up until VDD passes the release
+* perrail_reset: the top
+* Power-on reset and brown-out detector with no steady-state current,
+* IHP SG13G2 sg13_lv MOS, 1.2 V rail: the four leaves (spice/por_*.sp) and CV.
+* por_out_b low (reset) until VDD passes the release threshold, and again after a brown-out.
 * threshold, and again after VDD has fallen well below the level stored on C1.
 .subckt perrail_reset vdd vss por_out_b
 xdet vdd vss det_en det_out por_detector
