@@ -1,8 +1,8 @@
 * perrail_reset: the top
-* Power-on reset and brown-out detector with no steady-state current,
-* IHP SG13G2 sg13_lv MOS, 1.2 V rail: the four leaves (spice/por_*.sp) and CV.
-* por_out_b low (reset) until VDD passes the release threshold, and again after a brown-out.
-* threshold, and again after VDD has fallen well below the level stored on C1.
+* Power-on reset and brown-out detector with no steady-state current, IHP
+* SG13G2 sg13_lv MOS, 1.2 V rail: the four leaves (spice/por_*.sp) and CV.
+* por_out_b is low (reset) from power-up until VDD passes the release
+* threshold, and again after VDD has fallen well below the level on C1.
 .subckt perrail_reset vdd vss por_out_b
 xdet vdd vss det_en det_out por_detector
 xlat vdd vss det_out bo cap_vdd latch_out det_en por_latch
