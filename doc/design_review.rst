@@ -32,7 +32,11 @@ are named with their bench, corner and netlist.
        (design notes, "INV1's trip and the slope difference"); benches
        ramps and ramp_1ms.
      - Slope difference 0.44 (sf) to 0.71 (fs), detector alone, DC, first
-       cut (the detector has gained only MH, which acts after the trip).
+       cut (the detector has gained only MH, which acts after the trip);
+       0.44 to 0.71 again in the model bench (extracted, every corner).
+       The model solves the same root: model_vrel within 0.75 to 5.5 mV of
+       the whole block's 1 ms ramp at all seven corners (bench model,
+       extracted, make model-sweeps).
        Release 0.8328 V at tt on the 10 us ramp; 0.6554 to 1.0099 V over
        seven corners and both ramps (sign-off run).
    * - R2
@@ -231,3 +235,20 @@ are named with their bench, corner and netlist.
      - ramp_1ms runs the whole 1 ms ramp and 20 us after it.
      - Test case release_then_drop.
      - Fixed; passes (make test).
+   * - Second review, minor: the swapped divider fault
+     - divider_tap_swapped (R1 and R2 exchanged) leaves d1 below INV1's trip
+       up to 1.32 V, so the model would have no root and no moved figure.
+     - low
+     - divider_tap_misplaced: d1 (INV1's gates, CF, MH) taken two units
+       lower in the string, at the node between R2b and R2c (R1 10 units,
+       R2 12), in spice/por_detector.sp and layout/por_detector.tcl alike,
+       build = "make gds".
+     - signoff's faults check on the main configuration (fails =
+       spec:release_10us).
+     - Model release threshold at 1 ms, without and with the slip: tt
+       0.8162 and 0.9374 V, ss_rbcs 0.9997 and 1.1492 V (root below
+       1.32 V); the slipped block never releases on the 10 us ramp to
+       1.08 V at ss_rbcs and releases at 1.0021 V at sf (benches model and
+       ramps, patched copy, extracted, signoff sim by hand). Caught in the
+       sign-off run: see README, "Results".
+
