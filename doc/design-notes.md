@@ -212,8 +212,10 @@ harness now runs every bench with reltol 1e-3, trtol 1 and chgtol 1e-17 C
 tt took 94 CPU s against 80 before.
 
 **The release still rides on rhigh's absolute value (R17, R22): three
-attempts, none kept.** A helper's runs on the detector alone (det_en held
-low; its release tracks the block's within 5 mV), 1 ms ramp, schematic.
+attempts, none kept; a fourth met the task on the schematic and is not
+adopted.** A helper's runs on the
+detector alone (det_en held low; its release tracks the block's within
+5 mV), 1 ms ramp, schematic.
 With rhigh held at typical, the first cut spans 0.712 V (ff) to 0.929 V (ss)
 at 27 C, so the MOS corners alone already take the +-110 mV budget; moving
 rhigh from 920 to 1,800 ohm/sq at tt moves the release 222 mV.
@@ -235,8 +237,89 @@ Also tried for a faster det_out (R13): INV2 at 2/0.13 and 1/0.5 um, CO and
 CF at 2.6 um, a hysteresis NMOS across the lowest R1 unit: the detector
 alone edged in 6.6 ns (tt) and 7.4 ns (ss), but in the block the set margin
 fell (then with the first latch). Reverted.
-The first cut's detector stays; the crossings' figures and the rows they
-miss are on the pending list.
+After these three the first cut's detector stayed, with the crossings'
+figures and the rows they missed on the pending list.
+
+**Attempt 4 (third stage): the release made a ratio (met on the
+schematic, not adopted).** Helper decks on the
+detector alone (det_en low, VDD swept 0.2 to 1.32 V, DC; the MOS corner
+set by the section's parameters, rhigh by its sheet value, at the corner's
+temperature): the first cut gives ss_rbcs 1.003 V, ff_rwcs 0.658 V and
+1.078 V at ss_rbcs, 70 C, within 7 mV of the block's runs. Three
+topologies were tried; INV1's sizes were varied inside them.
+- a. M1 as a mirror of a replica branch (PMOS diode MR, RR units to
+  det_en): M1 = MR = 1/8.2 um, RR 10 units, R2 14, first-cut INV1:
+  ss_rbcs 1.045 V, ff_rwcs 0.665 V, ss_rbcs at 70 C 1.037 V; rhigh bcs
+  to wcs at tt 104 mV (first cut 167 mV). Cause: the rhigh dependence left
+  is MR's overdrive at a current that is 1/R, and INV1 amplifies all of it
+  (below). Kept and developed, see the steps after (c).
+- b. An NMOS (0.15/10 um, gate vdd) under an 8-unit R2, meant to raise the
+  release with rhigh and lower it at ss: ss_rbcs 1.060 V, ff_rwcs 0.670 V;
+  rhigh 102 mV at tt, but at typical rhigh ss 1.007 V and ff 0.711 V
+  (first cut 0.906 and 0.727 V). Cause: the NMOS's on-resistance rises
+  with temperature, and ss is cold, ff hot. Dropped.
+- c. M1's gate on an rhigh divider from vdd to det_en (gate at alpha VDD,
+  VDD at det_en high, so no current after release): alpha 0.3, M1
+  1/8.2 um: ss_rbcs 1.033, ff_rwcs 0.693, ss_rbcs at 70 C 1.065 V; alpha
+  0.2, M1 0.6/8.2 um, INV1's PMOS 0.15/0.13 um: 0.981, 0.681, 1.043 V;
+  rhigh 123 and 145 mV at tt. Cause: PMOS threshold gain 1/(1 - alpha).
+  Dropped.
+INV1 alone resized in the first cut (PMOS 0.15/0.13 um, whose trip follows
+Vtn - |Vtp|: ss 0 C -1 mV, ff 70 C -19 mV from tt, against +34 and -47 mV)
+gave ss_rbcs 0.931, ff_rwcs 0.659 and 1.042 V at ss_rbcs, 70 C. The
+decisive run: the divider curves crossed with a fixed trip of 0.25 to
+0.30 V instead of INV1 (post-processing of the same DC data) put the
+first cut's ss_rbcs and ff_rwcs 155 to 168 mV apart (345 mV with INV1),
+candidate a's 162 to 183 mV. INV1's trip rises 0.3 to 0.4 V per volt of
+its own supply, so every release shift is fed back through the trip
+(gain 1 / (1 - s / slope of d1), 1.6 to 1.9), and its NMOS-borne corner
+shift adds to M1's. Steps of candidate a from there:
+- a2: INV1's pull-up a copy of MR (gate on the replica), so the trip no
+  longer rides on VDD: ss_rbcs 0.999, ff_rwcs 0.611 V. The trip then
+  follows MN's threshold alone: d1 at release 0.19 to 0.41 V.
+- a3 to a6: MB, an NMOS diode under R2, cancels MN's threshold: INV1 trips
+  where I(M1) R2 = n UT ln N. With MN and MB at 1 um, N = 16: seven
+  corners 0.681 to 0.814 V, rhigh 22 mV at tt (DC). In the block the 25 ms
+  ramp at tt released at 0.40 V (bench ramps, tt, schematic): por_out_b
+  rose with VDD from 0.2 V, MN (Vt 0.19 V at 1 um) out-leaking MP and the
+  keeper; at ff, 70 C MB's diode voltage fell to a few UT (ff_rwcs 0.649 V
+  with 32/1 um). Fix: MN and MB at 0.13 um: 0.799 to 0.925 V (DC).
+- a7 (RR 19 units of 0.5 x 20 um, MR 4 fingers of 1/1 um): every row of
+  the task met (bench ramps, tt to ff_rwcs, 10 us / 25 ms: 0.7743 to
+  0.8932 V, shift at most 15.3 mV; stress_recovery 0.89 V at ss_rbcs and
+  0.8064 V at ff_rwcs, 1.32 V, 70 C; ramp_1ms tt 0.8285 V; idle 2.942 nA;
+  schematic), but d1 rose only 0.24 V/V against INV1's 0.04 to 0.06
+  (helper deck r1): slope difference 0.18 to 0.21, under R1's 0.3. Not
+  kept.
+- a9: MB 16 fingers (N = 64) and MR in 0.5/4 um fingers, so that MR's
+  Vsg carries more of the level and R2 / RR rises: slope difference 0.31
+  to 0.37. On the 25 ms ramp at ss the block stopped "timestep too small
+  ... node vdd" at 18.96 ms (VDD 0.82 V, the release) with RR as nine
+  0.5 x 20 um units and MH shorting one of them. With RR as 18 units of
+  0.5 x 10 um (MH shorting 1/18) the run ended: kept.
+The candidate (MR 4 fingers of 0.5/4 um, M1 one such finger, RR 18 rhigh
+units of 0.5 x 10 um to det_en, R2 14 units of 0.5 x 20 um, MB 16 fingers
+of 4/0.13 um, MN 4/0.13 um, MP a copy of MR, a 0.15/10 um keeper, MH across
+RR's last unit; INV2, CD, CO and CF as before), bench ramps, schematic, 10 us /
+25 ms / shift: tt 0.8476 / 0.8399 V / 7.7 mV; ss 0.8387 / 0.8197 / 19.0;
+ff 0.8623 / 0.8663 / 4.0; sf 0.7829 / 0.7722 / 10.7; fs 0.9148 / 0.9132 /
+1.6; ss_rbcs 0.8728 / 0.8635 / 9.4; ff_rwcs 0.8110 / 0.8062 / 4.7. Bench
+stress at 1.32 V, 70 C: rearm 0.9411 V (ss_rbcs), 0.8096 V (ff_rwcs);
+assert 0.4244 and 0.3858 V. ramp_1ms tt nominal 0.8366 V, edge 19.7 ns,
+set margin 247 mV. idle tt 2.84 nA (1.2 V, 27 C), 7.96 nA (1.32 V, 70 C).
+Slope difference 0.31 to 0.35 at the seven corners (helper deck r1).
+Not run yet with it: the mismatch samples, brownout, droop, ripple,
+early_brownout and brownout_slow, and anything extracted; the layout
+(layout/por_detector.tcl) still draws the first cut and needs MR, MP, the
+keeper, MB (16 fingers of 4/0.13 um), M1 at 0.5/4 um and 18 RR units of
+0.5 x 10 um. 58 ngspice runs in all for this attempt.
+Not adopted in this stage: it is no longer the specification's detector
+("an rhigh divider gated by PMOS M1 drives a skewed inverter INV1") nor the
+model's form ("the divider ratio, M1's on-resistance and INV1's trip");
+its slope difference (0.31 to 0.35) leaves less margin on mismatch than
+the first cut's 0.44 to 0.71; and the block would have to be redrawn and
+every extracted row, the mismatch set and the model re-run. Put to the
+lead; the first cut stays, and stress_recovery at ss_rbcs stays pending.
 
 ## Second stage: the drawn block
 
