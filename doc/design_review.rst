@@ -178,7 +178,13 @@ are named with their bench, corner and netlist.
      - high
      - Not fixed. Three attempts (a diode in the string, a weak M1 with a
        diode, rhigh under INV1's NMOS) each cut the rhigh dependence and
-       widened the MOS spread more (design notes). The two crossings are
+       widened the MOS spread more (design notes). A fourth, a detector
+       whose release is set by a ratio of rhigh units and an NMOS pair,
+       met the task on the schematic (ss_rbcs 0.8728 V, ff_rwcs 0.8110 V,
+       stress_recovery 0.9411 V at ss_rbcs; bench ramps and stress,
+       schematic) and is not adopted: it is not the specification's
+       detector nor the model's form, and it would need the block redrawn
+       (design notes, attempt 4); put to the lead. The two crossings are
        corners of the project, so every row is held there.
      - ss_rbcs and ff_rwcs in signoff/perrail_reset.toml; make
        mismatch-corners.
