@@ -36,6 +36,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_RAMP = 1e-3                                  # s, the row's ramp (model_agreement)
 SWEEP_TIMES = np.logspace(np.log10(10e-6), np.log10(25e-3), 25)   # s, 10 us to 25 ms
 JITTER_F_LOW = 1 / T_RAMP                      # Hz: slower noise is an offset within one ramp
+EARLY_TIMES = [20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 2e-3]   # s after the power-up ramp
 
 
 def top_is_flat(netlist):
@@ -112,8 +113,10 @@ def characterise_brownout(s):
     vdd, vc, bo, i_bod = ch.bod_static(s)
     i_m9 = ch.latch_load(s)
     rv, rbo = ch.reset_level(s)
-    return m.BrownOut(vdd=vdd, vc=vc, bo=bo, i_out=i_bod + i_m9, c1=ch.c1(s),
-                      vc0=ch.stored_level(s), reset_vdd=rv, reset_bo=rbo)
+    t_chg, v_chg = ch.stored_level(s)
+    b = m.BrownOut(vdd=vdd, vc=vc, bo=bo, i_out=i_bod + i_m9, c1=ch.c1(s),
+                   vc0=float(v_chg[-1]), reset_vdd=rv, reset_bo=rbo)
+    return b, t_chg, v_chg
 
 
 def say(name, value, fmt="%.4f"):
@@ -132,7 +135,7 @@ def main():
     out = {"corner": env.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": s.temp}
     try:
         det, v0 = characterise_detector(s, vdd)
-        bod = characterise_brownout(s)
+        bod, t_chg, v_chg = characterise_brownout(s)
         floor, floor_4ktr = ch.rhigh_noise(s)
         vrel, why = transistor_ramp(s, vdd)
     except SimError as exc:
@@ -174,7 +177,13 @@ def main():
             say("model_assert_" + name, lvl)
     say("model_cap_vdd", bod.vc0)
     say("model_c1_pf", bod.c1 * 1e12, "%.3f")
-    out.update(assert_levels=levels, vc0=bod.vc0, c1=bod.c1,
+    # how soon after power-up the detector can fire: C1's level some time
+    # after the 10 us ramp, and the model's level of a 1 ms fall from there
+    early = []
+    for t_after in EARLY_TIMES:
+        vc_t = float(np.interp(t_after, t_chg, v_chg))
+        early.append([t_after, vc_t, m.brownout_level(bod, 1e-3, vc_start=vc_t)])
+    out.update(assert_levels=levels, vc0=bod.vc0, c1=bod.c1, early=early,
                fall_sweep=[[t, m.brownout_level(bod, t)] for t in SWEEP_TIMES])
     with open(os.path.join(s.folder, "model.json"), "w") as fh:
         json.dump(out, fh, indent=1)

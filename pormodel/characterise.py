@@ -169,20 +169,25 @@ print floor
 
 
 def stored_level(s):
-    """cap_vdd after a 10 us ramp to V_HIGH and T_HOLD held: C1's level at the
-    start of the benches' falls (por_bod alone)."""
+    """C1's charge after a 10 us ramp to V_HIGH (por_bod alone): returns
+    (time after the ramp's end, cap_vdd), up to T_HOLD, whose last value is
+    C1's level at the start of the benches' falls."""
     t1 = 1e-6 + 10e-6
     t2 = t1 + T_HOLD
-    text = sim.run(s, "stored", "C1 stored level: por_bod alone", f"""
+    sim.run(s, "stored", "C1 stored level: por_bod alone", f"""
 vsup vdd 0 pwl(0 0 1u 0 {t1} {V_HIGH} {t2} {V_HIGH})
 xbod vdd 0 cvdd bo por_bod
 .control
 set num_threads=1
 tran 100n {t2} 0 1u uic
-let vc = v(cvdd)[length(v(cvdd)) - 1]
-print vc
+write stored.raw v(cvdd)
 .endc""")
-    return sim.printed(text, "vc")
+    p = sim.raw(s, "stored.raw")[0]
+    t, vc = p["time"], p["v(cvdd)"]
+    if t[-1] < t2 * (1 - 1e-9):
+        raise sim.SimError("stored: run ends at %g s, before %g s" % (t[-1], t2))
+    after = t >= t1
+    return t[after] - t1, vc[after]
 
 
 def c1(s):

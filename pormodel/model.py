@@ -139,9 +139,11 @@ class BrownOut:
         return float(np.interp(v, self.reset_vdd, self.reset_bo))
 
 
-def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6):
+def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6, vc_start=None):
     """VDD at which reset asserts on a linear fall from v_top to v_bottom in
-    t_fall, then t_hold at the bottom; None if it does not assert."""
+    t_fall, then t_hold at the bottom, C1 starting at vc_start (default: its
+    level 2 ms after power-up); None if it does not assert."""
+    vc_start = b.vc0 if vc_start is None else vc_start
 
     def rail(t):
         return v_top - (v_top - v_bottom) * min(t, t_fall) / t_fall
@@ -150,11 +152,11 @@ def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6):
         v = rail(t)
         return b.bo_at(v, y[0]) - b.reset_at(v)
 
-    if margin(0.0, [b.vc0]) >= 0:
+    if margin(0.0, [vc_start]) >= 0:
         return None
     margin.terminal, margin.direction = True, 1
     t_end = t_fall + t_hold
-    sol = solve_ivp(lambda t, y: [-b.i_at(rail(t), y[0]) / b.c1], (0.0, t_end), [b.vc0],
+    sol = solve_ivp(lambda t, y: [-b.i_at(rail(t), y[0]) / b.c1], (0.0, t_end), [vc_start],
                     events=margin, max_step=t_end / 500, rtol=1e-6, atol=1e-6)
     if sol.status < 0:
         raise RuntimeError("brown-out integration failed: %s" % sol.message)

@@ -15,6 +15,8 @@ opening with the run that made it:
     DOC_DIR/model_sweeps.csv    corner, kind, time_s, model_v, note
     DOC_DIR/model_points.csv    corner, kind, time_s, model_v, transistor_v, error_mv, source
     DOC_DIR/model_corners.csv   the model's parameters and figures at each corner
+    DOC_DIR/model_early.csv     C1's level some time after the power-up ramp, and
+                                the model's assertion level of a 1 ms fall from there
 
 A value that the model or a bench could not give is left empty, with the
 reason in note or source; nothing is dropped.
@@ -44,7 +46,7 @@ def netlist_of(folder):
     """'extracted' or 'schematic', from the run's cells.spice."""
     path = os.path.join(folder, "cells.spice")
     with open(path) as fh:
-        head = fh.read(4000)
+        head = fh.read()
     return "extracted" if "extracted by Magic" in head else "schematic"
 
 
@@ -72,7 +74,7 @@ def main(argv):
         return 2
     order = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
     corners.sort(key=lambda c: order.index(c) if c in order else len(order))
-    sweeps, points, params = [], [], []
+    sweeps, points, params, early = [], [], [], []
     netlists = set()
     for c in corners:
         mdir = os.path.join(run_dir, "spec", "model", c)
@@ -85,6 +87,9 @@ def main(argv):
             m = json.load(fh)
         for t, v in m.get("ramp_sweep", []):
             sweeps.append([c, "ramp", "%.4g" % t, fmt(v), "" if v is not None else "no release below 1.32 V"])
+        for t, vc, lvl in m.get("early", []):
+            early.append([c, "%.4g" % t, fmt(vc), fmt(lvl),
+                          "" if lvl is not None else "reset does not assert"])
         for t, v in m.get("fall_sweep", []):
             sweeps.append([c, "fall", "%.4g" % t, fmt(v), "" if v is not None else "reset does not assert"])
         params.append([c, fmt(m.get("v0")), fmt(m.get("t_det", 0) * 1e9, "%.1f"),
@@ -132,7 +137,9 @@ def main(argv):
             ("model_corners.csv", ["corner", "v0", "t_det_ns", "slope_diff", "k", "r_string_kohm",
                                    "rds1_kohm", "vtrip1", "noise_d1_mv", "jitter_mv_estimate",
                                    "model_vrel_1ms", "vrel_1ms", "error_mv", "cap_vdd_stored",
-                                   "c1_pf"], params)):
+                                   "c1_pf"], params),
+            ("model_early.csv", ["corner", "time_after_ramp_s", "cap_vdd", "model_assert_1ms",
+                                 "note"], early)):
         with open(os.path.join(doc, name), "w", newline="") as fh:
             fh.write(head)
             w = csv.writer(fh)

@@ -37,7 +37,7 @@ def figures(path):
 
 def netlist(folder):
     with open(os.path.join(folder, "cells.spice")) as fh:
-        return "extracted" if "extracted by Magic" in fh.read(4000) else "schematic"
+        return "extracted" if "perrail_reset, extracted by Magic" in fh.read() else "schematic"
 
 
 def write(path, head, cols, rows):

@@ -111,7 +111,7 @@ def netlist(row):
     heads = set()
     for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice")):
         with open(path) as fh:
-            text = fh.read(2000)
+            text = fh.read()
         heads.add("extracted" if "perrail_reset, extracted by Magic" in text else "schematic")
     return " and ".join(sorted(heads)) if heads else "-"
 
