@@ -11,11 +11,15 @@ and returns the latch, and por_out_b, to reset when the rail falls well
 below the level stored on C1. The requirement is "perrail_reset
 specification"; the plan is "perrail_reset architecture".
 
-Status: second stage. The whole block is drawn in Magic by the scripts in
+Status: third stage. The whole block is drawn in Magic by the scripts in
 `layout/`, passes DRC and LVS cell by cell, and every row runs on its
-extracted netlist. Not signed off: the sign-off ends SIGNOFF OPEN, with
-what is missed or not built on `signoff/pending` (the release at the
-passive crossing ss_rbcs, and the model of the third stage).
+extracted netlist. A Python model (`pormodel`) gives the release threshold,
+the brown-out level and a jitter estimate from simulations of each leaf
+alone, and agrees with the transistors within 5.7 mV at every corner. The
+datasheet is [doc/datasheet.md](doc/datasheet.md). Not signed off: the
+sign-off ends SIGNOFF OPEN, with what is missed or not built on
+`signoff/pending` (the recovery release after the stress fall at the
+passive crossing ss_rbcs).
 
 ## Block diagram
 
@@ -54,8 +58,8 @@ benches use four sg13g2_inv_4).
 ## Results
 
 Every figure in this table is from one whole sign-off run, `make signoff`
-as CI runs it (`.ci/run` on a clean clone of the commit before this
-README's), at the seven corners of signoff/perrail_reset.toml: the five of
+as CI runs it, in the working copy of the third stage with the circuit and
+layout of this commit (RUN_NOTE), at the seven corners of signoff/perrail_reset.toml: the five of
 "perrail_reset specification", section 2, and the project's two passive
 crossings ss_rbcs (ss MOS, 1.08 V, 0 C, rhigh and cap_cmim at bcs) and
 ff_rwcs (ff MOS, 1.32 V, 70 C, wcs). Every bench ran on the **extracted**
@@ -70,33 +74,33 @@ stretch gate nothing. release_mismatch is the 100 fixed-seed samples at tt.
 | row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |
 |---|---|---|---|---|---|
 | release_10us | 0.65 to 1.02 V | 0.8328 | 1.0099 (ss_rbcs) | extracted | met on the schematic |
-| release_25ms | 0.65 to 1.02 V | 0.8183 | 0.6554 (ff_rwcs) | extracted | met on the schematic |
-| ramp_shift | at most 50 mV | 14.55 | 25.1 (ss) | extracted | met on the schematic |
-| release_mismatch | 0.65 to 1.02 V | 100 of 100 samples: mean 0.8123, 3 sigma 0.0262 (0.7861 to 0.8385) | 0.78613 (tt, 3sigma of 100 samples) | extracted | met on the schematic |
-| brownout_1us | at least 0.1 V | 0.3192 | 0.2006 (ss vdd=1.2) | extracted | met on the schematic |
-| brownout_1ms | at least 0.1 V | 0.3516 | 0.233 (ff vdd=1.2) | extracted | met on the schematic |
+| release_25ms | 0.65 to 1.02 V | 0.8183 | 0.656 (ff_rwcs) | extracted | met on the schematic |
+| ramp_shift | at most 50 mV | 14.57 | 25.18 (ss) | extracted | met on the schematic |
+| release_mismatch | 0.65 to 1.02 V | 100 of 100 samples: mean 0.8103, 3 sigma 0.0215 (0.7888 to 0.8319) | 0.78878 (tt, 3sigma of 100 samples) | extracted | met on the schematic |
+| brownout_1us | at least 0.1 V | 0.3315 | 0.1985 (ss vdd=1.2) | extracted | met on the schematic |
+| brownout_1ms | at least 0.1 V | 0.3915 | 0.2715 (ff vdd=1.2) | extracted | met on the schematic |
 | recovery_1us | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
 | recovery_1ms | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
-| droop | at least 0.8 | 0.9959 | 0.995 (ss vdd=1.08) | extracted | met on the schematic |
-| ripple | at least 0.8 | 0.9979 | 0.9976 (fs vdd=1.08) | extracted | met on the schematic |
-| stress_brownout | at least 0.1 V | 0.3724 | 0.317 (fs temp=70 vdd=1.32) | extracted | met on the schematic |
-| idle_current | at most 20 nA | 2.121 | 2.121 (tt temp=27 vdd=1.2) | extracted | met on the schematic |
-| model_agreement | at most 30 mV | - | - | - | not measured |
-| idle_current_hot (stretch) | at most 200 nA | - | 34.703 (ff temp=70 vdd=1.32) | extracted | met on the schematic (stretch) |
-| brownout_25ms (stretch) | at least 0.25 V | - | 0.3086 (sf vdd 1.2; 3 of 7 runs printed it) | extracted | not measured (stretch) |
+| droop | at least 0.8 | 0.9959 | 0.995 (ss_rbcs vdd=1.08) | extracted | met on the schematic |
+| ripple | at least 0.8 | 0.9979 | 0.9977 (ss vdd=1.08) | extracted | met on the schematic |
+| stress_brownout | at least 0.1 V | 0.4054 | 0.346 (fs temp=70 vdd=1.32) | extracted | met on the schematic |
+| idle_current | at most 20 nA | 2.224 | 2.224 (tt temp=27 vdd=1.2) | extracted | met on the schematic |
+| model_agreement | at most 30 mV | 0.79 | 5.68 (ff) | extracted | met |
+| idle_current_hot (stretch) | at most 200 nA | - | 34.879 (ff temp=70 vdd=1.32) | extracted | met on the schematic (stretch) |
+| brownout_25ms (stretch) | at least 0.25 V | 0.2663 | 0.2663 (tt vdd 1.2; 3 of 7 runs printed it) | extracted | not measured (stretch) |
 | stress_recovery | 0.65 to 1.02 V | 0.8534 | 1.08 (ss_rbcs temp=70 vdd=1.32) | extracted | missed on the schematic |
 | early_brownout_assert (stretch) | at least 0.1 V | 0.1 | 0.1 (tt) | extracted | met on the schematic (stretch) |
 | early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8314 | 1.0088 (ss_rbcs) | extracted | met on the schematic (stretch) |
-| brownout_1us_108 (stretch) | at least 0.1 V | 0.243 | 0.1 (ss vdd=1.08) | extracted | met on the schematic (stretch) |
+| brownout_1us_108 (stretch) | at least 0.1 V | 0.2454 | 0.1 (ss vdd=1.08) | extracted | met on the schematic (stretch) |
 
 Verdicts of that run: signoff/perrail_reset.toml (kind models, every row):
-**SIGNOFF OPEN**, 12 of its 14 binding rows met (the specification's 13 and the
-project's stress_recovery); open, both on
-`signoff/pending`: stress_recovery (1.0800 V at ss_rbcs, 1.32 V, 70 C, over
-1.02 V) and model_agreement (no model yet); planted fault bo_tied_low
-caught. signoff/perrail_reset_layout.toml (kind analog, the drawn block):
+**SIGNOFF OPEN**, 13 of its 14 binding rows met (the specification's 13 and
+the project's stress_recovery); open, on `signoff/pending`:
+stress_recovery (1.0800 V at ss_rbcs, 1.32 V, 70 C, over 1.02 V); planted
+faults bo_tied_low and divider_tap_misplaced caught.
+signoff/perrail_reset_layout.toml (kind analog, the drawn block):
 **SIGNOFF PASS**: DRC and LVS of all five cells, release_1ms_drawn 0.8170 V
-(tt), 0.8348 V (ss), 0.8252 V (ff) on the extracted top, planted fault
+(tt), 0.8348 V (ss), 0.8253 V (ff) on the extracted top, planted fault
 cap_vdd_well_on_vdd caught by LVS.
 
 What is short of the plan, with its figure, is on `signoff/pending`; the
@@ -104,11 +108,31 @@ main items:
 - **The release rides on rhigh's absolute value** (design review R17, R22).
   The five specification corners release within 0.83 to 0.86 V (10 us
   ramp), but the passive crossings move it: ss_rbcs 1.0099 V (10 us ramp),
-  ff_rwcs 0.6554 V (25 ms ramp), and the stress recovery at ss_rbcs, 70 C,
-  1.32 V misses at 1.0800 V. Three recorded attempts (design notes) cut the
-  rhigh dependence but widened the MOS spread more; the row stays open.
-- **The 25 ms stretch fall** asserts at ss, sf and ss_rbcs only.
-- **ff mismatch sample 25 stops** with "timestep too small" (outside CI).
+  ff_rwcs 0.6560 V (25 ms ramp), and the stress recovery at ss_rbcs, 70 C,
+  1.32 V misses at 1.0800 V. Four recorded attempts (design notes); the
+  fourth, a detector set by a ratio, met the rows on the schematic and is
+  not adopted in this stage, since it is not the specification's detector.
+- **The 25 ms stretch fall** asserts at tt, ss and sf; not at the 70 C
+  corners; at ss_rbcs its run stops with "timestep too small".
+- **Simulator stops in the mismatch runs** at ss and ff (outside CI).
+
+## The model
+
+`pormodel` (numpy, scipy) computes, at one corner, from simulations of the
+leaves alone on the netlist that signoff gives (the extracted leaves in the
+sign-off): the release threshold as the root of d1(VDD) = Vtrip1(VDD)
+(the divider ratio, M1's on-resistance and INV1's trip) plus the detector's
+lag times the ramp rate; the brown-out level against fall time from C1's
+droop and the level at which M5 lifts bo past the buffer's reset level; and
+a jitter estimate from .noise at d1. The command bench `model` prints
+model_vrel, the whole block's transistor vrel on the same netlist, and
+error_mv: 0.79 to 5.68 mV over the seven corners (sign-off run;
+model_agreement, at most 30 mV). `make model-sweeps` runs the model from
+10 us to 25 ms at every corner with the transistor points beside it
+(doc/model_sweeps.csv, doc/model_points.csv, doc/model_corners.csv,
+doc/model_early.csv; plots in the datasheet). The model's brown-out level
+holds for falls of 10 us and slower; on 1 us falls it reads high (design
+notes).
 
 ## Mismatch at the corners (outside CI)
 
@@ -122,17 +146,19 @@ edge are printed only where the simulator resolved the crossings.
 
 | corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 100 | none | 0.8123 | 26.0 | 0.7863 to 0.8384 | 0.7910 (sample 21) | 0.8330 (sample 4) | 190 (88 printed) | 28.2 (88 printed) |
-| ss | 100 | 100 | none | 0.8313 | 24.4 | 0.8069 to 0.8557 | 0.8118 (sample 21) | 0.8514 (sample 4) | 149 (94 printed) | 48.0 (94 printed) |
-| ff | 100 | 99 | 25 (timestep too small) | 0.8204 | 32.0 | 0.7883 to 0.8524 | 0.7937 (sample 21) | 0.8445 (sample 4) | 248 (73 printed) | 18.2 (70 printed) |
-| ss_rbcs | 100 | 100 | none | 0.9945 | 28.4 | 0.9661 to 1.0229 | 0.9714 (sample 21) | 1.0182 (sample 4) | 247 (85 printed) | 18.3 (86 printed) |
-| ff_rwcs | 100 | 100 | none | 0.6502 | 26.0 | 0.6242 to 0.6763 | 0.6283 (sample 21) | 0.6698 (sample 4) | 155 (87 printed) | 36.2 (87 printed) |
+| tt | 100 | 100 | none | 0.8103 | 21.5 | 0.7888 to 0.8319 | 0.7944 (sample 40) | 0.8285 (sample 55) | 181 (84 printed) | 27.3 (84 printed) |
+| ss | 100 | 97 | 6 (timestep too small), 63 (timestep too small), 79 (timestep too small) | 0.8295 | 20.2 | 0.8092 to 0.8497 | 0.8144 (sample 40) | 0.8452 (sample 55) | 140 (85 printed) | 47.9 (87 printed) |
+| ff | 100 | 99 | 7 (timestep too small) | 0.8179 | 26.7 | 0.7912 to 0.8446 | 0.7993 (sample 40) | 0.8403 (sample 55) | 242 (74 printed) | 17.9 (73 printed) |
+| ss_rbcs | 100 | 100 | none | 0.9923 | 23.5 | 0.9688 to 1.0159 | 0.9748 (sample 40) | 1.0112 (sample 55) | 238 (84 printed) | 17.7 (83 printed) |
+| ff_rwcs | 100 | 100 | none | 0.6480 | 21.2 | 0.6268 to 0.6693 | 0.6324 (sample 40) | 0.6659 (sample 55) | 146 (87 printed) | 36.8 (87 printed) |
 
-ff sample 25 stops with ngspice "timestep too small ... node vdd" at
-0.624 ms, at release; any change of the integrator's options runs it and
-stops another run (design notes). At ff_rwcs the mean minus 3 sigma,
-0.6242 V, is under 0.65 V: the same rhigh dependence; the specification's
-mismatch row is at tt only.
+The stopped samples stop with ngspice "timestep too small ... node vdd" at
+release (ss samples 6, 63 and 79 at 0.766 to 0.769 ms; ff sample 7 at
+0.619 ms). Before the twelve-device M6 the same targets stopped only ff
+sample 25; adding devices changes every sample's draw, and any change of
+the integrator's options runs one and stops another (design notes). At
+ff_rwcs the mean itself, 0.6480 V, is under 0.65 V: the same rhigh
+dependence; the specification's mismatch row is at tt only.
 
 ## Layout
 
@@ -185,6 +211,10 @@ and, while designing:
     make gds-rules                    # the layout's own rule figures
     make sim BENCH=brownout CORNER=tt # one bench at one corner, on the extracted top
     make mismatch-corners             # 100 samples at ss, ff, ss_rbcs, ff_rwcs (outside CI)
+    make model-sweeps                 # the model from 10 us to 25 ms at every corner, with
+                                      # transistor points, to doc/model_*.csv and plots
+    make idle-sweep                   # idle current, five corners, 0 to 70 C (doc/)
+    make datasheet-data               # the datasheet's CSV and plots from the last make signoff
 
 CI (`.ci/run`) checks the tools, installs KLayout's Python module if the
 kit's Python lacks it, then runs `make test`, `make gds`, `make gds-rules`
@@ -204,19 +234,23 @@ plan's budget ("perrail_reset architecture", section 3):
 |---|---|---|---|
 | ramps | 14.5 | 10 us and 25 ms ramps | 180 |
 | ramp_1ms | 5.5 (one sample) | 1 ms ramp; 100 samples in the sign-off | 15 a sample |
-| brownout | 89.5 | 1 us and 1 ms falls, at 1.2 V and at 1.08 V (two rows' `at`) | 90 |
-| brownout_slow | 28.4 | 25 ms fall | 120 |
+| brownout | 78.9 | 1 us and 1 ms falls, at 1.2 V and at 1.08 V (two rows' `at`) | 90 |
+| brownout_slow | 24.1 | 25 ms fall | 120 |
 | stress | 24.6 | 10 ms at 1.32 V, 70 C, 1 us fall | 60 |
 | droop | 9.6 | 10 ms history, droop | 60 |
 | ripple | 35.8 | 10 ms history, 2 us of ripple | 90 |
 | idle | 8.6 | at 1.2 V, 27 C and at 1.32 V, 70 C (two rows' `at`) | 60 |
 | early_brownout | 26.0 | fall 20 us after the ramp | 60 |
+| model | 28.4 | the leaves alone (DC sweeps, two short transients, .noise) and the whole block's 1 ms ramp | 60 |
 
-brownout (89.5 s, measured alone; the others were measured nine at once)
-is at its budget: it holds two runs, one for each row's `at`. The whole
-sign-off of both configurations took about 7 minutes on 8 cores in the
-last CI run (spec 268 s wall, the planted fault 56 s), against a budget of
-150 CPU-minutes (about 20 minutes on 8 cores).
+brownout, brownout_slow and model were measured alone with `-j 1` on the
+third stage's circuit (brownout holds two runs, one for each row's `at`);
+the others are the second stage's figures, measured nine at once, on the
+same detector, latch and buffer and the four-device M6 (not re-measured).
+The whole sign-off of the main configuration took 311 s of wall time for
+its rows and 100 s for its two planted faults on 8 cores (`make signoff`,
+third stage), against a budget of 150 CPU-minutes (about 20 minutes on 8
+cores).
 
 ## Layout of the project
 
@@ -226,18 +260,22 @@ last CI run (spec 268 s wall, the planted fault 56 s), against a budget of
 | `layout/` | one hand-written Magic Tcl script a cell (`por_*.tcl`, `perrail_reset.tcl` places and wires the four and CV) and `magic_common.tcl` (the Magic idioms they share) |
 | `benches/` | plain ngspice decks, one a bench, and `harness.inc` (source, 10 ohm, the load of four sg13g2_inv_4 on their own supply, the integrator's options) |
 | `pormeas/` | the measurement module: raw-file reader, the figures of the specification, section 4, the release diagnostics, the benches' schedules, and `post` |
+| `pormodel/` | the model: `model.py` (the equations), `characterise.py` (the leaf simulations that give its parameters), `bench.py` (the command bench `model`), `sweeps.py` (`make model-sweeps`) |
 | `tests/` | pytest tests; `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`); `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | `design-notes.md` (each design failure, cause, fix; the corner crossings), `design_review.rst` (the review table, R1 to R23), `layout.png` |
-| `tools/` | `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py` |
+| `doc/` | `datasheet.md`; `design-notes.md` (each design failure, cause, fix; the corner crossings; the model); `design_review.rst` (the review table, R1 to R23); the datasheet's CSV files (each opens with the run that made it) and PNG plots, `layout.png` |
+| `tools/` | `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
 
-Planted faults: `tests/faults/bo_tied_low.patch` (bo tied to vss at the
-latch and the buffer, in the schematic and the top's layout script alike,
-design review R3, R16) must make brownout_1us fail;
-`tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5 tied to
-vdd in por_bod's layout script) must make LVS of por_bod fail. The two
-faults of the first plan, the brown-out detector's well on vdd in the
+Planted faults, each a patch that signoff applies to a copy:
+`tests/faults/bo_tied_low.patch` (bo tied to vss at the latch and the
+buffer, in the schematic and the top's layout script alike, design review
+R3, R16) must make brownout_1us fail;
+`tests/faults/divider_tap_misplaced.patch` (d1 taken two units lower in the
+rhigh string, in the detector's schematic and layout script alike; the
+model's release at 1 ms moves from 0.816 to 0.937 V at tt and from 1.000
+to 1.149 V at ss_rbcs, still a root below 1.32 V) must make release_10us
+fail; `tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5
+tied to vdd in por_bod's layout script) must make LVS of por_bod fail. The
+two faults of the first plan, the brown-out detector's well on vdd in the
 schematic and C2 removed, are dropped: the design tolerates both, so no row
-can catch them (design review R15). Not yet in the project: the model, the
-model bench, the datasheet and the third planted fault
-(divider_tap_misplaced), the plan's third stage.
+can catch them (design review R15).
