@@ -37,7 +37,7 @@ are named with their bench, corner and netlist.
        The model solves the same root: model_vrel within 0.75 to 5.5 mV of
        the whole block's 1 ms ramp at all seven corners (bench model,
        extracted, make model-sweeps).
-       Release 0.8328 V at tt on the 10 us ramp; 0.6554 to 1.0099 V over
+       Release 0.8328 V at tt on the 10 us ramp; 0.6560 to 1.0099 V over
        seven corners and both ramps (sign-off run).
    * - R2
      - The NMOS keeper M3 holds pl4 at VDD - Vgs3, so INV3 conducts tens of
@@ -45,7 +45,7 @@ are named with their bench, corner and netlist.
      - high
      - PMOS keeper M3P (gate pl5) beside M3 pulls pl4 to VDD.
      - Bench idle at tt (idle_current) and ff (idle_current_hot).
-     - idle 2.12 nA at tt, 27 C, 1.2 V; 34.7 nA at ff, 70 C, 1.32 V
+     - idle 2.22 nA at tt, 27 C, 1.2 V; 34.9 nA at ff, 70 C, 1.32 V
        (sign-off run; limits 20 and 200 nA).
    * - R3
      - The brown-out rows passed with bo tied to vss: the latch returned to
@@ -66,9 +66,11 @@ are named with their bench, corner and netlist.
        at hot, fast corners.
      - Benches droop and ripple at every corner (they print bo_max and
        cap_vdd).
-     - droop 0.9959, bo_max 7 mV; ripple 0.9979, bo_max 4 mV (tt,
-       extracted); worst over seven corners: droop 0.995 (ss), ripple
-       0.9976 (fs) (sign-off run).
+     - droop 0.9959, ripple 0.9979 at tt; worst over seven corners: droop
+       0.995 (ss_rbcs), ripple 0.9977 (ss) (sign-off run). The plan's
+       ceiling, cap_vdd - |Vtp5| at most 0.80 V, is not met at ff
+       (0.907 V; design notes): the M6 stack, not the ceiling, holds bo
+       through the droop (pending, plan_budgets).
    * - R5
      - The cap_vdd floor at ss, 0 C was too low for M5 to fire.
      - high
@@ -76,7 +78,8 @@ are named with their bench, corner and netlist.
      - Bench brownout prints cap_vdd before the fall and bo_level.
      - ss: cap_vdd 0.893 V, assertion 0.224 V on the 1 us fall (bench
        brownout, ss, schematic with wire loads); extracted, worst over
-       seven corners 0.2006 V at ss (sign-off run).
+       seven corners 0.1985 V at ss with the twelve-device M6 (sign-off
+       run; the row's floor is 0.10 V, the plan's target 0.20 V).
    * - R6
      - The brown-out ceiling was unbudgeted: bo could hold the recovery's
        release up to 1.02 V at ff, 70 C.
@@ -106,9 +109,11 @@ are named with their bench, corner and netlist.
      - medium
      - A project bench early_brownout (stretch rows).
      - early_brownout_assert and early_brownout_rearm at every corner.
-     - Asserts at 0.100 V, the fall's bottom, at tt and ss; up to 0.277 V
-       elsewhere; recovery met at every corner, worst 1.0088 V at ss_rbcs
-       (sign-off run, stretch rows).
+     - Asserts at 0.100 V, the fall's bottom, at tt, ss, sf and ss_rbcs;
+       up to 0.308 V elsewhere; recovery met at every corner, worst
+       1.0088 V at ss_rbcs (sign-off run, stretch rows). The datasheet
+       states how soon it can fire (section 7), with C1's charge from the
+       model.
    * - R10
      - The simulation budget did not add up.
      - medium
@@ -121,7 +126,7 @@ are named with their bench, corner and netlist.
      - Release centred at 0.82 V at tt.
      - Bench ramp_1ms at tt, nominal and 100 samples.
      - 0.8170 V nominal (ramp_1ms, tt, extracted, the layout
-       configuration); 100 samples: mean 0.8123 V, 3 sigma 26.0 mV
+       configuration); 100 samples: mean 0.8103 V, 3 sigma 21.5 mV
        (sign-off run).
    * - R12
      - The latch's set was a race: tt sample 4 and ss sample 95 released,
@@ -132,10 +137,10 @@ are named with their bench, corner and netlist.
        M2 has closed.
      - ramp_1ms prints set_margin_mv in every sample; 100 samples at tt in
        CI, and at ss, ff, ss_rbcs, ff_rwcs by make mismatch-corners.
-     - 100 of 100 tt samples release once, least set margin 190 mV where
-       resolved (sign-off run); ss, ss_rbcs, ff_rwcs 100 of 100, ff 99 of
-       100 (sample 25 stops), least margin 149 mV (README, "Mismatch at
-       the corners").
+     - 100 of 100 tt samples release once, least set margin 181 mV where
+       resolved (sign-off run); ss_rbcs, ff_rwcs 100 of 100, ff 99 and ss
+       97 of 100 (the others stop at release, "timestep too small"), least
+       margin 140 mV (README, "Mismatch at the corners").
    * - R13
      - The trip was a slow slide, and the integrator stalled on it ("timestep
        too small ... node vdd").
@@ -145,8 +150,9 @@ are named with their bench, corner and netlist.
        control).
      - ramp_1ms prints edge_ns; every run of the sign-off must end.
      - det_out's edge 40.7 ns at ss, 16.4 ns at ff (ramp_1ms, extracted);
-       no run of the sign-off stops; one mismatch sample of 500 outside CI
-       does (ff sample 25, pending).
+       no run of the sign-off's binding rows stops; four mismatch samples
+       of 400 outside CI do (ss 6, 63, 79 and ff 7, at release), and the
+       stretch row's 25 ms fall at ss_rbcs (pending).
    * - R14
      - The schematic had no wire loads: the vdd pin was 10 ohm into a few
        fF.
