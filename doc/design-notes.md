@@ -601,3 +601,15 @@ in this strip can give. The 70 C corners need a pull-down or a detector that doe
 not lean on C1's current during the fall. This attempt used two of its
 three candidates and 53 ngspice runs: 5 of them DC sweeps, the rest bench
 runs.
+
+**Stops after the twelve-device M6.** With M6 as twelve in series (the
+25 ms fall above), the sign-off's brownout_slow at ss_rbcs stopped with
+"timestep too small ... node vdd" at 24.29 ms, during the fall (extracted;
+a stretch row, so no binding row lost a value), and make mismatch-corners
+stopped ss samples 6, 63 and 79 at release (0.766 to 0.769 ms) and ff
+sample 7 (0.619 ms), where the four-device M6 had stopped only ff sample
+25. The release stops are the same kind as before (node vdd, at the
+release edge); adding devices changes every sample's draw, so which sample
+stops moves. Not fixed: on the pending list (mismatch_stops,
+stretch_brownout_25ms). The helper's schematic runs of the change had not
+shown them; the extracted runs did.
