@@ -352,10 +352,10 @@ figure; figures are on the extracted layout unless stated.
   cap_vdd - |Vtp5| on recovery (target 0.2 us); a 50 ns bo pulse at full
   VDD resets the latch (target: no event under 100 ns). Figures from the
   first por_bod, schematic (design notes).
-- **Simulator stops**: one of 100 ff mismatch samples stops with "timestep
-  too small" at release (outside CI); the release diagnostics (set margin,
-  det_out's edge) print only where the simulator resolved them (88 of 100
-  tt samples).
+- **Simulator stops**: four of 400 mismatch samples at ss and ff stop with
+  "timestep too small" at release (make mismatch-corners, outside CI); the
+  release diagnostics (set margin, det_out's edge) print only where the
+  simulator resolved them (84 of 100 tt samples).
 - **A second rail** with pin-selected thresholds, named in the
   specification as later work: not built.
 - **Sign-off tool's label** (`tool:`): signoff's table calls the main
