@@ -35,7 +35,11 @@ extracted layout at the seven corners below (README, "Results").
 
 Subcircuit: `perrail_reset vdd vss por_out_b` (`spice/perrail_reset.sp`);
 layout cell `perrail_reset` (`make gds` writes `build/gds/perrail_reset.gds`),
-pins labelled on Metal1/Metal2 at the cell's edge.
+pins labelled in the top cell: vdd on a Metal1 strap (at 45, 30 um), vss
+on the Metal1 strap along the left edge (x 0.5 to 1.5 um), por_out_b on
+Metal3 near the bottom edge (11.2 to 12.2, 1.5 to 2.5 um); origin at the
+lower left of the 142.9 x 86.9 um core. No LEF is made yet (the plan's
+fourth stage).
 
 ## 3. Operating conditions
 
@@ -317,8 +321,9 @@ idle-sweep, doc/idle_vs_temp.csv). The limit is 20 nA at tt, 1.2 V, 27 C
 All of it is leakage of the off devices (the divider and INV1 are off once
 det_en is high) plus the bench's 100 Gohm shunt on each node (about 10 pA a
 node at 1.2 V, which can only raise the figure). While the rail rises, the
-divider draws up to about 1.4 uA (1.32 V over the string at bcs) until
-release.
+divider draws at most its current at the release threshold, 0.38 uA (tt)
+to 0.61 uA (ss_rbcs): VDD over R1 + R2 + Rds1 at the static root (model
+bench, doc/model_corners.csv), and nothing once released.
 
 ![idle current against temperature](idle_vs_temp.png)
 
@@ -336,8 +341,9 @@ figure; figures are on the extracted layout unless stated.
   (design notes).
 - **Release margin at the crossings:** 10 mV under 1.02 V at ss_rbcs
   (10 us ramp) and 6 mV over 0.65 V at ff_rwcs (25 ms ramp), against the
-  plan's 40 mV; at ff_rwcs the 1 ms mismatch set's mean - 3 sigma is under
-  0.65 V (README, "Mismatch at the corners").
+  plan's 40 mV; at ff_rwcs the 1 ms mismatch set's mean, 0.6480 V, is
+  under 0.65 V (make mismatch-corners, outside CI; README, "Mismatch at the
+  corners"); the specification's mismatch row is at tt, where it is met.
 - **Crossings outside the seven corners**, run once on the schematic: ff
   MOS with wcs passives at 0 C releases at 0.635 V; ss MOS with bcs
   passives at 70 C at 1.072 V.
