@@ -19,7 +19,7 @@ V_HIGH = 1.2             # V, the rail before a fall (brownout benches' vdd)
 T_HOLD = 2e-3            # s, held before a fall (specification, section 4)
 
 
-def _nested(plot, inner, outer, n_inner):
+def _nested(plot, n_inner):
     """Reshape a nested dc sweep's vectors to (outer, inner) arrays."""
     out = {}
     for name, vec in plot.items():
@@ -27,6 +27,18 @@ def _nested(plot, inner, outer, n_inner):
             raise sim.SimError("nested sweep: %d points is not a multiple of %d" % (len(vec), n_inner))
         out[name] = vec.reshape(-1, n_inner)
     return out
+
+
+def _input_at_half(x, out, v):
+    """The input x at which out first falls through v/2 along the sweep
+    (linear between points); None if out starts at or below v/2 or never
+    falls through it."""
+    g = out - v / 2
+    idx = np.nonzero((g[:-1] > 0) & (g[1:] <= 0))[0]
+    if g[0] <= 0 or len(idx) == 0:
+        return None
+    k = idx[0]
+    return x[k] + (x[k + 1] - x[k]) * g[k] / (g[k] - g[k + 1])
 
 
 def divider(s):
@@ -81,17 +93,13 @@ set num_threads=1
 dc vd1 {TRIP_LO} {TRIP_HI} {TRIP_STEP} vsup 0.45 1.32 {GRID_STEP}
 write trip.raw v(vdd) v(xdet.d1) v(xdet.o1)
 .endc""")
-    p = _nested(sim.raw(s, "trip.raw")[0], "d1", "vdd", n)
+    p = _nested(sim.raw(s, "trip.raw")[0], n)
     vdd, trip = [], []
     for row_v, row_d1, row_o1 in zip(p["v(vdd)"], p["v(xdet.d1)"], p["v(xdet.o1)"]):
-        v = row_v[0]
-        g = row_o1 - v / 2
-        idx = np.nonzero((g[:-1] > 0) & (g[1:] <= 0))[0]
-        if len(idx) == 0:
-            continue
-        k = idx[0]
-        trip.append(row_d1[k] + (row_d1[k + 1] - row_d1[k]) * g[k] / (g[k] - g[k + 1]))
-        vdd.append(v)
+        x = _input_at_half(row_d1, row_o1, row_v[0])
+        if x is not None:
+            trip.append(x)
+            vdd.append(row_v[0])
     if len(vdd) < 10:
         raise sim.SimError("trip: INV1 trips at fewer than ten supplies")
     return np.array(vdd), np.array(trip)
@@ -219,7 +227,7 @@ set num_threads=1
 dc vc 0 1.32 {BOD_STEP} vsup 0 {V_HIGH} {GRID_STEP}
 write bod.raw v(vdd) v(cvdd) v(bo) i(vc)
 .endc""")
-    p = _nested(sim.raw(s, "bod.raw")[0], "vc", "vdd", n)
+    p = _nested(sim.raw(s, "bod.raw")[0], n)
     return p["v(vdd)"][:, 0], p["v(cvdd)"][0], p["v(bo)"], -p["i(vc)"]
 
 
@@ -240,7 +248,7 @@ set num_threads=1
 dc vc 0 1.32 {BOD_STEP} vsup 0 {V_HIGH} {GRID_STEP}
 write m9.raw i(vc)
 .endc""")
-    p = _nested(sim.raw(s, "m9.raw")[0], "vc", "vdd", n)
+    p = _nested(sim.raw(s, "m9.raw")[0], n)
     return -p["i(vc)"]
 
 
@@ -261,19 +269,14 @@ set num_threads=1
 dc vbo 0 1.2 {step} vsup 0.05 {V_HIGH} {GRID_STEP}
 write reset.raw v(vdd) v(bo) v(out)
 .endc""")
-    p = _nested(sim.raw(s, "reset.raw")[0], "bo", "vdd", n)
+    p = _nested(sim.raw(s, "reset.raw")[0], n)
     vdd, level = [], []
     for row_v, row_bo, row_out in zip(p["v(vdd)"], p["v(bo)"], p["v(out)"]):
         v = row_v[0]
-        g = row_out - v / 2
-        idx = np.nonzero((g[:-1] > 0) & (g[1:] <= 0))[0]
         vdd.append(v)
-        if g[0] <= 0:
+        if row_out[0] <= v / 2:
             level.append(0.0)
-            continue
-        if len(idx) == 0:
-            level.append(np.inf)
-            continue
-        k = idx[0]
-        level.append(row_bo[k] + (row_bo[k + 1] - row_bo[k]) * g[k] / (g[k] - g[k + 1]))
+        else:
+            x = _input_at_half(row_bo, row_out, v)
+            level.append(np.inf if x is None else x)
     return np.array(vdd), np.array(level)
