@@ -58,8 +58,10 @@ benches use four sg13g2_inv_4).
 ## Results
 
 Every figure in this table is from one whole sign-off run, `make signoff`
-as CI runs it, in the working copy of the third stage with the circuit and
-layout of this commit (RUN_NOTE), at the seven corners of signoff/perrail_reset.toml: the five of
+as CI runs it, in the working copy with the circuit, layout and benches of
+this commit; CI's last run (`.ci/run` on a clean clone, empty HOME, 7
+minutes on 8 cores) gave the same spec/values.csv line for line, at the
+seven corners of signoff/perrail_reset.toml: the five of
 "perrail_reset specification", section 2, and the project's two passive
 crossings ss_rbcs (ss MOS, 1.08 V, 0 C, rhigh and cap_cmim at bcs) and
 ff_rwcs (ff MOS, 1.32 V, 70 C, wcs). Every bench ran on the **extracted**
