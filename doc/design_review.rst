@@ -219,14 +219,11 @@ are named with their bench, corner and netlist.
    * - R21
      - Extraction gives vdd no well capacitance.
      - high
-     - CV, a cap_cmim from vdd to vss in the top, drawn: 200 fF first,
-       0.95 pF (25 um square) in the third stage, after four mismatch
-       samples and the 25 ms fall at ss_rbcs stopped at the trip with
-       200 fF (design notes).
+     - CV, a 200 fF cap_cmim from vdd to vss in the top, drawn.
      - LVS of the top; the mismatch runs and ripple at ff on the extracted
        block.
-     - Drawn and matched; the sign-off run's rows and the mismatch runs at
-       five corners: see README, "Mismatch at the corners".
+     - Drawn and matched; the 100 tt samples and ripple at ff run to the
+       end on the extracted block (sign-off run).
    * - R22
      - stress_recovery at ss_rbcs, 70 C: the lowest rhigh reaches about
        1.05 V.

@@ -38,7 +38,7 @@ passive crossing ss_rbcs).
                              │      por_bod      ├────────────────────┘
                              │ M4 C1 M5 M6 M10   │ bo
                              └───────────────────┘
-      CV: 0.95 pF cap_cmim from vdd to vss in the top (the rail's own capacitance)
+      CV: 200 fF cap_cmim from vdd to vss in the top (the rail's own capacitance)
 ```
 
 Power-up: C0 and CB hold the latch and the output in reset while the rail
@@ -168,10 +168,10 @@ dependence; the specification's mismatch row is at tt only.
 
 `doc/layout.png`: build/gds/perrail_reset.gds as `make gds` writes it,
 drawn by `tools/layout_png.py` (KLayout, the kit's layer colours). Core
-142.45 x 86.9 um, 12,379 um2 (budget 15,000 um2, aspect 1.64, budget 2:1);
-C1's 3 x 3 array of 26.7 um cap_cmim units is most of it; the buffer, the
-latch, the detector (with its 24-unit rhigh row) and CV (25 um square, at
-the top) sit in a column on its left. Cell areas (signoff, pex): por_bod 8,246.8 um2,
+142.9 x 86.9 um, 12,375 um2 (budget 15,000 um2, aspect 1.64, budget 2:1);
+C1's 3 x 3 array of 26.7 um cap_cmim units is most of it, the detector
+(top left, the 24-unit rhigh row), the latch and the buffer with CV sit in
+a column on its left. Cell areas (signoff, pex): por_bod 8,246.8 um2,
 por_detector 1,040.2, por_latch 408.7, por_buffer 279.8. Each cell is drawn
 by its own Magic script in `layout/` from the kit's device generators;
 `layout/magic_common.tcl` holds the few Magic idioms they share.

@@ -38,7 +38,7 @@ layout cell `perrail_reset` (`make gds` writes `build/gds/perrail_reset.gds`),
 pins labelled in the top cell: vdd on a Metal1 strap (at 45, 30 um), vss
 on the Metal1 strap along the left edge (x 0.5 to 1.5 um), por_out_b on
 Metal3 near the bottom edge (11.2 to 12.2, 1.5 to 2.5 um); origin at the
-lower left of the 142.9 x 86.9 um box (its left edge at 0.45 um). No LEF is made yet (the plan's
+lower left of the 142.9 x 86.9 um core. No LEF is made yet (the plan's
 fourth stage).
 
 ## 3. Operating conditions
@@ -81,7 +81,7 @@ A row's own conditions (for example the falls from 1.2 V, the stress at
                              ┌────┴───────┴──────┐                    │
                              │      por_bod      ├────────────────────┘
                              │ M4 C1 M5 M6 M10   │
-                             └───────────────────┘      CV: 0.95 pF, vdd to vss
+                             └───────────────────┘      CV: 200 fF, vdd to vss
 ```
 
 **Power-up.** C0 drags the latch's pl5 up with the rail and INV4 is skewed
@@ -372,11 +372,11 @@ figure; figures are on the extracted layout unless stated.
 
 ![the drawn block](layout.png)
 
-Core 142.45 x 86.9 um, 12,379 um2 (signoff, pex). C1's 3 x 3 array of
-26.7 um cap_cmim units (por_bod, 8,246.8 um2) is most of it; the buffer
-(279.8 um2), the latch (408.7 um2), the detector (1,040.2 um2, with its
-24-unit rhigh row: R1 and R2 interleaved, a dummy at each end) and CV (a
-25 um cap_cmim square at the top) sit in a column on its left. Each cell is drawn by its own Magic script in
+Core 142.9 x 86.9 um, 12,375 um2 (signoff, pex). C1's 3 x 3 array of
+26.7 um cap_cmim units (por_bod, 8,246.8 um2) is most of it; the detector
+(1,040.2 um2, with its 24-unit rhigh row: R1 and R2 interleaved, a dummy at
+each end), the latch (408.7 um2) and the buffer (279.8 um2) with CV sit in
+a column on its left. Each cell is drawn by its own Magic script in
 `layout/` from the kit's device generators; `make gds` writes the GDS.
 DRC and LVS of all five cells pass (perrail_reset_layout.toml, SIGNOFF
 PASS), and so do the layout's own rule figures (`make gds-rules`: the
@@ -386,7 +386,7 @@ por_out_b are labelled in the top cell. (doc/layout.png: `make gds`, then
 `tools/layout_png.py`.)
 
 The layout has no wire resistance extracted (capacitance only), no n-well
-capacitance (the kit's extraction has none; CV, a drawn 0.95 pF cap_cmim,
+capacitance (the kit's extraction has none; CV, a drawn 200 fF cap_cmim,
 is the rail's capacitance), and no density or antenna checks.
 
 ## 11. How each figure was made

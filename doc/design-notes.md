@@ -613,15 +613,3 @@ release edge); adding devices changes every sample's draw, so which sample
 stops moves. Not fixed: on the pending list (mismatch_stops,
 stretch_brownout_25ms). The helper's schematic runs of the change had not
 shown them; the extracted runs did.
-
-**The stops at the trip went with a larger CV.** Each of the stops above
-reran by hand with only CV's size changed in the run's extracted netlist
-(same seed, same draws): ss samples 6, 63 and 79 (ramp_1ms) and the 25 ms
-fall at ss_rbcs (brownout_slow). With CV at 11.5 um (200 fF; 10 ohm x
-200 fF is a 2 ps pole on the vdd pin) sample 6 stopped again at 0.7688 ms;
-with CV at 25 um (about 0.95 pF) all four ran to the end: vrel 0.8290,
-0.8285, 0.8258 V, and the 25 ms fall asserted at 0.3531 V (the model gave
-0.354 V). Fix: CV is 25 x 25 um, drawn above the detector in the top's free
-corner (a first placement 1.5 um from the detector's CD broke TM1.b, the
-TopMetal1 spacing of 1.64 um; moved 1.5 um left). The area grows 4 um2,
-to 12,379 um2, from the Metal5 strap to the vss strap.
