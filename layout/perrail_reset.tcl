@@ -2,44 +2,43 @@
 # wires them on Metal3 and Metal4 over the leaves (the leaves keep those two
 # layers free but for their capacitors' via stacks). Hand-written.
 # Origin lower left; box 0 0 142.9 86.9 um. Left column (x 3..42.3):
-# por_buffer at the bottom, por_latch, por_detector, CV above it; por_bod
-# at x 48. vss: Metal1 strap at x 0.5..1.5 and a bottom rail; vdd: Metal1
-# strap at x 45..46. Leaf pads and rails are where their scripts draw them.
+# por_buffer and CV at the bottom, por_latch, por_detector; por_bod at x 48.
+# vss: Metal1 strap at x 0.5..1.5 and a bottom rail; vdd: Metal1 strap at
+# x 45..46. Leaf pads and rails are at the positions their scripts draw.
 source layout/magic_common.tcl
 addpath build/mag
 
-set gcv [dev cap_cmim w 25 l 25]
+set gcv [dev cap_cmim w 11.5 l 11.5]
 start perrail_reset
 place por_buffer xbuf 3 0
 place por_latch xlat 3 17
 place por_detector xdet 3 30.5
 place por_bod xbod 48 0
-# CV: the rail's own capacitance (design review R21), above the detector
-place $gcv xcv 20.5 73.3
+# CV: the rail's own capacitance (design review R21), beside the buffer
+place $gcv xcv 31 7.5
 
 # a route of width 0.4 on Metal3 or Metal4
 proc w3 {x1 y1 x2 y2} {r metal3 [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]}
 proc w4 {x1 y1 x2 y2} {r metal4 [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]}
 
 # vss: left strap, the leaves' rails out to it, a bottom rail to por_bod's
-r metal1 0.5 0 1.5 74
+r metal1 0.5 0 1.5 31.5
 r metal1 0.5 17 3 18
 r metal1 0.5 30.5 3 31.5
 r metal1 0.5 0 48 1
 # vdd: right strap, the leaves' rails out to it, por_bod's vdd pad
-r metal1 45 2 46 74
+r metal1 45 2 46 59.8
 r metal1 22.5 13 46 14
 r metal1 42.3 26.4 46 27.4
 r metal1 38.5 58.8 46 59.8
 via 45.5 21.7 1 2
 r metal2 45.5 21.45 48.5 21.95
-# CV: top plate (TopMetal1) to the vdd strap, bottom plate (Metal5) to the
-# vss strap
-r metal6 20.5 72.45 43.85 74.15
-via 43 73.3 1 6
-r metal1 43 73.15 45 73.45
-r metal5 0.45 72.75 12 73.85
-via 1.0 73.3 1 5
+# CV: top plate (TopMetal1) to vdd, bottom plate (Metal5) to vss
+r metal6 31 6.65 40.35 8.35
+via 39.5 7.5 1 6
+r metal1 39.5 7.35 45 7.65
+r metal5 27.45 0 28.55 1.5
+via 28 0.5 1 5
 
 # det_en: latch (top edge) to detector (bottom edge), Metal3
 via 27.44 25.7 2 3

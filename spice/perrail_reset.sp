@@ -9,9 +9,8 @@ xlat vdd vss det_out bo cap_vdd latch_out det_en por_latch
 xbod vdd vss cap_vdd bo por_bod
 xbuf vdd vss latch_out bo por_out_b por_buffer
 * CV: the rail's own capacitance (design review R21), a real device: the MOS
-* models carry no n-well junction and Magic extracts none. 25 x 25 um cmim,
-* about 0.95 pF: at 200 fF (10 ohm x 200 fF, a 2 ps pole) four mismatch
-* samples and the 25 ms fall at ss_rbcs stopped with "timestep too small ...
-* node vdd" at the trip; at 1 pF all four ran (design notes)
-xcv vdd vss cap_cmim w=25u l=25u
+* models carry no n-well junction and Magic extracts none, so without it the
+* vdd pin is 10 ohm into a few fF, a picosecond pole that stalls the
+* integrator. 11.5 x 11.5 um cmim: 1.5 fF/um2 x 132 um2 + perimeter = 200 fF.
+xcv vdd vss cap_cmim w=11.5u l=11.5u
 .ends perrail_reset
