@@ -613,3 +613,17 @@ release edge); adding devices changes every sample's draw, so which sample
 stops moves. Not fixed: on the pending list (mismatch_stops,
 stretch_brownout_25ms). The helper's schematic runs of the change had not
 shown them; the extracted runs did.
+
+**A larger CV did not end the stops at the trip (attempt, reverted).** Each
+stop above reran by hand with only CV's size changed in the run's extracted
+netlist (same seed, same draws): with CV at 25 um (about 0.95 pF, against
+11.5 um and 200 fF) ss samples 6, 63 and 79 and the 25 ms fall at ss_rbcs
+all ran to the end (vrel 0.8290, 0.8285, 0.8258 V; the fall asserted at
+0.3531 V, the model 0.354 V), and sample 6 with 200 fF stopped again at
+0.7688 ms. CV was then drawn at 25 um above the detector (DRC and LVS
+passed after a move for TM1.b, the TopMetal1 spacing to CD), and make
+mismatch-corners rerun: ss sample 95 and ff samples 11 and 57 stopped
+instead, and ff sample 50 released, fell back and released again. The
+stops move with any change; they are not cured, and the re-assertion was
+new. Reverted to 200 fF; the stops stay on the pending list
+(mismatch_stops, stretch_brownout_25ms).
