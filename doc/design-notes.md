@@ -625,5 +625,9 @@ passed after a move for TM1.b, the TopMetal1 spacing to CD), and make
 mismatch-corners rerun: ss sample 95 and ff samples 11 and 57 stopped
 instead, and ff sample 50 released, fell back and released again. The
 stops move with any change; they are not cured, and the re-assertion was
-new. Reverted to 200 fF; the stops stay on the pending list
+new. ff sample 50 rerun by hand with only CV changed in the 200 fF
+extraction released once (0.8213 V), its set margin and det_out's edge
+unresolved by the simulator's steps: the drawn run's re-assertion hangs on
+those steps, and these runs do not settle the set in that sample (a finer
+time step across the trip would be the next attempt). Reverted to 200 fF; the stops stay on the pending list
 (mismatch_stops, stretch_brownout_25ms).
