@@ -158,7 +158,8 @@ The stopped samples stop with ngspice "timestep too small ... node vdd" at
 release (ss samples 6, 63 and 79 at 0.766 to 0.769 ms; ff sample 7 at
 0.619 ms). Before the twelve-device M6 the same targets stopped only ff
 sample 25; adding devices changes every sample's draw, and any change of
-the integrator's options runs one and stops another (design notes). At
+the integrator's options, or of CV's size (tried at 0.95 pF and reverted),
+runs one and stops another (design notes). At
 ff_rwcs the mean itself, 0.6480 V, is under 0.65 V: the same rhigh
 dependence; the specification's mismatch row is at tt only.
 
