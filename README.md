@@ -133,8 +133,9 @@ model_agreement, at most 30 mV). `make model-sweeps` runs the model from
 10 us to 25 ms at every corner with the transistor points beside it
 (doc/model_sweeps.csv, doc/model_points.csv, doc/model_corners.csv,
 doc/model_early.csv; plots in the datasheet). The model's brown-out level
-holds for falls of 10 us and slower; on 1 us falls it reads high (design
-notes).
+is within 35 mV of the transistors for falls of 100 us and slower at tt and
+ss; on faster falls it reads high, by up to 109 mV at 10 us and 276 mV at
+1 us, since it takes bo at its DC level (design notes).
 
 ## Mismatch at the corners (outside CI)
 

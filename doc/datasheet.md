@@ -278,12 +278,16 @@ asserts where M5 has lifted bo to the level at which MB pulls por_out_b to
 VDD/2 (`pormodel/model.py`, brownout_level). For 1 ms falls the model is
 within 0.5 to 9.2 mV of the transistors at every corner, and for the 25 ms
 fall to 0.25 V within 0.1 to 2.5 mV where the transistors assert; it finds
-no assertion at ff, fs and ff_rwcs, as the transistors do. For falls faster
-than about 10 us it is not valid: it takes bo at its DC level, but M5
-(0.15/5 um) charges bo in hundreds of ns, so on 1 us falls it reads 67 to
-276 mV high (ss: 0.474 V against 0.1985 V). Use the transistor figures
-above for fast falls. (make model-sweeps; doc/model_points.csv; curves in
-doc/model_sweeps.csv.)
+no assertion at ff, fs and ff_rwcs, as the transistors do. On faster falls
+it reads high: it takes bo at its DC level, but M5 (0.15/5 um) charges bo
+in hundreds of ns. On 100 us falls it is 5 mV (tt) and 35 mV (ss) high, on
+10 us falls 32 mV (tt) and 109 mV (ss) high (the brownout deck with its
+fall time changed, tt and ss, extracted, run by hand: the transistors
+assert at 0.450 and 0.439 V on 100 us, 0.439 and 0.365 V on 10 us), and on
+1 us falls 67 to 276 mV high (ss: 0.474 V against 0.1985 V). Read the
+curve below as the model's for falls of about 100 us and slower, and the
+transistor figures above for faster ones. (make model-sweeps;
+doc/model_points.csv; curves in doc/model_sweeps.csv.)
 
 ![brown-out level against fall time](brownout_vs_fall.png)
 

@@ -495,8 +495,13 @@ finds the assertion at ss, sf and ss_rbcs (0.8 to 6.3 mV off) and none at
 the four corners where the transistors have none. On 1 us falls it is 56 to
 254 mV high (ss: 0.454 V against 0.201 V): M5 (0.15/5 um) charges bo's few
 fF in hundreds of ns, which a DC level does not hold. Not fixed: the rows
-are the transistors'; the datasheet gives the model's level for falls of
-10 us and slower only, and says so.
+are the transistors'. (Figures of the first por_bod; with the twelve-device
+M6: 1 ms falls 0.5 to 9.2 mV, 1 us falls 67 to 276 mV high, make
+model-sweeps.) Between them, the brownout deck run by hand with its fall
+time changed (tt and ss, extracted): 100 us falls assert at 0.450 and
+0.439 V (model 5 and 35 mV high), 10 us falls at 0.439 and 0.365 V (model
+32 and 109 mV high). The datasheet reads the model's curve for falls of
+about 100 us and slower, and says so.
 
 
 ## The 25 ms fall (stretch row brownout_25ms) and por_bod's budgets
