@@ -64,6 +64,9 @@ def model_plots():
                 ax.axhline(lim, color="0.5", ls="--", lw=0.8)
         else:
             ax.axhline(0.10, color="0.5", ls="--", lw=0.8)
+            # the model takes bo at its DC level: high on fast falls (datasheet, section 7)
+            ax.axvspan(5e-7, 1e-4, color="0.92", zorder=0)
+            ax.text(1.2e-6, 0.52, "model reads high here", fontsize=6, color="0.4")
         ax.set_xscale("log")
         ax.set_xlabel("%s time (s)" % ("ramp" if kind == "ramp" else "fall"))
         ax.set_ylabel(ylabel)
