@@ -18,7 +18,6 @@ simulation exits 2 with no figure printed.
 """
 import json
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -30,7 +29,7 @@ from pormeas.schedules import BENCHES
 
 from . import characterise as ch
 from . import model as m
-from .sim import ERROR_LINE, Setup, SimError
+from .sim import Setup, SimError, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_RAMP = 1e-3                                  # s, the row's ramp (model_agreement)
@@ -77,17 +76,7 @@ def transistor_ramp(s, vdd):
     deck = ["* model bench: the transistor 1 ms ramp", '.include "%s"' % s.header,
             '.include "%s"' % s.netlist] + body
     folder = os.path.join(s.folder, "ramp_1ms")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as fh:
-        fh.write("\n".join(deck) + "\n")
-    with open(os.path.join(folder, "run.log"), "w") as out:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as fh:
-        bad = [ln for ln in fh.read().splitlines() if ERROR_LINE.match(ln)]
-    if proc.returncode != 0 or bad:
-        raise SimError("ramp_1ms: ngspice exit %d%s (%s/run.log)" % (
-            proc.returncode, ": " + bad[0].strip() if bad else "", folder))
+    run_deck(folder, "run", "\n".join(deck) + "\n")
     runs = BENCHES["ramp_1ms"]
     try:
         waves = {key: load(run, folder, vdd) for key, run in runs.items()}

@@ -139,6 +139,11 @@ class BrownOut:
         return float(np.interp(v, self.reset_vdd, self.reset_bo))
 
 
+def _rail(t, t_fall, v_top, v_bottom):
+    """VDD on a linear fall from v_top to v_bottom in t_fall, then held."""
+    return v_top - (v_top - v_bottom) * min(t, t_fall) / t_fall
+
+
 def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6, vc_start=None):
     """VDD at which reset asserts on a linear fall from v_top to v_bottom in
     t_fall, then t_hold at the bottom, C1 starting at vc_start (default: its
@@ -146,7 +151,7 @@ def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6, vc_start=N
     vc_start = b.vc0 if vc_start is None else vc_start
 
     def rail(t):
-        return v_top - (v_top - v_bottom) * min(t, t_fall) / t_fall
+        return _rail(t, t_fall, v_top, v_bottom)
 
     def margin(t, y):
         v = rail(t)
@@ -167,8 +172,7 @@ def brownout_level(b, t_fall, v_top=1.2, v_bottom=0.10, t_hold=10e-6, vc_start=N
 
 def droop_at(b, t_fall, v_top=1.2, v_bottom=0.10):
     """cap_vdd at the end of the fall (diagnostic of C1's droop)."""
-    def rail(t):
-        return v_top - (v_top - v_bottom) * min(t, t_fall) / t_fall
-    sol = solve_ivp(lambda t, y: [-b.i_at(rail(t), y[0]) / b.c1], (0.0, t_fall), [b.vc0],
+    sol = solve_ivp(lambda t, y: [-b.i_at(_rail(t, t_fall, v_top, v_bottom), y[0]) / b.c1],
+                    (0.0, t_fall), [b.vc0],
                     max_step=t_fall / 500, rtol=1e-6, atol=1e-6)
     return float(sol.y[0][-1])

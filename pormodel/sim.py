@@ -42,12 +42,18 @@ class Setup:
 
 def run(setup, name, title, body):
     """Write NAME.sp, run ngspice on it in the run folder, return its log text."""
-    path = os.path.join(setup.folder, name + ".sp")
-    with open(path, "w") as fh:
-        fh.write(setup.deck(title, body))
-    log = os.path.join(setup.folder, name + ".log")
+    return run_deck(setup.folder, name, setup.deck(title, body))
+
+
+def run_deck(folder, name, deck):
+    """Write the whole deck text as FOLDER/NAME.sp, run ngspice on it there,
+    return its log text (NAME.log)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, name + ".sp"), "w") as fh:
+        fh.write(deck)
+    log = os.path.join(folder, name + ".log")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=setup.folder,
+        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
     with open(log) as fh:
         text = fh.read()

@@ -25,29 +25,12 @@ import csv
 import glob
 import json
 import os
-import re
 import sys
+
+from pormeas.runs import netlist as netlist_of, printed
 
 RUN_CMD = ("make model-sweeps: signoff sim signoff/perrail_reset.toml model ramps brownout "
            "brownout_slow (every corner of the configuration)")
-
-
-def post_figures(path):
-    figs = {}
-    with open(path) as fh:
-        for line in fh:
-            mt = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-            if mt:
-                figs[mt.group(1)] = float(mt.group(2))
-    return figs
-
-
-def netlist_of(folder):
-    """'extracted' or 'schematic', from the run's cells.spice."""
-    path = os.path.join(folder, "cells.spice")
-    with open(path) as fh:
-        head = fh.read()
-    return "extracted" if "extracted by Magic" in head else "schematic"
 
 
 def run_folder(run_dir, bench, corner, vdd=None):
@@ -108,7 +91,8 @@ def main(argv):
                 tv, src = None, "%s.%s: no run" % (bench, name)
             else:
                 netlists.add(netlist_of(f))
-                tv = post_figures(os.path.join(f, "post.log")).get(name)
+                got = printed(os.path.join(f, "post.log")).get(name)
+                tv = None if got is None else float(got)
                 src = "%s.%s" % (bench, name) + ("" if tv is not None else ": no value")
             err = None if tv is None or model_v is None else abs(model_v - tv) * 1e3
             points.append([c, kind, "%.4g" % t, fmt(model_v), fmt(tv), fmt(err, "%.1f"), src])

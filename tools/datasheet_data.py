@@ -21,23 +21,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from pormeas.runs import netlist, printed  # noqa: E402
+
 ORDER = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
-
-
-def figures(path):
-    out = {}
-    if os.path.exists(path):
-        with open(path) as fh:
-            for line in fh:
-                m = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-                if m:
-                    out[m.group(1)] = m.group(2)
-    return out
-
-
-def netlist(folder):
-    with open(os.path.join(folder, "cells.spice")) as fh:
-        return "extracted" if "perrail_reset, extracted by Magic" in fh.read() else "schematic"
 
 
 def write(path, head, cols, rows):
@@ -57,8 +44,8 @@ def signoff_data(spec):
         if not os.path.isdir(ramps):
             continue
         nets.add(netlist(ramps))
-        r = figures(os.path.join(ramps, "post.log"))
-        m = figures(os.path.join(model, "command.log"))
+        r = printed(os.path.join(ramps, "post.log"))
+        m = printed(os.path.join(model, "command.log"))
         rows.append([c, r.get("vrel_10us", ""), r.get("vrel_25ms", ""), m.get("vrel", ""),
                      m.get("model_vrel", "")])
     head = ("signoff run signoff/perrail_reset.toml (whole sign-off): benches ramps and model, "
@@ -72,8 +59,8 @@ def signoff_data(spec):
             f = os.path.join(spec, bench, name)
             if os.path.isdir(f):
                 nets.add(netlist(f))
-            return figures(os.path.join(f, "post.log"))
-        r, b, s = figures(os.path.join(spec, "ramps", c, "post.log")), at("brownout", "vdd_1.2"), \
+            return printed(os.path.join(f, "post.log"))
+        r, b, s = printed(os.path.join(spec, "ramps", c, "post.log")), at("brownout", "vdd_1.2"), \
             at("brownout_slow", "vdd_1.2")
         e, st = at("early_brownout"), at("stress", "temp_70_vdd_1.32")
         falls.append([c, r.get("vrel_10us", ""), b.get("cap_vdd_1us", ""), b.get("assert_1us", ""),
@@ -89,7 +76,7 @@ def signoff_data(spec):
     samples = []
     for f in glob.glob(os.path.join(spec, "ramp_1ms", "tt_sample_*")):
         k = int(f.rsplit("_", 1)[1])
-        p = figures(os.path.join(f, "post.log"))
+        p = printed(os.path.join(f, "post.log"))
         samples.append([k, p.get("vrel", ""), p.get("reasserts", ""), p.get("set_margin_mv", ""),
                         p.get("edge_ns", "")])
         nets.add(netlist(f))
@@ -109,7 +96,7 @@ def idle_data(spec):
             continue
         corner, temp, vdd = m.group(1), float(m.group(2)), m.group(3)
         nets.add(netlist(f))
-        p = figures(os.path.join(f, "post.log"))
+        p = printed(os.path.join(f, "post.log"))
         rows.append([corner, vdd or "", "%g" % temp, p.get("i_na", "")])
     rows.sort(key=lambda r: (ORDER.index(r[0]) if r[0] in ORDER else 99, float(r[2])))
     write("doc/idle_vs_temp.csv", "make idle-sweep: signoff sim signoff/perrail_reset.toml idle at "

@@ -13,16 +13,17 @@ and the smallest set margin and slowest det_out edge printed.
 """
 import glob
 import os
-import re
 import statistics
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from pormeas.runs import printed  # noqa: E402
 
 RUNS = "build/signoff/perrail_reset.sim.ramp_1ms/spec/ramp_1ms"
 
 
-def figure(text, name):
-    m = re.search(r"^%s = ([-+0-9.eE]+)$" % name, text, re.M)
-    return float(m.group(1)) if m else None
+def figure(figs, name):
+    return float(figs[name]) if name in figs else None
 
 
 def why_failed(folder, post):
@@ -44,15 +45,14 @@ def summary(corner):
         raise SystemExit("no samples of corner %s under %s" % (corner, RUNS))
     vrel, fails, margins, edges = [], [], [], []
     for d in logs:
-        path = os.path.join(d, "post.log")
-        text = open(path).read() if os.path.exists(path) else ""
-        v = figure(text, "vrel")
+        figs = printed(os.path.join(d, "post.log"))
+        v = figure(figs, "vrel")
         if v is None:
-            fails.append("%s (%s)" % (d.rsplit("_", 1)[1], why_failed(d, text)))
+            fails.append("%s (%s)" % (d.rsplit("_", 1)[1], why_failed(d, figs)))
             continue
         vrel.append((v, d.rsplit("_", 1)[1]))
         for name, into in (("set_margin_mv", margins), ("edge_ns", edges)):
-            x = figure(text, name)
+            x = figure(figs, name)
             if x is not None:
                 into.append(x)
     vals = [v for v, _ in vrel]

@@ -14,11 +14,13 @@ mismatch row, the mean and 3 sigma of the samples that finished.
 import csv
 import glob
 import os
-import re
 import statistics
 import sys
 import tomllib
 from collections import defaultdict
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from pormeas.runs import netlist as run_netlist, printed  # noqa: E402
 
 ARGS = [a for a in sys.argv[1:] if a != "--datasheet"]
 DATASHEET = "--datasheet" in sys.argv[1:]    # source column in the datasheet's words
@@ -67,12 +69,7 @@ def samples(row):
     """Mean and 3 sigma of a mismatch row's samples that printed a value."""
     bench, fig = row["figure"].split(".")
     runs = glob.glob(os.path.join(os.path.dirname(CSV), bench, "*_sample_*", "post.log"))
-    got = []
-    for path in runs:
-        with open(path) as fh:
-            m = re.search(r"^%s = (\S+)$" % re.escape(fig), fh.read(), re.M)
-        if m:
-            got.append(float(m.group(1)))
+    got = [float(printed(path)[fig]) for path in runs if fig in printed(path)]
     if len(got) < 2:
         return None
     mu, sd = statistics.mean(got), statistics.stdev(got)
@@ -90,13 +87,9 @@ def from_logs(row):
         runs = [p for p in runs if "vdd_%g" % at["vdd"] in os.path.basename(p)]
     got = []
     for path in sorted(runs):
-        try:
-            with open(os.path.join(path, "post.log")) as fh:
-                m = re.search(r"^%s = (\S+)$" % re.escape(fig), fh.read(), re.M)
-        except OSError:
-            m = None
-        if m:
-            got.append((os.path.basename(path).replace("_", " "), float(m.group(1))))
+        figs = printed(os.path.join(path, "post.log"))
+        if fig in figs:
+            got.append((os.path.basename(path).replace("_", " "), float(figs[fig])))
     return got, len(runs)
 
 
@@ -108,11 +101,8 @@ def netlist(row):
     its own table and values.csv call every figure of the main configuration
     "schematic" (signoff/pending, tool_netlist_label)."""
     bench = row["figure"].split(".")[0]
-    heads = set()
-    for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice")):
-        with open(path) as fh:
-            text = fh.read()
-        heads.add("extracted" if "perrail_reset, extracted by Magic" in text else "schematic")
+    heads = {run_netlist(os.path.dirname(path))
+             for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice"))}
     return " and ".join(sorted(heads)) if heads else "-"
 
 
