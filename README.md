@@ -15,7 +15,8 @@ Status: third stage. The whole block is drawn in Magic by the scripts in
 `layout/`, passes DRC and LVS cell by cell, and every row runs on its
 extracted netlist. A Python model (`pormodel`) gives the release threshold,
 the brown-out level and a jitter estimate from simulations of each leaf
-alone, and agrees with the transistors within 5.7 mV at every corner. The
+alone, and agrees with the transistors within 5.7 mV at every corner
+(bench model, extracted, sign-off run). The
 datasheet is [doc/datasheet.md](doc/datasheet.md). Not signed off: the
 sign-off ends SIGNOFF OPEN, with what is missed or not built on
 `signoff/pending` (the recovery release after the stress fall at the

@@ -16,14 +16,19 @@ extracted layout at the seven corners below (README, "Results").
 
 - While the rail rises from 0 V, `por_out_b` is low (reset). It is released
   once VDD passes the release threshold, 0.65 to 1.02 V at every corner and
-  ramp time from 10 us to 25 ms, without trim.
+  ramp time from 10 us to 25 ms, without trim (benches ramps and model at
+  seven corners, extracted, sign-off run; the model's sweep between; section 6).
 - After release the threshold detector is switched off: the block draws
-  leakage only (about 2 nA at 1.2 V, 27 C).
-- A capacitor C1 (9.7 pF) stores the rail. When the rail falls well below
+  leakage only (2.22 nA at tt, 1.2 V, 27 C: bench idle, extracted, sign-off
+  run; section 8).
+- A capacitor C1 (9.69 pF at tt: the model bench's C1 run, extracted leaf)
+  stores the rail. When the rail falls well below
   the stored level, `por_out_b` goes low again (brown-out), and the next
   rise releases at the normal threshold.
 - Short disturbances on a settled rail (a 200 mV, 20 ns droop; 100 mV
-  peak-to-peak ripple at 250 MHz) leave `por_out_b` above 0.8 of VDD.
+  peak-to-peak ripple at 250 MHz) leave `por_out_b` above 0.8 of VDD
+  (benches droop and ripple at seven corners, extracted, sign-off run:
+  0.995 of VDD at the least).
 
 ## 2. Pins
 
@@ -96,7 +101,8 @@ release threshold is the root of d1(VDD) = Vtrip1(VDD) (design review R1).
 CF and MH make the trip one clean edge on det_out. M2 passes it to pl4,
 INV3 pulls pl5 low and INV4/INV5 latch. INV6 and INV7 are slow in the set
 direction only, so M2 stays open some 15 ns while det_out drives pl4 to the
-rail; then pl3 closes M2 and, two gates later, det_en turns M1 off. From
+rail (design notes, "The latch's set was a race": ramp_1ms, schematic
+with wire loads); then pl3 closes M2 and, two gates later, det_en turns M1 off. From
 then on the divider and INV1 carry no current.
 
 **Brown-out.** C1 charges through the diode M4 toward VDD - |Vtp|. Its
@@ -106,7 +112,7 @@ M5 lifts bo against the pull-down M6 (twelve short NMOS in series, gates on
 VDD, dying with the rail). bo pulls pl4 (M7) and latch_out (M8) low, M9
 lifts pl5 from C1, and the buffer's MB pulls por_out_b low at once (at a
 0.1 to 0.4 V rail the inverter chain alone would take microseconds to
-milliseconds). With the latch reset, det_en is low and the detector is
+milliseconds; design notes, "The 1 us fall did not assert"). With the latch reset, det_en is low and the detector is
 armed for the next rise.
 
 **Where the current goes after release.** Leakage of the off devices; the
