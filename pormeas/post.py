@@ -106,6 +106,11 @@ def figures_of(bench, waves, runs):
     elif bench == "brownout":
         for key in ("1us", "1ms"):
             f.update(fall_figures(runs[key], waves[key], "_" + key))
+    elif bench == "recovery_slow":
+        for key in ("1ms", "25ms"):
+            f.update(fall_figures(runs[key], waves[key], "_" + key))
+        counts = [f.pop("reasserts_" + key)[0] for key in ("1ms", "25ms")]
+        f["reasserts"] = (sum(counts), "")
     elif bench in ("brownout_slow", "stress", "early_brownout"):
         (key,) = runs
         f.update(fall_figures(runs[key], waves[key], ""))

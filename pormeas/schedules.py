@@ -59,12 +59,12 @@ BOD = BASIC + ["v(xdut.bo)", "v(xdut.cap_vdd)"]
 LATCH = BASIC + ["v(xdut.det_out)", "v(xdut.xlat.pl3)", "v(xdut.xlat.pl4)", "v(xdut.xlat.pl5)"]
 
 
-def _fall_run(raw, t_hold, t_fall, bottom):
-    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, 10 us recovery, 20 us hold.
+def _fall_run(raw, t_hold, t_fall, bottom, t_recover=10 * US, t_end=20 * US):
+    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, recovery ramp, end hold.
 
     Breakpoints: 1 ramp start, 2 ramp end, 3 fall start, 4 bottom, 5 recovery start."""
     return Run(raw, [(10 * US, "vdd"), (t_hold, "vdd"), (t_fall, bottom),
-                     (10 * US, bottom), (10 * US, "vdd"), (20 * US, "vdd")], BOD)
+                     (10 * US, bottom), (t_recover, "vdd"), (t_end, "vdd")], BOD)
 
 
 def _history(raw, tail_segments, ripple=None):
@@ -95,6 +95,10 @@ BENCHES = {
     },
     "early_brownout": {
         "1us": _fall_run("early_brownout.raw", 20 * US, 1 * US, V_BOTTOM),
+    },
+    "recovery_slow": {
+        "1ms": _fall_run("recovery_slow_1ms.raw", 2 * MS, 1 * US, V_BOTTOM, 1 * MS),
+        "25ms": _fall_run("recovery_slow_25ms.raw", 2 * MS, 1 * US, V_BOTTOM, 25 * MS, 1 * MS),
     },
     "droop": {
         "droop": _history("droop.raw", [(2 * NS, ("vdd", -0.2)), (20 * NS, ("vdd", -0.2)),

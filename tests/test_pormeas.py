@@ -141,6 +141,8 @@ def test_post(path, tmp_path):
         assert proc.returncode == 0, proc.stderr
         for k, v in c["expect"].items():
             assert figs[k] == pytest.approx(v, abs=c["tolerance"]), k
+        for k in c.get("absent", []):
+            assert k not in figs, k
 
 
 def test_post_real_truncation(tmp_path):

@@ -230,6 +230,30 @@ def post_cases():
          about="the 1 us run's raw file holds two plots", expect="error"))
 
 
+def recovery_cases():
+    # Unequal releases on the two recoveries, so a swap of the runs shows
+    runs = BENCHES["recovery_slow"]
+    files = {runs["1ms"].raw: [fall_plot(runs["1ms"], 1.2, 0.40, 0.80)],
+             runs["25ms"].raw: [fall_plot(runs["25ms"], 1.2, 0.40, 0.86)]}
+    save("post_recovery_slow_good", dict(kind="post", bench="recovery_slow", vdd=1.2, files=files,
+         about="releases at 0.80 V on the 1 ms recovery and at 0.86 V on the 25 ms one",
+         expect={"rearm_1ms": 0.80, "rearm_25ms": 0.86, "assert_1ms": 0.40, "assert_25ms": 0.40,
+                 "reasserts": 0}, tolerance=0.005))
+
+    # Drop por_out_b for a while after the 25 ms recovery's release
+    r = runs["25ms"]
+    dip = fall_plot(r, 1.2, 0.40, 0.86)
+    t, v = np.array(dip["time"]), np.array(dip["v(vdd)"])
+    low = (t > r.edge(5)) & (v > 0.95) & (v < 1.0)
+    dip["v(por_out_b)"] = lst(np.where(low, 0.0, dip["v(por_out_b)"]))
+    files = dict(files)
+    files[r.raw] = [dip]
+    save("post_recovery_slow_reassert", dict(kind="post", bench="recovery_slow", vdd=1.2,
+         files=files, about="the 25 ms recovery releases at 0.86 V, falls back at 0.95 V and "
+         "releases again at 1.0 V: no rearm_25ms, one re-assertion",
+         expect={"rearm_1ms": 0.80, "reasserts": 1}, absent=["rearm_25ms"], tolerance=0.005))
+
+
 def diagnostic_cases():
     # VDD ramps 0 to 1.0 V in 200 ns, then holds to 1 us. det_out follows VDD
     # while VDD is below 0.25 V (the bottom of a ramp, below the 0.4 V floor,
@@ -281,5 +305,6 @@ if __name__ == "__main__":
     mean_cases()
     raw_cases()
     post_cases()
+    recovery_cases()
     diagnostic_cases()
     print("cases written to %s" % HERE)
