@@ -16,6 +16,9 @@
 #                                   doc/model_*.csv and their plots (outside CI)
 #   make idle-sweep                 idle current at the five corners, 0 to 70 C, to
 #                                   doc/idle_vs_temp.csv and its plot (outside CI)
+#   make crossings                  ramps, stress and recovery_slow at every crossing of MOS,
+#                                   passive, temperature and supply corners (outside CI), to
+#                                   doc/crossings.csv and doc/crossings.png
 #   make datasheet-data             release at the corners and the tt mismatch samples from
 #                                   the last whole sign-off run (make signoff) to doc/*.csv
 PYTHON ?= python3
@@ -25,7 +28,7 @@ BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
 
-.PHONY: test signoff sim cases deps lock mismatch-corners model-sweeps idle-sweep datasheet-data gds gds-rules
+.PHONY: test signoff sim cases deps lock crossings mismatch-corners model-sweeps idle-sweep datasheet-data gds gds-rules
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -50,6 +53,12 @@ sim: gds
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Run every crossing, then collect; a release without a value fails the target
+crossings: gds
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py collect
+	$(PYTHON) tools/plots.py crossings
 
 MISMATCH_CORNERS ?= ss ff ss_rbcs ff_rwcs
 

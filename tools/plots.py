@@ -5,6 +5,7 @@
     python3 tools/plots.py corners   doc/release_corners.png
                                      (from doc/release_corners.csv, doc/mismatch_tt.csv)
     python3 tools/plots.py idle      doc/idle_vs_temp.png (from doc/idle_vs_temp.csv)
+    python3 tools/plots.py crossings doc/crossings.png (from doc/crossings.csv)
 
 Each CSV opens with a comment line naming the run that made it; each plot
 carries that line as its footnote.
@@ -133,8 +134,43 @@ def idle_plot():
     print("wrote doc/idle_vs_temp.png")
 
 
+def crossing_plot():
+    head, rows = read("doc/crossings.csv")
+    marks = {"vrel_10us": "o", "vrel_25ms": "s", "rearm": "^", "rearm_1ms": "v", "rearm_25ms": "D"}
+    rows = [r for r in rows if r["figure"] in marks and r["value"] != ""]
+    groups = []
+    for r in rows:
+        key = (r["mos"], r["passives"], r["crossing"].split("_")[2])
+        if key not in groups:
+            groups.append(key)
+    fig, ax = plt.subplots(figsize=(SIZE[0], SIZE[1] + 0.4), dpi=DPI)
+    ax.axhspan(0.73, 0.94, color="0.92", zorder=0)
+    for limit in (0.65, 1.02):
+        ax.axhline(limit, color="tab:red", lw=0.8)
+
+    # Plot each figure, hot crossings filled
+    for figure, mark in marks.items():
+        pts = [(groups.index((r["mos"], r["passives"], r["crossing"].split("_")[2])), float(r["value"]),
+                r["crossing"].split("_")[2]) for r in rows if r["figure"] == figure]
+        for temp, fill in (("cold", "none"), ("hot", None)):
+            xs = [p[0] for p in pts if p[2] == temp]
+            ys = [p[1] for p in pts if p[2] == temp]
+            ax.scatter(xs, ys, marker=mark, s=14, facecolors=fill, edgecolors="black",
+                       c=None if fill else "black", linewidths=0.6,
+                       label="%s, %s" % (figure, temp))
+    ax.set_xticks(range(len(groups)))
+    ax.set_xticklabels(["%s %s %s" % g for g in groups], rotation=90, fontsize=5)
+    ax.set_ylabel("release threshold (V)")
+    ax.set_title("Release at every crossing (band: 0.73 to 0.94 V target)", fontsize=9)
+    ax.legend(fontsize=5, ncol=5, loc="upper center")
+    fig.subplots_adjust(bottom=0.32)
+    footnote(fig, head)
+    fig.savefig("doc/crossings.png")
+
+
 if __name__ == "__main__":
-    jobs = {"model": model_plots, "corners": corner_plots, "idle": idle_plot}
+    jobs = {"model": model_plots, "corners": corner_plots, "idle": idle_plot,
+            "crossings": crossing_plot}
     if len(sys.argv) != 2 or sys.argv[1] not in jobs:
         print(__doc__)
         sys.exit(2)
