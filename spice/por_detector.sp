@@ -1,60 +1,180 @@
-* por_detector: threshold detector
-*   vdd -M1 (gate det_en)- r0 -R1 (8 units)- d1 -R2 (14 units)- vss
-*   d1 -INV1 (skewed low)- o1 -INV2 (skewed low)- det_out; MH, CF on d1
-* Release is the root of d1(VDD) = Vtrip1(VDD) (design review R1): M1, long
-* and weak, carries most of the string's drop near release, so d1 rises
-* faster than INV1's trip. det_en high: M1 off, only leakage flows. Corner
-* behaviour and rhigh dependence (R17): datasheet, section 6.
+* por_detector: ratio-set threshold detector
 .subckt por_detector vdd vss det_en det_out
-* M1: W/L 0.3/8.2 um sets the release level (W/L up, release down); long
-* for less |Vtp| spread and mismatch; 0.5/13 um lagged 15 mV on 10 us ramps
-xm1 r0 det_en vdd vdd sg13_lv_pmos w=0.3u l=8.2u ng=1
-* R1 8 and R2 14 equal rhigh units of 0.5 x 20 um, interleaved in layout, each
-* its own instance for mismatch: 1.43 Mohm at tt, 0.97 at ff (bcs, 70 C),
-* so under 1.4 uA at 1.32 V (model bench, extracted)
-xr1a r0  r1a vss rhigh w=0.5u l=20u b=0
-xr1b r1a r1b vss rhigh w=0.5u l=20u b=0
-xr1c r1b r1c vss rhigh w=0.5u l=20u b=0
-xr1d r1c r1d vss rhigh w=0.5u l=20u b=0
-xr1e r1d r1e vss rhigh w=0.5u l=20u b=0
-xr1f r1e r1f vss rhigh w=0.5u l=20u b=0
-xr1g r1f r1g vss rhigh w=0.5u l=20u b=0
-xr1h r1g d1  vss rhigh w=0.5u l=20u b=0
-xr2a d1  r2a vss rhigh w=0.5u l=20u b=0
-xr2b r2a r2b vss rhigh w=0.5u l=20u b=0
-xr2c r2b r2c vss rhigh w=0.5u l=20u b=0
-xr2d r2c r2d vss rhigh w=0.5u l=20u b=0
-xr2e r2d r2e vss rhigh w=0.5u l=20u b=0
-xr2f r2e r2f vss rhigh w=0.5u l=20u b=0
-xr2g r2f r2g vss rhigh w=0.5u l=20u b=0
-xr2h r2g r2h vss rhigh w=0.5u l=20u b=0
-xr2i r2h r2i vss rhigh w=0.5u l=20u b=0
-xr2j r2i r2j vss rhigh w=0.5u l=20u b=0
-xr2k r2j r2k vss rhigh w=0.5u l=20u b=0
-xr2l r2k r2l vss rhigh w=0.5u l=20u b=0
-xr2m r2l r2m vss rhigh w=0.5u l=20u b=0
-xr2n r2m vss vss rhigh w=0.5u l=20u b=0
-* INV1: skewed low (trip 0.345 V at 0.816 V, tt). NMOS 4/0.13 um: short for
-* the least off current, wide for mismatch; PMOS 1.2/1 um weak (the skew), yet
-* holds o1 above VDD/2 with d1 at 0 down to 0.07 V (tt)
-xi1n o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xi1p o1 d1 vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
-* CD: 10 fF, vdd to o1: drags o1 up below 0.35 V on fast ramps at ss, 0 C,
-* where INV1's PMOS is too weak, so det_out stays low
+
+* MR: replica PMOS diode, 8 fingers of 4/0.7 um in weak inversion, so its Vsg
+* falls with temperature against the rising MN-MD term (drift under 0.6 mV/K);
+* 0.7 um long for a higher |Vt| than a long device, with area for the M1 ratio
+xmr1 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr2 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr3 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr4 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr5 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr6 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr7 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmr8 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+
+* M1: two MR fingers (1:4), gates the divider off with det_en high
+xm1a d1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xm1b d1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+
+* RR: 22 rhigh units of 0.5 x 5 um, rep to det_en; the unit of R2, so the
+* release rests on RR/R2 and not on rhigh's sheet value
+xrr1 rep rr1 vss rhigh w=0.5u l=5u b=0
+xrr2 rr1 rr2 vss rhigh w=0.5u l=5u b=0
+xrr3 rr2 rr3 vss rhigh w=0.5u l=5u b=0
+xrr4 rr3 rr4 vss rhigh w=0.5u l=5u b=0
+xrr5 rr4 rr5 vss rhigh w=0.5u l=5u b=0
+xrr6 rr5 rr6 vss rhigh w=0.5u l=5u b=0
+xrr7 rr6 rr7 vss rhigh w=0.5u l=5u b=0
+xrr8 rr7 rr8 vss rhigh w=0.5u l=5u b=0
+xrr9 rr8 rr9 vss rhigh w=0.5u l=5u b=0
+xrr10 rr9 rr10 vss rhigh w=0.5u l=5u b=0
+xrr11 rr10 rr11 vss rhigh w=0.5u l=5u b=0
+xrr12 rr11 rr12 vss rhigh w=0.5u l=5u b=0
+xrr13 rr12 rr13 vss rhigh w=0.5u l=5u b=0
+xrr14 rr13 rr14 vss rhigh w=0.5u l=5u b=0
+xrr15 rr14 rr15 vss rhigh w=0.5u l=5u b=0
+xrr16 rr15 rr16 vss rhigh w=0.5u l=5u b=0
+xrr17 rr16 rr17 vss rhigh w=0.5u l=5u b=0
+xrr18 rr17 rr18 vss rhigh w=0.5u l=5u b=0
+xrr19 rr18 rr19 vss rhigh w=0.5u l=5u b=0
+xrr20 rr19 rr20 vss rhigh w=0.5u l=5u b=0
+xrr21 rr20 rr21 vss rhigh w=0.5u l=5u b=0
+xrr22 rr21 det_en vss rhigh w=0.5u l=5u b=0
+
+* MH: shorts RR's last unit once det_out rises (I1 up 5 %, d1 lifted), so the
+* trip is one decisive edge; off before it
+xmh rr21 det_out det_en vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* R2: 28 units like RR's, d1 down to MD
+xr2_1 d1 r2_1 vss rhigh w=0.5u l=5u b=0
+xr2_2 r2_1 r2_2 vss rhigh w=0.5u l=5u b=0
+xr2_3 r2_2 r2_3 vss rhigh w=0.5u l=5u b=0
+xr2_4 r2_3 r2_4 vss rhigh w=0.5u l=5u b=0
+xr2_5 r2_4 r2_5 vss rhigh w=0.5u l=5u b=0
+xr2_6 r2_5 r2_6 vss rhigh w=0.5u l=5u b=0
+xr2_7 r2_6 r2_7 vss rhigh w=0.5u l=5u b=0
+xr2_8 r2_7 r2_8 vss rhigh w=0.5u l=5u b=0
+xr2_9 r2_8 r2_9 vss rhigh w=0.5u l=5u b=0
+xr2_10 r2_9 r2_10 vss rhigh w=0.5u l=5u b=0
+xr2_11 r2_10 r2_11 vss rhigh w=0.5u l=5u b=0
+xr2_12 r2_11 r2_12 vss rhigh w=0.5u l=5u b=0
+xr2_13 r2_12 r2_13 vss rhigh w=0.5u l=5u b=0
+xr2_14 r2_13 r2_14 vss rhigh w=0.5u l=5u b=0
+xr2_15 r2_14 r2_15 vss rhigh w=0.5u l=5u b=0
+xr2_16 r2_15 r2_16 vss rhigh w=0.5u l=5u b=0
+xr2_17 r2_16 r2_17 vss rhigh w=0.5u l=5u b=0
+xr2_18 r2_17 r2_18 vss rhigh w=0.5u l=5u b=0
+xr2_19 r2_18 r2_19 vss rhigh w=0.5u l=5u b=0
+xr2_20 r2_19 r2_20 vss rhigh w=0.5u l=5u b=0
+xr2_21 r2_20 r2_21 vss rhigh w=0.5u l=5u b=0
+xr2_22 r2_21 r2_22 vss rhigh w=0.5u l=5u b=0
+xr2_23 r2_22 r2_23 vss rhigh w=0.5u l=5u b=0
+xr2_24 r2_23 r2_24 vss rhigh w=0.5u l=5u b=0
+xr2_25 r2_24 r2_25 vss rhigh w=0.5u l=5u b=0
+xr2_26 r2_25 r2_26 vss rhigh w=0.5u l=5u b=0
+xr2_27 r2_26 r2_27 vss rhigh w=0.5u l=5u b=0
+xr2_28 r2_27 md vss rhigh w=0.5u l=5u b=0
+
+* MD: NMOS diode, 64 fingers like MN's (N = 32, 128 with MP's 4:1 current):
+* INV1 trips where I1 R2 = Vgs(MN) - Vgs(MD). 0.13 um for the least leakage;
+* at 1 um the 25 ms ramp released at 0.40 V
+xmd1 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd2 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd3 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd4 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd5 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd6 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd7 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd8 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd9 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd10 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd11 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd12 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd13 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd14 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd15 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd16 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd17 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd18 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd19 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd20 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd21 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd22 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd23 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd24 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd25 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd26 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd27 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd28 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd29 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd30 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd31 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd32 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd33 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd34 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd35 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd36 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd37 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd38 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd39 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd40 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd41 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd42 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd43 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd44 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd45 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd46 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd47 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd48 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd49 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd50 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd51 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd52 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd53 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd54 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd55 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd56 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd57 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd58 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd59 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd60 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd61 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd62 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd63 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd64 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* INV1: MN two fingers for area against MD's offset, MP eight MR fingers
+* (four times I1); the 0.15/10 um keeper holds o1 up below MP's threshold
+xmna o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmnb o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmp1 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp2 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp3 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp4 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp5 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp6 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp7 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmp8 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+xmk o1 det_out vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+
+* CD: 10 fF, vdd to o1: drags o1 up with fast ramps at low VDD
 xcd vdd o1 cap_cmim w=2.6u l=2.6u
-* INV2: drives det_out (about 16 fF) in about 15 ns at 0.84 V, ss; PMOS long
-* (2 pA/um off): a short one out-leaked the NMOS below 0.12 V (sf, 0 C)
+
+* INV2 with the hold pair, a NOR of o1 and det_en: with det_en high
+* HOLDN pulls det_out low and HOLDP opens the pull-up, so no DC path. MN can
+* out-leak the keeper below 0.4 V at fast, hot corners once MP is off, and
+* det_out must not follow o1 then (false release after a brown-out).
+* INV2's PMOS long (2 pA/um off) so it cannot out-leak the NMOS at 0.1 V
+xholdp i2s det_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xi2p det_out o1 i2s vdd sg13_lv_pmos w=0.3u l=1u ng=1
 xi2n det_out o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi2p det_out o1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-* CO: 13.5 fF to vss: holds det_out near 0.1 VDD below 0.35 V (ss, 0 C),
-* where it rode at 0.52 VDD on the n-wells' capacitance
+xholdn det_out det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* CO: 13.5 fF, holds det_out low on the n-wells' coupling below 0.35 V
 xco det_out vss cap_cmim w=3u l=3u
-* CF: 13.5 fF, det_out to d1: kicks d1 up about 0.3 V as det_out rises, so
-* o1's fall cannot kick it back below the trip (a runt pulse, design notes);
-* decays in about 10 ns, no DC effect
+
+* CF: 13.5 fF, det_out to d1: kicks d1 up as det_out rises, so o1's fall
+* cannot pull it back below the trip; decays in ns, no DC effect
 xcf det_out d1 cap_cmim w=3u l=3u
-* MH: 1/0.13 um across R1h, gate det_out: shorts one of R1's units once
-* det_out rises, lifting d1 about 10 mV, so the trip is one decisive edge
-* (R13); off before the trip, so the release does not move
-xmh r1g det_out d1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends por_detector
