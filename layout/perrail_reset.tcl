@@ -1,7 +1,7 @@
 # perrail_reset layout: the top. Places the four drawn leaves and CV, and
 # wires them on Metal3 and Metal4 over the leaves (the leaves keep those two
 # layers free but for their capacitors' via stacks). Hand-written.
-# Origin lower left; box 0 0 142.9 86.9 um. Left column (x 3..42.3):
+# Origin lower left; box 0 0 142.9 86.9 um. Left column (x 3..44.5):
 # por_buffer and CV at the bottom, por_latch, por_detector; por_bod at x 48.
 # vss: Metal1 strap at x 0.5..1.5 and a bottom rail; vdd: Metal1 strap at
 # x 45..46. Leaf pads and rails are at the positions their scripts draw.
@@ -12,7 +12,7 @@ set gcv [dev cap_cmim w 11.5 l 11.5]
 start perrail_reset
 place por_buffer xbuf 3 0
 place por_latch xlat 3 17
-place por_detector xdet 3 30.5
+place por_detector xdet 3 33
 place por_bod xbod 48 0
 # CV: the rail's own capacitance (design review R21), beside the buffer
 place $gcv xcv 31 7.5
@@ -22,15 +22,15 @@ proc w3 {x1 y1 x2 y2} {r metal3 [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.
 proc w4 {x1 y1 x2 y2} {r metal4 [expr {min($x1,$x2)-0.2}] [expr {min($y1,$y2)-0.2}] [expr {max($x1,$x2)+0.2}] [expr {max($y1,$y2)+0.2}]}
 
 # vss: left strap, the leaves' rails out to it, a bottom rail to por_bod's
-r metal1 0.5 0 1.5 31.5
+r metal1 0.5 0 1.5 34
 r metal1 0.5 17 3 18
-r metal1 0.5 30.5 3 31.5
+r metal1 0.5 33 3 34
 r metal1 0.5 0 48 1
 # vdd: right strap, the leaves' rails out to it, por_bod's vdd pad
-r metal1 45 2 46 59.8
+r metal1 45 2 46 64
 r metal1 22.5 13 46 14
 r metal1 42.3 26.4 46 27.4
-r metal1 38.5 58.8 46 59.8
+r metal1 44.5 63 46 64
 via 45.5 21.7 1 2
 r metal2 45.5 21.45 48.5 21.95
 # CV: top plate (TopMetal1) to vdd, bottom plate (Metal5) to vss
@@ -43,15 +43,15 @@ via 28 0.5 1 5
 # det_en: latch (top edge) to detector (bottom edge), Metal3
 via 27.44 25.7 2 3
 w3 27.44 25.7 27.44 29
-w3 27.44 29 4.5 29
-w3 4.5 29 4.5 32.5
-via 4.5 32.5 2 3
+w3 27.44 29 43.3 29
+w3 43.3 29 43.3 35
+via 43.3 35 2 3
 # det_out: latch to detector, Metal4
 via 3.945 25.7 2 4
 w4 3.945 25.7 3.945 28.2
-w4 3.945 28.2 31.545 28.2
-w4 31.545 28.2 31.545 32.5
-via 31.545 32.5 2 4
+w4 3.945 28.2 41.675 28.2
+w4 41.675 28.2 41.675 35
+via 41.675 35 2 4
 # latch_out: latch (bottom edge) to buffer, Metal3
 via 14.5 18.7 2 3
 w3 14.5 18.7 14.5 15.5
@@ -81,7 +81,7 @@ via 11.7 2.0 2 3
 r metal3 11.2 1.5 12.2 2.5
 
 # nets between the blocks, named for the benches' probes
-box values 20um 28.8um 20.4um 29.2um; label det_en c metal3
+box values 35um 28.8um 35.4um 29.2um; label det_en c metal3
 box values 20um 28.0um 20.4um 28.4um; label det_out c metal4
 box values 9um 15.3um 9.4um 15.7um; label latch_out c metal3
 box values 44.5um 23.3um 44.9um 23.7um; label cap_vdd c metal3

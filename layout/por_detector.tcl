@@ -1,24 +1,91 @@
-# por_detector layout: threshold detector (spice/por_detector.sp).
-# Origin lower left, um. vss rail bottom, vdd rail top (Metal1, 1 um);
-# det_en and det_out pads (Metal2) in the bottom 3 um.
+# por_detector layout: ratio-set threshold detector
 source layout/magic_common.tcl
 
-# devices, from the kit's generators (one cell per size)
-set gm1  [dev sg13_lv_pmos w 0.3 l 8.2 nf 1 topc 0 viagate 0 viasrc 0]
-set gr   [dev rhigh w 0.5 l 20 bar 0 guard 0]
-set gi1n [dev sg13_lv_nmos w 4 l 0.13 nf 1 botc 0 viagate 0]
-set gi1p [dev sg13_lv_pmos w 1.2 l 1 nf 1 topc 0 viagate 0]
-set gcd  [dev cap_cmim w 2.6 l 2.6]
-set gi2n [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0]
-set gi2p [dev sg13_lv_pmos w 0.3 l 1 nf 1 topc 0 viagate 0 viasrc 0]
-set gc3  [dev cap_cmim w 3 l 3]
-set gmh  [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0]
+# devices, from the kit's generators
+set gn  [dev sg13_lv_nmos w 4 l 0.13 nf 68 botc 0 viagate 0]
+set gp  [dev sg13_lv_pmos w 4 l 0.7 nf 20 topc 0 viagate 0]
+set gr  [dev rhigh w 0.5 l 5 bar 0 guard 0]
+set gmh [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0]
+set ghp [dev sg13_lv_pmos w 0.6 l 0.13 nf 1 topc 0 viagate 0 viasrc 0 viadrn 0]
+set gip [dev sg13_lv_pmos w 0.3 l 1 nf 1 topc 0 viagate 0 viadrn 0]
+set gmk [dev sg13_lv_pmos w 0.15 l 10 nf 1 topc 0 viagate 0 viasrc 0 polycov 50]
+set gin [dev sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viagate 0 viasrc 0]
+set ghn [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 botc 0 viagate 0 viasrc 0]
+set gcd [dev cap_cmim w 2.6 l 2.6]
+set gc3 [dev cap_cmim w 3 l 3]
 
 start por_detector
-set W 35.5; set H 29.3
-set yc 15.25                       ;# centre line of the resistor row
-proc ux {k} {expr {2.5 + 0.8 * $k}} ;# unit k of the row (0 and 23 dummies)
+set W 41.5; set H 31
 proc rx {layer args} {r $layer {*}[lmap v $args {uplevel 1 [list expr $v]}]}
+# a small Via1 or Via2 cut with 0.05 um metal beyond it
+proc cut {k x1 y1 x2 y2} {
+  r metal$k [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+  r metal[expr {$k+1}] [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+  r via$k $x1 $y1 $x2 $y2
+}
+
+# arrangement (design review R26)
+#   resistor row: RR and R2 units interleaved, common centroid, dummy each end
+#   NMOS row: 64 MD fingers, MN's two in the middle, dummy each end
+#   PMOS row: finger pairs MR MP MR MP M1 MP MR MP MR, dummy each end
+#   NMOS row at the bottom, PMOS row at the top, resistors between them
+#   (MN 19 um from the block's n-wells)
+
+# NMOS row: strip i at sn(i), finger i between strips i and i+1; strips
+# 0, odd and 68 vss, 34 o1, the other even ones md
+set xn 19.2; set yn 3.3
+place $gn xmn $xn $yn
+proc sn {i} {global xn; expr {$xn - 17.34 + 0.51 * $i}}
+proc gn {i} {expr {[sn $i] + 0.255}}
+for {set i 0} {$i <= 68} {incr i} {
+  set x [sn $i]
+  if {$i == 0 || $i == 68 || $i % 2} {
+    rx metal2 {$x-0.1} 0.3 {$x+0.1} {$yn-2.0}
+    r via1 [expr {$x-0.1}] 0.4 [expr {$x+0.1}] 0.8
+  } elseif {$i != 34} {
+    rx metal2 {$x-0.1} {$yn+1.8} {$x+0.1} {$yn+2.85}
+  }
+}
+# md: gates and drains on a Metal2 bus over the row, MN's gates left out
+rx metal2 {[sn 2]-0.1} {$yn+2.45} 37.0 {$yn+2.85}
+rx metal1 {[gn 1]-0.13} {$yn+2.045} {[gn 32]+0.13} {$yn+2.265}
+rx metal1 {[gn 35]-0.13} {$yn+2.045} {[gn 66]+0.13} {$yn+2.265}
+foreach i {8 24 43 59} {
+  rx metal1 {[gn $i]-0.13} {$yn+2.045} {[gn $i]+0.13} {$yn+2.95}
+  cut 1 [expr {[gn $i]-0.1}] [expr {$yn+2.55}] [expr {[gn $i]+0.1}] [expr {$yn+2.75}]
+}
+# dummy gates to their outer vss strip
+rx metal1 {[sn 0]-0.15} {$yn+1.8} {[sn 0]+0.15} {$yn+2.205}
+rx metal1 {[sn 0]-0.15} {$yn+2.045} {[gn 0]+0.13} {$yn+2.205}
+rx metal1 {[sn 68]-0.15} {$yn+1.8} {[sn 68]+0.15} {$yn+2.205}
+rx metal1 {[gn 67]-0.13} {$yn+2.045} {[sn 68]+0.15} {$yn+2.205}
+# MN: gates up to the d1 tap line, drain o1 up on Metal3
+rx metal1 {[gn 33]-0.15} {$yn+2.045} {[gn 34]+0.13} {$yn+2.265}
+rx metal1 {[gn 33]-0.15} {$yn+2.045} {[gn 33]+0.15} 6.85
+r via2 [expr {$xn-0.1}] 3.0 [expr {$xn+0.1}] 3.2
+rx metal3 {$xn-0.1} 2.95 {$xn+0.1} 3.3
+rx metal3 {$xn-0.2} 3.3 {$xn+0.2} 24.3
+
+# resistor row: unit k at ux(k), k = 1 .. 50 in the order below (R for RR,
+# 2 for R2, each string in chain order from left), dummies at 0 and 51
+set yc 11.8
+proc ux {k} {expr {1.8 + 0.7 * $k}}
+set order [split 2R2R2R2R22R2R2R22R2R2R2R22R2R2R2R22R2R2R22R2R2R2R2 ""]
+set rr {}; set r2 {}
+for {set k 0} {$k < 52} {incr k} {
+  set c [lindex $order [expr {$k - 1}]]
+  if {$c eq "R"} {
+    lappend rr $k; set n xrr[llength $rr]
+  } elseif {$c eq "2"} {
+    lappend r2 $k; set n xr2_[llength $r2]
+  } else {
+    set n xrdum$k
+  }
+  place $gr $n [ux $k] $yc
+  # head Metal2 stubs grown past 0.144 um2 (M2.d)
+  rx metal2 {[ux $k]-0.18} {$yc+2.555} {[ux $k]+0.18} {$yc+3.0}
+  rx metal2 {[ux $k]-0.18} {$yc-3.0} {[ux $k]+0.18} {$yc-2.555}
+}
 # U link between the heads of units ka, kb: jogs of half width hw from the
 # head edge yh to the track edge yt, track 0.28 um wide on the head side
 proc ulink {layer ka kb hw yh yt} {
@@ -28,136 +95,184 @@ proc ulink {layer ka kb hw yh yt} {
   }
   r $layer [expr {[ux $ka]-$hw}] [expr {min($yt,$yt+$s)}] [expr {[ux $kb]+$hw}] [expr {max($yt,$yt+$s)}]
 }
+# RR on outer Metal2 tracks: rep at its first unit's top, then bottom, top ...
+foreach {a b} $rr {ulink metal2 $a $b 0.18 [expr {$yc-2.555}] [expr {$yc-4.28}]}
+foreach {a b} [lrange $rr 1 end-1] {ulink metal2 $a $b 0.18 [expr {$yc+2.555}] [expr {$yc+4.28}]}
+# R2 on inner Metal1 tracks: d1 at its first unit's bottom, md at its last's
+foreach {a b} $r2 {ulink metal1 $a $b 0.14 [expr {$yc+2.7}] [expr {$yc+3.68}]}
+foreach {a b} [lrange $r2 1 end-1] {ulink metal1 $a $b 0.14 [expr {$yc-2.7}] [expr {$yc-3.68}]}
 
-# resistor row: position i = k-1; R1 at i = 0, 3, ..., 21 (every third),
-# R2 between, in chain order from d1; a dummy unit at each end
-set r2 {20 19 17 16 14 13 11 10 8 7 5 4 2 1}
-for {set k 0} {$k < 24} {incr k} {
-  set i [expr {$k - 1}]
-  if {$k == 0 || $k == 23} {
-    set n xrdum$k
-  } elseif {$i % 3 == 0} {
-    set n xr1[string index abcdefgh [expr {$i / 3}]]
+# vss: left strap with a ptap bar, right strap, dummy heads tied to them
+r metal1 0 0 1 [expr {$yc+3.5}]
+box values 0.35um 1.2um 0.65um [expr {$yc+3}]um
+sg13g2::subconn_draw
+r metal1 41.0 0 41.5 23.0
+box values 41.1um 1.2um 41.4um 22.5um
+sg13g2::subconn_draw
+foreach s {-1 1} {
+  rx metal1 0.9 {$yc+$s*2.595} {[ux 0]} {$yc+$s*2.885}
+}
+rx metal1 {[ux 51]-0.15} 0.9 {[ux 51]+0.15} {$yc-2.7}
+rx metal1 {[ux 51]-0.15} {$yc+2.7} {[ux 51]+0.15} {$yc+4.7}
+rx metal1 {[ux 51]-0.15} {$yc+4.4} 41.1 {$yc+4.7}
+
+# d1 to INV1: R2's first unit down to a Metal1 line to MN's gates, and
+# from it up on Metal4 to CF
+set x [ux [lindex $r2 0]]
+rx metal1 {$x-0.15} 6.55 {$x+0.15} {$yc-2.7}
+rx metal1 2.35 6.55 {[gn 33]+0.15} 6.85
+via 16.5 6.7 1 4
+# md: R2's last unit down to the md bus
+set x [ux [lindex $r2 end]]
+rx metal1 {$x-0.15} 5.7 {$x+0.15} {$yc-2.7}
+cut 1 [expr {$x-0.1}] 5.85 [expr {$x+0.1}] 6.05
+
+# PMOS row: strip i at sp(i); vdd at 0, odd and 20, rep at 2 6 14 18, o1 at
+# 4 8 12 16, d1 at 10
+set xp 12.6; set yp 27.0
+place $gp xmp $xp $yp
+proc sp {i} {global xp; expr {$xp - 10.8 + 1.08 * $i}}
+proc gp {i} {expr {[sp $i] + 0.54}}
+for {set i 0} {$i <= 20} {incr i} {
+  set x [sp $i]
+  if {$i == 0 || $i == 20 || $i % 2} {
+    rx metal2 {$x-0.1} {$yp+1.9} {$x+0.1} 30.7
+    r via1 [expr {$x-0.1}] 30.2 [expr {$x+0.1}] 30.6
+  } elseif {$i == 10} {
+    rx metal2 {$x-0.1} {$yp-3.7} {$x+0.1} {$yp-1.8}
+  } elseif {$i % 4 == 0} {
+    rx metal2 {$x-0.1} {$yp-3.1} {$x+0.1} {$yp-1.8}
+    r via2 [expr {$x-0.1}] [expr {$yp-3.05}] [expr {$x+0.1}] [expr {$yp-2.85}]
   } else {
-    set n xr2[string index abcdefghijklmn [lsearch $r2 $i]]
+    rx metal2 {$x-0.1} {$yp-2.5} {$x+0.1} {$yp-1.8}
+    r via1 [expr {$x-0.1}] [expr {$yp-2.45}] [expr {$x+0.1}] [expr {$yp-2.25}]
   }
-  place $gr $n [ux $k] $yc
-  # head Metal2 stubs grown past 0.144 um2 (M2.d)
-  rx metal2 {[ux $k]-0.18} {$yc+10.055} {[ux $k]+0.18} {$yc+10.5}
-  rx metal2 {[ux $k]-0.18} {$yc-10.5} {[ux $k]+0.18} {$yc-10.055}
 }
-# chain: r0 at R1a's top; R1 links alternate bottom (Metal2) and top (Metal2,
-# outer track); R2 pairs bridged at the bottom heads, R2 pairs linked over
-# an R1 unit on the inner Metal1 track at the top; d1 = R1h top + R2a top
-foreach {a b} {1 4 7 10 13 16 19 22} {ulink metal2 $a $b 0.18 [expr {$yc-10.055}] [expr {$yc-11.2}]}
-foreach {a b} {4 7 10 13 16 19} {ulink metal2 $a $b 0.18 [expr {$yc+10.055}] [expr {$yc+11.78}]}
-foreach {a b} {3 5 6 8 9 11 12 14 15 17 18 20} {ulink metal1 $a $b 0.14 [expr {$yc+10.2}] [expr {$yc+11.18}]}
-foreach {a b} {2 3 5 6 8 9 11 12 14 15 17 18 20 21} {
-  rx metal1 {[ux $a]-0.23} {$yc-10.385} {[ux $b]+0.23} {$yc-10.095}
-}
-rx metal1 {[ux 21]-0.23} {$yc+10.095} {[ux 22]+0.23} {$yc+10.385}
+# rep: gates and the MR drains, from RR's first unit on Metal2
+rx metal1 3.0 {$yp-2.5} {[gp 18]+0.29} {$yp-2.045}
+set x [ux [lindex $rr 0]]
+rx metal2 {$x-0.18} {$yc+2.555} {$x+0.18} {$yp-2.2}
+cut 1 [expr {$x-0.1}] [expr {$yp-2.45}] [expr {$x+0.1}] [expr {$yp-2.25}]
+# dummy gates to their outer vdd strip
+rx metal1 {[sp 0]-0.15} {$yp-2.205} {[gp 0]+0.29} {$yp-2.045}
+rx metal1 {[sp 0]-0.15} {$yp-2.205} {[sp 0]+0.15} {$yp-1.8}
+rx metal1 {[gp 19]-0.29} {$yp-2.205} {[sp 20]+0.15} {$yp-2.045}
+rx metal1 {[sp 20]-0.15} {$yp-2.205} {[sp 20]+0.15} {$yp-1.8}
+# o1 bus on Metal3 under the row
+rx metal3 {[sp 4]-0.2} {$yp-3.1} 30.0 {$yp-2.7}
+# d1: M1's drains to R2's first unit, on Metal4
+set x [ux [lindex $r2 0]]
+via $x [expr {$yc-2.74}] 2 4
+rx metal4 {$x-0.3} {$yc-2.74} {$x+0.3} {$yp-3.9}
+rx metal4 {$x-0.3} {$yp-4.2} [sp 10] {$yp-3.6}
+via [sp 10] [expr {$yp-3.9}] 2 4
+# n-well up to the ties under the vdd rail
+rx nwell {$xp-11.26} {$yp+2.0} {$xp+11.26} 30.9
+rx nsc {$xp-10.5} 30.42 40.3 30.58
+rx nsd {$xp-10.57} 30.35 40.37 30.65
 
-# vss: a ptap bar and Metal1 strap beside each dummy; dummies (both heads)
-# and R2n's top head tied to them
-foreach xs {0.4 22.7} {
-  box values ${xs}um [expr {$yc-10}]um [expr {$xs+0.3}]um [expr {$yc+10}]um
-  sg13g2::subconn_draw
-  rx metal1 $xs 1 {$xs+0.3} {$yc+11.18}
-}
-rx metal1 {[ux 0]-0.14} {$yc+10.2} {[ux 0]+0.14} {$yc+11.18}
-rx metal1 {[ux 2]-0.14} {$yc+10.2} {[ux 2]+0.14} {$yc+11.18}
-rx metal1 0.4 {$yc+10.9} {[ux 2]+0.14} {$yc+11.18}
-rx metal1 {[ux 23]-0.14} {$yc+10.2} {[ux 23]+0.14} {$yc+11.18}
-rx metal1 {[ux 23]-0.14} {$yc+10.9} 23.0 {$yc+11.18}
-foreach {k x1 x2} [list 0 0.4 [expr {[ux 0]+0.14}] 23 [expr {[ux 23]-0.14}] 23.0] {
-  rx metal1 {[ux $k]-0.14} {$yc-11.2} {[ux $k]+0.14} {$yc-10.2}
-  rx metal1 $x1 {$yc-11.2} $x2 {$yc-10.92}
-}
+# MH right of the row, gate to the left: drain on the rr21 link, source
+# on det_en, gate up to det_out's Metal3 riser
+place $gmh xmh 39.3 $yc 270
+set x [ux [lindex $rr end-1]]
+rx metal2 {$x-0.18} {$yc-4.28} 39.865 {$yc-4.0}
+rx metal2 39.665 {$yc-4.28} 39.865 {$yc-0.155}
+set x [ux [lindex $rr end]]
+rx metal2 {$x-0.18} {$yc+2.555} {$x+0.18} {$yc+4.28}
+rx metal2 {$x-0.18} {$yc+4.0} 40.9 {$yc+4.28}
+rx metal2 39.665 {$yc+0.155} 39.865 {$yc+4.28}
+rx metal1 38.3 {$yc-0.13} 38.755 {$yc+0.13}
+rx metal1 38.3 {$yc-0.13} 38.6 {$yc+1.9}
+via 38.45 [expr {$yc+1.6}] 1 3
 
-# M1 above the row's left end, drain over R1a; gate to det_en (Metal2 riser)
-place $gm1 xm1 7.59 27.7
-rx metal2 {[ux 1]-0.18} {$yc+10.055} {[ux 1]+0.18} 27.94
-r metal1 11.75 27.7 12.01 28.3
-r metal1 1.15 27.345 3.6 27.505
-r metal1 2.7 27.69 3.45 27.9
-via 1.45 27.2 1 2
-r metal2 1.3 1.5 1.6 27.5
-r nwell 2.84 27.335 12.34 29.19
-r nsc 3.5 28.72 11.5 28.88
-r nsd 3.43 28.65 11.57 28.95
+# det_en and det_out risers on Metal3, from the pads at the bottom edge
+via 40.6 [expr {$yc+4.14}] 2 3
+r metal2 39.8 1.5 40.8 2.5
+via 40.3 2.0 2 3
+r metal3 40.4 1.7 40.8 27.7
+r metal2 38.175 1.5 39.175 2.5
+via 38.675 2.0 2 3
+r metal3 38.475 1.7 38.875 25.0
 
-# INV1 right of the row (NMOS below, PMOS below the vdd rail), INV2 beside
-place $gi1n xi1n 25.3 23.9
-place $gi1p xi1p 25.3 27.3
-place $gi2n xi2n 28.8 25.3
-place $gi2p xi2p 28.8 27.6
-r nwell 24.15 26.485 29.95 29.19
-r nsc 24.8 28.72 29.3 28.88
-r nsd 24.73 28.65 29.37 28.95
-# sources: PMOS up to vdd, NMOS down to a vss line from the right strap
-r metal1 25.84 27.9 26.14 28.3
-r metal1 29.36 27.615 29.62 28.3
-r metal1 22.7 21.2 29.205 21.5
-r metal1 25.405 21.2 25.705 21.9
-r metal1 28.905 21.2 29.205 24.8
-# d1: R1h top (Metal2) over the strap to INV1's gates, and down to CF
-rx metal2 {[ux 22]-0.18} {$yc+11.5} 23.9 {$yc+11.78}
-rx metal2 {[ux 22]-0.18} {$yc+10.055} {[ux 22]+0.18} {$yc+11.78}
-via 23.6 26.89 1 2
-r metal1 23.3 26.0 23.9 27.19
-r metal1 23.3 26.0 25.43 26.3
-r metal1 24.82 26.0 25.43 26.655
-r metal2 23.5 13.7 23.7 26.9
-# o1: INV1 drains (Metal2) to INV2's gates (Metal1) and CD's bottom plate
-r metal2 24.945 25.7 25.145 26.45
-r metal2 24.51 26.2 24.71 26.9
-r metal2 24.51 26.2 26.8 26.45
-via 26.5 26.3 1 2
-r metal1 26.2 26.1 30.8 26.4
-r metal1 28.67 25.845 28.93 27.405
-# det_out: INV2 drains down to the pad and the CO/CF top plates
-r metal2 28.01 27.55 28.645 27.84
-r metal1 27.5 27.59 28.26 27.8
-r metal2 28.445 1.5 28.645 27.84
+# INV2 and the hold pair right of the PMOS row, in its n-well
+place $ghp xholdp 25.8 28.9
+place $gip xi2p 27.7 28.9
+place $gmk xmk 34.6 29.0
+place $gin xi2n 30.2 26.4
+place $ghn xholdn 31.8 26.4
+r nwell 23.8 28.2 40.7 30.9
+# vdd: HOLDP and the keeper up to the rail
+r metal1 25.395 28.9 25.695 30.2
+r metal1 39.67 29.0 39.97 30.2
+# i2s
+r metal1 25.9 28.9 27.16 29.1
+# vss: INV2's and HOLDN's sources down to a line to the right strap
+r metal1 29.9 22.35 41.5 22.95
+r metal1 30.305 22.35 30.605 26.3
+r metal1 31.905 22.35 32.205 26.3
+# det_out: drains on a Metal2 line, the keeper's gate, the Metal3 riser
+r metal2 29.745 24.7 29.945 26.3
+r metal2 31.445 24.7 31.645 26.3
+r metal2 28.29 24.7 28.49 29.0
+r metal1 28.24 28.89 28.54 29.4
+r metal2 28.29 24.7 33.3 24.9
+r metal1 33.0 24.6 33.26 28.9
+cut 1 33.03 24.7 33.23 24.9
+r metal3 33.0 24.6 38.875 25.0
+r via2 33.03 24.7 33.23 24.9
+# o1: from its Metal3 bus to INV2's gates and the keeper's drain
+via 29.13 24.1 1 3
+r metal1 29.0 24.1 29.26 28.15
+r metal1 27.55 27.9 30.33 28.15
+r metal1 27.55 28.15 27.85 28.7
+r metal1 30.07 27.0 30.33 28.15
+r metal1 29.0 27.9 29.58 28.15
+r metal2 29.28 27.95 29.48 29.1
+r metal1 29.23 29.0 29.53 29.5
+cut 1 29.28 27.93 29.48 28.13
+# det_en: to both hold gates on Metal3
+r metal3 25.5 27.3 40.8 27.7
+via 25.8 27.5 1 3
+r metal1 25.65 27.5 25.95 28.5
+via 31.8 27.5 1 3
+r metal1 31.65 26.7 31.95 27.5
 
-# caps: CD right of INV2 (top plate to the vdd rail); CF over CO at the
-# bottom, top plates joined on TopMetal1 to one det_out stack
-place $gcd xcd 33 24.5
-r metal6 32.15 24.5 33.85 28.35
-via 33 28.35 1 6
-via 30.8 26.25 1 5
-place $gc3 xco 26.2 7
-place $gc3 xcf 26.2 14
-r metal6 24.9 5.7 27.5 15.3
-r metal6 24.9 9.65 29.75 11.35
-via 28.9 10.5 2 6
-via 23.8 14 2 5
-via 24.5 4.6 1 5
-r metal1 24.2 1 24.8 4.9
+# caps: CD (top plate to vdd, bottom to the o1 bus), CO and CF (top plates
+# on one TopMetal1 plate to det_out; CO's bottom to vss, CF's to the tap)
+place $gcd xcd 26.6 20.0
+place $gc3 xco 31.0 20.0
+place $gc3 xcf 37.1 20.0
+r metal6 25.75 19.0 27.45 31.0
+via 26.6 30.15 1 6
+r metal5 26.3 21.8 26.9 23.8
+via 26.6 24.1 3 5
+r metal6 29.7 18.7 38.4 21.3
+via 34.05 20.0 3 6
+r metal3 34.05 19.8 38.875 20.2
+r metal5 30.7 22.1 31.3 22.95
+via 31.0 22.65 1 5
+r metal4 16.2 17.05 37.4 17.65
+r metal4 16.2 6.7 16.8 17.65
+r metal5 36.8 17.05 37.4 17.9
+via 37.1 17.35 4 5
 
-# MH below R1's last bottom link: D up to r1g (that link), S along Metal2 to
-# d1's riser (extended down), gate on a Metal3 jumper to det_out's riser
-place $gmh xmh 19.0 2.4
-r metal2 18.645 2.4 18.845 4.33
-r metal2 19.155 1.6 23.7 1.9
-r metal2 23.5 1.6 23.7 13.7
-r metal1 18.87 2.945 20.2 3.105
-via 20.2 3.2 1 3
-r metal3 19.9 3.0 28.845 3.4
-via 28.545 3.2 2 3
-
-# rails, with the substrate tie under vss and the n-well ties under vdd
+# rails, with the substrate tie under vss
 r metal1 0 0 $W 1
 r metal1 0 [expr {$H-1}] $W $H
 box values 0.5um 0.42um [expr {$W-0.5}]um 0.58um
 sg13g2::subconn_draw
-# ports (in the subcircuit's order) and the internal nets' labels
+
+# ports (in the subcircuit's order) and the inner nets' labels
 pin vdd metal1 0 [expr {$H-1}] $W $H
 pin vss metal1 0 0 $W 1
-pin det_en metal2 1.0 1.5 2.0 2.5
-pin det_out metal2 28.045 1.5 29.045 2.5
-box values 3.12um 26um 3.48um 26.3um;   label r0 c metal2
-box values 24.0um 26.0um 24.5um 26.3um; label d1 c metal1
-box values 27.0um 26.1um 27.5um 26.4um; label o1 c metal1
+pin det_en metal2 39.8 1.5 40.8 2.5
+pin det_out metal2 38.175 1.5 39.175 2.5
+set x [ux [lindex $rr 0]]
+box values [expr {$x-0.1}]um 18um [expr {$x+0.1}]um 18.2um; label rep c metal2
+box values 2.4um 15um 2.6um 15.2um; label d1 c metal4
+box values 20um 5.85um 20.2um 6.05um; label md c metal2
+box values 10um 23.95um 10.2um 24.15um; label o1 c metal3
+box values 26.4um 28.95um 26.6um 29.05um; label i2s c metal1
+box values 39.7um 9um 39.85um 9.2um; label rr21 c metal2
 finish por_detector
 quit -noprompt
