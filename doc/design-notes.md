@@ -636,3 +636,66 @@ unresolved by the simulator's steps: the drawn run's re-assertion hangs on
 those steps, and these runs do not settle the set in that sample (a finer
 time step across the trip would be the next attempt). Reverted to 200 fF; the stops stay on the pending list
 (mismatch_stops, stretch_brownout_25ms).
+
+## Fourth stage: the detector set by ratios
+
+The first cut's release rode on rhigh's absolute value (design review R17,
+R22). The detector is now attempt 4's form, rebuilt and resized: the
+replica MR and RR from vdd to det_en set a current (VDD - Vsg(MR))/RR, M1
+mirrors it into R2 over the NMOS diode MD, and INV1 is MN against MP, a
+further mirror finger set. The release is VDD_rel = Vsg(MR) + (RR/R2) /
+(mirror ratio) x dVgs(MN, MD). Runs below are helper decks on the
+detector alone (DC, det_en at 0 V, VDD swept 0.2 to 1.32 V, release where
+det_out passes VDD/2) at every crossing of tt, ss, ff, sf and fs MOS with
+typ, bcs and wcs passives at 0, 27 and 70 C, unless a bench is named. The
+device rows of spice/por_detector.sp (RR, R2, MR, M1, MP and MD) were
+typed out by that scratch sizing script, which is not kept; the file is
+edited by hand since.
+
+**Attempt 4 as recorded did not reproduce with one MP finger.** With MP as
+one MR finger the rebuilt detector released at 0.755 V at tt. With MP as
+four fingers, as the notes' step a9 implies (N = 64), it gave 0.8615 V at
+tt and 0.879 and 0.953 V at ss with bcs passives at 0 and 70 C, matching
+the recorded figures.
+
+**Attempt 4 drifted +0.67 to +1.04 mV/K.** Over the 45 crossings it
+released at 0.7745 to 0.9595 V, with rhigh's corner moving it 41 mV at tt
+and a DC mismatch sigma of 25 mV. Cause: MR's 0.5/4 um fingers ran near
+their zero-temperature-coefficient point (inversion coefficient about 11),
+so Vsg moved only +0.07 mV/K and nothing cancelled the PTAT term. Fix: MR
+in weak inversion (wide fingers), so that its Vsg falls with temperature
+against the rising MN-MD term.
+
+**A wider MR lost slope difference.** MR at 2/1 um fingers with MD at 16
+fingers gave a slope difference of 0.279; weak inversion lowers Vsg, which
+raises the RR/R2 gain. Fix: a larger current density ratio (MD at 32
+fingers gave 0.332), at a drift of +0.59 mV/K (ss, bcs), still too close
+to 0.6.
+
+**MD's Vgs collapsed at fast, hot corners.** With MD at 32 to 48 wide
+fingers the drift at ff went to -0.6 to -0.8 mV/K and the slope difference
+to 0.23. Cause: MD's current density (about 0.7 nA/um) met the fast, hot
+off-current. Fix: twice the current (rhigh units of 0.5 x 5 um instead of
+0.5 x 10 um) and 4 um NMOS fingers.
+
+**The kept sizes.** MR 8 fingers of 4/0.7 um, M1 two and MP eight such
+fingers, RR 22 and R2 28 units of 0.5 x 5 um, MD 64 and MN 2 fingers of
+4/0.13 um. DC release 0.7615 V (ff and sf, wcs, 0 C) to 0.8805 V (fs, bcs,
+70 C), drift +0.23 to +0.54 mV/K, slope difference 0.314 to 0.328, rhigh
+bcs to wcs at tt -17 mV. With det_en high the worst det_out/VDD over VDD
+0.1 to 1.32 V is 0.026 (sf, wcs, 70 C, VDD 0.1 V).
+
+**The hold (R24).** A hold gated by det_en makes INV2 a NOR of o1 and
+det_en: xholdn pulls det_out low and xholdp opens INV2's pull-up, so no
+static state has a DC path. Holding o1 high instead would need a local
+inverse of det_en and two subthreshold ratios at 0.1 V.
+
+**Mismatch is over its budget.** ramp_1ms, tt, 100 samples, schematic:
+sigma 21.8 mV, 3 sigma 65 mV against the plan's 40 mV (the row itself is
+met, 0.7643 to 0.8948 V). By hand the two contributors are about equal:
+M1 against MR (a weak-inversion mirror turns a Vt offset into a current
+error of dVt/(n UT), times VDD - Vsg) and MN against MD (the offset times
+a gain of about 3). Two trials traded it against other budgets. PMOS
+fingers of 4/4 um gave sigma 14 to 17 mV, but a drift of +0.69 to
++0.77 mV/K and a slope difference of 0.29. PMOS fingers of 0.5 um gave a
+drift of +0.47 mV/K, but sigma 46 to 52 mV.
