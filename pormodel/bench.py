@@ -11,8 +11,8 @@ of the whole block (benches/ramp_1ms.sp on the same netlist) and prints
     model_vrel, vrel, error_mv = |model_vrel - vrel| in mV
 
 and the model's other figures as diagnostics: the static root, the
-detector's lag, the slope difference, the jitter estimate, the brown-out
-levels. It writes model.json (parameters and the sweeps of ramp and fall
+detector's lag, the slope difference, the jitter estimate, the release's
+parts at the root, the brown-out levels. It writes model.json (parameters and the sweeps of ramp and fall
 times, 10 us to 25 ms) beside them for `make model-sweeps`. Any failed
 simulation exits 2 with no figure printed.
 """
@@ -35,6 +35,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_RAMP = 1e-3                                  # s, the row's ramp (model_agreement)
 SWEEP_TIMES = np.logspace(np.log10(10e-6), np.log10(25e-3), 25)   # s, 10 us to 25 ms
 JITTER_F_LOW = 1 / T_RAMP                      # Hz: slower noise is an offset within one ramp
+FOLD_BELOW, FOLD_SPAN = 0.02, 0.08            # V, VDD window of the fold sweep
 EARLY_TIMES = [20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 2e-3]   # s after the power-up ramp
 
 
@@ -86,15 +87,24 @@ def transistor_ramp(s, vdd):
     return figs["vrel"]
 
 
-def characterise_detector(s, vdd):
-    v, d1, r0 = ch.divider(s)
-    sv, sr = ch.string_resistance(s)
-    tv, trip = ch.inv1_trip(s)
-    det = m.detector_from(v, d1, r0, sv, sr, tv, trip)
+def characterise_detector(s):
+    vdd, d1_grid, i_rep, vsg, i1 = ch.replica(s)
+    leg_i, vgs_md, r2 = ch.lower_leg(s)
+    trip_vdd, trip = ch.inv1_trip(s)
+    en_vdd, en_i, en_v = ch.det_en_level(s)
+    det = m.Detector(vdd=vdd, i_rep=i_rep, vsg_mr=vsg, d1_grid=d1_grid, i1=i1,
+                     leg_i=leg_i, vgs_md=vgs_md, r2=r2, trip_vdd=trip_vdd, trip=trip,
+                     en_vdd=en_vdd, en_i=en_i, en_v=en_v)
     v0 = m.release_static(det)
     if v0 is not None:
-        det.t_det = ch.detection_delay(s, v0)
-        det.noise_d1 = ch.d1_noise(s, v0, JITTER_F_LOW)
+        # sweep the fold from just below the bare trip's root, where the root will lie
+        v_from = v0 - float(m.det_en(det, v0)) - FOLD_BELOW
+        det.fold_vdd, det.fold = ch.inv1_fold(s, trip_vdd, trip, v_from, v_from + FOLD_SPAN)
+        v0 = m.release_static(det)
+    if v0 is not None:
+        e0 = float(m.det_en(det, v0))
+        det.t_det = ch.detection_delay(s, v0, e0)
+        det.noise_d1 = ch.d1_noise(s, v0, JITTER_F_LOW, e0)
     return det, v0
 
 
@@ -123,7 +133,7 @@ def main():
         return 2
     out = {"corner": env.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": s.temp}
     try:
-        det, v0 = characterise_detector(s, vdd)
+        det, v0 = characterise_detector(s)
         bod, t_chg, v_chg = characterise_brownout(s)
         floor, floor_4ktr = ch.rhigh_noise(s)
         vrel, why = transistor_ramp(s, vdd)
@@ -136,17 +146,24 @@ def main():
     if model_vrel is None:
         print("model_vrel: no value (d1 never reaches INV1's trip below 1.32 V)")
     else:
+        point = m.operating_point(det, v0)
+        slope = m.slope_difference(det, v0)
         say("model_vrel", model_vrel)
         say("model_v0", v0)
         say("t_det_ns", det.t_det * 1e9, "%.2f")
-        say("slope_diff", m.slope_difference(det, v0), "%.3f")
+        say("slope_diff", slope, "%.3f")
         say("jitter_mv_estimate", m.jitter(det, v0) * 1e3, "%.3f")
+        say("i_rep_ua", point["i_rep"] * 1e6, "%.4f")
+        say("det_en_mv", point["det_en"] * 1e3, "%.2f")
+        say("vsg_mr", point["vsg_mr"])
+        say("mirror", point["mirror"], "%.4f")
+        say("rds1_kohm", point["rds1"] / 1e3, "%.1f")
+        say("r2_kohm", point["r2"] / 1e3, "%.1f")
+        say("vgs_md", point["vgs_md"])
+        say("vtrip1", point["vtrip1"])
+        say("fold_mv", point["fold"] * 1e3, "%.2f")
         out.update(model_vrel=model_vrel, v0=v0, t_det=det.t_det, noise_d1=det.noise_d1,
-                   slope_diff=m.slope_difference(det, v0), jitter=m.jitter(det, v0),
-                   rds1_at_v0=float(np.interp(v0, det.vdd, det.rds1)),
-                   r_string_at_v0=float(np.interp(v0, det.vdd, det.r_string)),
-                   k_at_v0=float(np.interp(v0, det.vdd, det.k)),
-                   trip_at_v0=float(m.vtrip1(det, v0)),
+                   slope_diff=slope, jitter=m.jitter(det, v0), at_v0=point,
                    ramp_sweep=[[t, m.release_threshold(det, t, vdd, v0)] for t in SWEEP_TIMES])
     if vrel is None:
         print("vrel: no value (%s)" % why)

@@ -10,10 +10,23 @@ import numpy as np
 
 from . import sim
 
-DC_STEP = 0.002          # V, VDD grid of the divider sweep
-TRIP_STEP = 0.001        # V, d1 grid of the trip sweep
-TRIP_LO, TRIP_HI = 0.1, 0.7   # V, d1 range of the trip sweep (INV1 trips at 0.3 to 0.45 V)
-GRID_STEP = 0.01         # V, outer VDD grid of the nested sweeps
+D1_STEP = 0.04           # V, d1 grid of the replica sweep
+D1_LO, D1_HI = 0.0, 0.8  # V, d1 range of the replica sweep
+REP_LO = 0.44            # V, lowest VDD of the replica sweep
+REP_STEP = 0.04          # V, VDD grid of the replica sweep
+LEG_STEP = 5e-9          # A, current grid of the lower leg
+LEG_HI = 3e-6            # A, top of the lower leg's sweep (I1 at 1.32 V and bcs rhigh)
+EN_STEP = 1e-7           # A, current grid of the det_en sweep
+EN_HI = 4e-6             # A, top of the det_en sweep
+TRIP_STEP = 0.005        # V, d1 grid of the trip sweep
+TRIP_LO, TRIP_HI = 0.15, 0.65  # V, d1 range of the trip sweep
+TRIP_VDD_LO = 0.44       # V, lowest VDD of the trip sweep
+TRIP_VDD_STEP = 0.04     # V, VDD grid of the trip sweep
+FOLD_STEP = 0.00025      # V, d1 offset grid of the fold sweep
+FOLD_LO, FOLD_HI = -0.03, 0.02   # V, d1 offset range, from well below the trip
+FOLD_VDD_STEP = 0.02     # V, VDD grid of the fold sweep
+DELAY_PAST = 0.15        # V, VDD past the root at which the lag run stops
+GRID_STEP = 0.01         # V, outer VDD grid of the brown-out sweeps
 BOD_STEP = 0.01          # V, cap_vdd grid of the brown-out detector sweeps
 V_HIGH = 1.2             # V, the rail before a fall (brownout benches' vdd)
 T_HOLD = 2e-3            # s, held before a fall (specification, section 4)
@@ -41,84 +54,172 @@ def _input_at_half(x, out, v):
     return x[k] + (x[k + 1] - x[k]) * g[k] / (g[k] - g[k + 1])
 
 
-def divider(s):
-    """d1(VDD), r0(VDD) with M1 on (det_en low) and det_out held low, so MH
-    stays off: the string and M1 alone, the branch below the trip."""
-    sim.run(s, "divider", "divider: M1 on, det_out held low", f"""
-vsup vdd 0 0
+def replica(s):
+    """The replica and M1's mirror with det_en low and det_out held low: d1
+    forced and swept at each VDD, md tied to d1 by a 0 V source so that R2
+    carries nothing and MD takes its current from that source. Returns
+    (VDD grid, d1 grid, I_R[vdd], Vsg(MR)[vdd], I1[vdd, d1])."""
+    n = int(round((D1_HI - D1_LO) / D1_STEP)) + 1
+    sim.run(s, "replica", "replica and mirror: d1 forced, R2 shorted", f"""
+vsup vdd 0 1.2
 ven en 0 0
 vdo dout 0 0
 xdet vdd 0 en dout por_detector
+vd1 xdet.d1 0 0
+vmd xdet.d1 xdet.md 0
 .control
 set num_threads=1
-dc vsup 0 1.32 {DC_STEP}
-write divider.raw v(vdd) v(xdet.d1) v(xdet.r0)
+dc vd1 {D1_LO} {D1_HI} {D1_STEP} vsup {REP_LO} 1.32 {REP_STEP}
+write replica.raw v(vdd) v(xdet.d1) v(xdet.rep) i(ven) i(vd1) i(vmd)
 .endc""")
-    p = sim.raw(s, "divider.raw")[0]
-    return p["v(vdd)"], p["v(xdet.d1)"], p["v(xdet.r0)"]
+    p = _nested(sim.raw(s, "replica.raw")[0], n)
+    vdd = p["v(vdd)"][:, 0]
+    i_rep = p["i(ven)"][:, 0]
+    vsg_mr = vdd - p["v(xdet.rep)"][:, 0]
+
+    # M1's current is what the d1 source takes plus what MD draws
+    i1 = p["i(vd1)"] + p["i(vmd)"]
+    if np.any(i_rep[vdd >= 0.6] <= 0):
+        raise sim.SimError("replica: no current into det_en above 0.6 V")
+
+    # check that the forced nets are the detector's own
+    k = np.argmin(np.abs(p["v(xdet.d1)"][0] - 0.3))
+    if not 0.1 < i1[-1, k] / i_rep[-1] < 0.5 or p["i(vmd)"][-1, k] <= 0:
+        raise sim.SimError("replica: M1 or MD carries no current (are xdet.d1 and xdet.md "
+                           "in the netlist?)")
+    return vdd, p["v(xdet.d1)"][0], i_rep, vsg_mr, i1
 
 
-def string_resistance(s):
-    """R1 + R2 against the voltage across it: M1 off (det_en at VDD), r0
-    forced. Returns (V across the string, R)."""
-    sim.run(s, "string", "string: M1 off, r0 forced", f"""
-vsup vdd 0 1.32
-ven en 0 1.32
+def lower_leg(s):
+    """R2 over MD fed by a current source into d1, M1 off: VDD follows d1 and
+    det_en sits at VDD, so M1 has no drain-source voltage and no leakage.
+    Returns (current, Vgs(MD), R2 at that current)."""
+    sim.run(s, "leg", "lower leg: R2 over MD, current into d1", f"""
+evdd vdd 0 xdet.d1 0 1
+iin 0 xdet.d1 dc 0
 vdo dout 0 0
-xdet vdd 0 en dout por_detector
-vr0 xdet.r0 0 0
+xdet vdd 0 vdd dout por_detector
 .control
 set num_threads=1
-dc vr0 0.05 1.32 {DC_STEP}
-write string.raw v(xdet.r0) i(vr0)
+dc iin {LEG_STEP} {LEG_HI} {LEG_STEP}
+write leg.raw v(xdet.d1) v(xdet.md)
 .endc""")
-    p = sim.raw(s, "string.raw")[0]
-    v, i = p["v(xdet.r0)"], -p["i(vr0)"]
-    if np.any(i <= 0):
-        raise sim.SimError("string: current into the string not positive")
-    return v, v / i
+    p = sim.raw(s, "leg.raw")[0]
+    d1, md = p["v(xdet.d1)"], p["v(xdet.md)"]
+    current = LEG_STEP * np.arange(1, len(d1) + 1)
+    if len(d1) != int(round(LEG_HI / LEG_STEP)):
+        raise sim.SimError("leg: %d points, expected %d" % (len(d1), int(round(LEG_HI / LEG_STEP))))
+    if np.any(np.diff(d1) <= 0):
+        raise sim.SimError("leg: d1 does not rise with the current")
+    return current, md, (d1 - md) / current
+
+
+def det_en_level(s):
+    """det_en as the latch holds it low while it sinks the replica's current:
+    por_latch alone, reset (pl3 held low, so INV10's NMOS is on), a current
+    into det_en swept at each VDD. Returns (VDD grid, current grid,
+    det_en[vdd, i])."""
+    n = int(round(EN_HI / EN_STEP)) + 1
+    sim.run(s, "det_en", "det_en level: latch alone, INV10 sinking", f"""
+vsup vdd 0 1.2
+vdo dout 0 0
+vbo bo 0 0
+xlat vdd 0 dout bo vdd lout den por_latch
+vpl3 xlat.pl3 0 0
+ien 0 den dc 0
+.control
+set num_threads=1
+dc ien 0 {EN_HI} {EN_STEP} vsup {REP_LO} 1.32 {REP_STEP}
+write det_en.raw v(vdd) v(den)
+.endc""")
+    p = _nested(sim.raw(s, "det_en.raw")[0], n)
+    vdd, den = p["v(vdd)"][:, 0], p["v(den)"]
+    if np.any(np.abs(den[:, 0]) > 1e-3) or np.any(den[:, -1] <= den[:, 0]):
+        raise sim.SimError("det_en: the latch does not hold det_en low (is xlat.pl3 in the netlist?)")
+    return vdd, EN_STEP * np.arange(n), den
 
 
 def inv1_trip(s):
-    """INV1's trip against its own supply: d1 forced, o1 = VDD/2. Returns
-    (VDD grid, trip)."""
+    """INV1's trip against its own supply: MN's gate voltage where its
+    current equals MP's (with the keeper's) at o1 = VDD/2. d1 is forced and
+    o1 held at VDD/2, det_out low (MH off, keeper on, as below the release).
+    Returns (VDD grid, trip)."""
     n = int(round((TRIP_HI - TRIP_LO) / TRIP_STEP)) + 1
-    sim.run(s, "trip", "INV1 trip: d1 forced, swept at each VDD", f"""
+    sim.run(s, "trip", "INV1 trip: d1 forced, o1 held at VDD/2", f"""
 vsup vdd 0 1.2
 ven en 0 0
+vdo dout 0 0
 xdet vdd 0 en dout por_detector
 vd1 xdet.d1 0 0
+eo1 half 0 vdd 0 0.5
+vo1 xdet.o1 half 0
 .control
 set num_threads=1
-dc vd1 {TRIP_LO} {TRIP_HI} {TRIP_STEP} vsup 0.45 1.32 {GRID_STEP}
-write trip.raw v(vdd) v(xdet.d1) v(xdet.o1)
+dc vd1 {TRIP_LO} {TRIP_HI} {TRIP_STEP} vsup {TRIP_VDD_LO} 1.32 {TRIP_VDD_STEP}
+write trip.raw v(vdd) v(xdet.d1) i(vo1)
 .endc""")
     p = _nested(sim.raw(s, "trip.raw")[0], n)
     vdd, trip = [], []
-    for row_v, row_d1, row_o1 in zip(p["v(vdd)"], p["v(xdet.d1)"], p["v(xdet.o1)"]):
-        x = _input_at_half(row_d1, row_o1, row_v[0])
-        if x is not None:
-            trip.append(x)
-            vdd.append(row_v[0])
+    for row_v, row_d1, row_i in zip(p["v(vdd)"], p["v(xdet.d1)"], p["i(vo1)"]):
+        # find where MN's current overtakes MP's
+        idx = np.nonzero((row_i[:-1] > 0) & (row_i[1:] <= 0))[0]
+        if len(idx) == 0 or row_i[0] <= 0:
+            continue
+        k = idx[0]
+        trip.append(row_d1[k] + (row_d1[k + 1] - row_d1[k]) * row_i[k] / (row_i[k] - row_i[k + 1]))
+        vdd.append(row_v[0])
     if len(vdd) < 10:
         raise sim.SimError("trip: INV1 trips at fewer than ten supplies")
     return np.array(vdd), np.array(trip)
 
 
-def detection_delay(s, v_root, vdd=1.32, t_ramp=10e-6):
+def inv1_fold(s, trip_vdd, trip, v_from, v_to):
+    """How far d1 must rise past INV1's trip before det_out rises: d1 forced
+    at the trip plus an offset swept upward, det_out free, so the keeper lets
+    go and INV2 switches as in the block. VDD from v_from to v_to. Returns
+    (VDD grid, offset at which det_out rises through VDD/2)."""
+    n = int(round((FOLD_HI - FOLD_LO) / FOLD_STEP)) + 1
+    table = ", ".join("%.4f, %.5f" % (v, x) for v, x in zip(trip_vdd, trip))
+    sim.run(s, "fold", "INV1 and INV2 with det_out free: d1 forced past the trip", f"""
+vsup vdd 0 1.2
+ven en 0 0
+vx x 0 0
+xdet vdd 0 en dout por_detector
+bd1 xdet.d1 0 v = pwl(v(vdd), {table}) + v(x)
+.control
+set num_threads=1
+dc vx {FOLD_LO} {FOLD_HI} {FOLD_STEP} vsup {v_from:.3f} {v_to:.3f} {FOLD_VDD_STEP}
+write fold.raw v(vdd) v(x) v(dout)
+.endc""")
+    p = _nested(sim.raw(s, "fold.raw")[0], n)
+    vdd, offset = [], []
+    for row_v, row_x, row_out in zip(p["v(vdd)"], p["v(x)"], p["v(dout)"]):
+        g = row_out - row_v[0] / 2
+        idx = np.nonzero((g[:-1] < 0) & (g[1:] >= 0))[0]
+        if g[0] >= 0 or len(idx) == 0:
+            raise sim.SimError("fold: det_out does not rise through VDD/2 at %.3f V" % row_v[0])
+        k = idx[0]
+        offset.append(row_x[k] + (row_x[k + 1] - row_x[k]) * (-g[k]) / (g[k + 1] - g[k]))
+        vdd.append(row_v[0])
+    return np.array(vdd), np.array(offset)
+
+
+def detection_delay(s, v_root, en_level=0.0, vdd=1.32, t_ramp=10e-6):
     """The detector's lag behind the static root: on a ramp from 0 V to vdd
     in t_ramp (1.32 V, the top of the supply range, so that a root above the
     corner's supply is still reached), the time from VDD passing v_root to
     det_out rising through VDD/2 (with VDD at or above 0.4 V), det_out
-    unloaded. Returns seconds."""
+    unloaded, det_en held at en_level (its level in the block at v_root).
+    The run stops DELAY_PAST above v_root. Returns seconds."""
     t0 = 1e-6
+    t_stop = t0 + t_ramp * min(1.2, (v_root + DELAY_PAST) / vdd)
     sim.run(s, "delay", "detection delay: detector alone on a ramp", f"""
 vsup vdd 0 pwl(0 0 {t0} 0 {t0 + t_ramp} {vdd} {t0 + 1.2 * t_ramp} {vdd})
-ven en 0 0
+ven en 0 {en_level}
 xdet vdd 0 en dout por_detector
 .control
 set num_threads=1
-tran {t_ramp / 5000} {t0 + 1.2 * t_ramp} 0 {t_ramp / 5000} uic
+tran {t_ramp / 2000} {t_stop} 0 {t_ramp / 2000} uic
 write delay.raw v(vdd) v(dout)
 .endc""")
     p = sim.raw(s, "delay.raw")[0]
@@ -134,14 +235,16 @@ write delay.raw v(vdd) v(dout)
     return t_det - t_root
 
 
-def d1_noise(s, v_root, f_low, f_high=10e9):
+def d1_noise(s, v_root, f_low, en_level=0.0, f_high=10e9):
     """Integrated noise at d1 (V rms) from f_low to f_high, VDD held at the
-    release threshold, M1 on, det_out held low."""
+    release threshold, det_en at en_level, det_out held low. KLU is turned
+    off because it breaks .noise."""
     text = sim.run(s, "noise", "noise at d1 at the release threshold", f"""
 vsup vdd 0 dc {v_root} ac 1
-ven en 0 0
+ven en 0 {en_level}
 vdo dout 0 0
 xdet vdd 0 en dout por_detector
+.options sparse
 .control
 set num_threads=1
 noise v(xdet.d1) vsup dec 20 {f_low} {f_high}
@@ -159,6 +262,7 @@ def rhigh_noise(s):
 vs a 0 dc 0.5 ac 1
 xr a b 0 rhigh w=0.5u l=20u b=0
 rb b 0 59k noisy=0
+.options sparse
 .control
 set num_threads=1
 op

@@ -4,11 +4,30 @@ Each figure is one function of parameters that block simulations at the
 corner give (pormodel.characterise); the source of each parameter stands
 beside it. Nothing is fitted to the block's own ramp.
 
-Release (design review R1): while the rail rises, M1 is on and
+Release (design review R27): while the rail rises, det_en and det_out are
+low, and the replica MR over RR sets the current that M1 mirrors into the
+lower leg, R2 over the NMOS diode MD. The replica's current flows into
+det_en, which the latch's INV10 holds a few mV above ground (e). MR, RR,
+M1 and MP's gate see the rail less e, so the leaves taken with det_en at
+0 V are read at V - e (and M1's drain at d1 - e):
 
-    d1(V)     = k * V * R / (R + Rds1(V))        k = R2 / (R1 + R2)
-    V0        : d1(V0) = Vtrip1(V0)              (static release threshold)
-    Vrel(tr)  = V0 + t_det * Vdd / tr            (ramp term: the detector's lag)
+    e(V)        = V_en(V, I_R)                        [det_en_level]
+    I_R(V)      = (V - e - Vsg_MR) / RR               [replica, at V - e]
+    I1(V, d1)   = M1's current, about I_R / 4         [replica, d1 forced]
+    d1(V)       = Vgs_MD(I1) + I1 * R2                [lower_leg, I1 at d1]
+    Vtrip1(V)   = Vgs_MN at MP's current, o1 = V/2    [inv1_trip, at V - e]
+                  + d1's further rise before det_out   [inv1_fold, at V - e]
+                    rises and the keeper lets go
+    V0          : d1(V0) = Vtrip1(V0)                 (static release threshold)
+    Vrel(tr)    = V0 + t_det * Vdd / tr               [detection_delay]
+
+The same d1 reads as the divider of M1's on-resistance against the lower leg,
+
+    d1 = V * R_low / (R_low + Rds1)    Rds1 = (V - d1) / I1,  R_low = d1 / I1
+
+and, at the root, with the mirror ratio m = I1 / I_R, as the ratio form
+
+    V0 = e + Vsg_MR + (RR / R2) * (Vtrip1 - Vgs_MD(I1)) / m
 
 Brown-out level: from the level C1 holds when the fall starts, C1 droops as
 the rail falls,
@@ -25,47 +44,101 @@ ramp, divided by the slope difference at V0,
 
     sigma_Vrel = v_n(d1) / (d d1/dV - d Vtrip1/dV)
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-V_LOW = 0.45     # V: below this the skewed INV1 has no trip to speak of
+V_LOW = 0.45     # V: below this the replica carries too little current to release
 
 
 @dataclass
 class Detector:
-    vdd: np.ndarray          # V, grid of the divider sweep          [characterise.divider]
-    k: np.ndarray            # R2/(R1+R2) = d1/r0                     [characterise.divider]
-    r_string: np.ndarray     # ohm, R1+R2 at the voltage across it    [characterise.string_resistance]
-    rds1: np.ndarray         # ohm, M1: (VDD - r0) / (r0 / R)         [divider, string_resistance]
-    trip_vdd: np.ndarray     # V, grid of INV1's trip                 [characterise.inv1_trip]
+    vdd: np.ndarray          # V, VDD grid of the replica sweep       [characterise.replica]
+    i_rep: np.ndarray        # A, I_R: MR and RR into det_en          [characterise.replica]
+    vsg_mr: np.ndarray       # V, MR's Vsg at I_R                     [characterise.replica]
+    d1_grid: np.ndarray      # V, forced d1 of the replica sweep      [characterise.replica]
+    i1: np.ndarray           # A, M1's current [vdd, d1]              [characterise.replica]
+    leg_i: np.ndarray        # A, current grid of the lower leg       [characterise.lower_leg]
+    vgs_md: np.ndarray       # V, MD's gate voltage at leg_i          [characterise.lower_leg]
+    r2: np.ndarray           # ohm, R2 at leg_i                       [characterise.lower_leg]
+    trip_vdd: np.ndarray     # V, VDD grid of INV1's trip             [characterise.inv1_trip]
     trip: np.ndarray         # V, INV1's trip (o1 = VDD/2)            [characterise.inv1_trip]
+    en_vdd: np.ndarray       # V, VDD grid of det_en's level          [characterise.det_en_level]
+    en_i: np.ndarray         # A, current into det_en                 [characterise.det_en_level]
+    en_v: np.ndarray         # V, det_en [vdd, i]                     [characterise.det_en_level]
+    fold_vdd: np.ndarray = field(default_factory=lambda: np.array([0.0, 2.0]))
+                             # V, VDD grid of the fold                [characterise.inv1_fold]
+    fold: np.ndarray = field(default_factory=lambda: np.zeros(2))
+                             # V, d1 past the trip for det_out        [characterise.inv1_fold]
     t_det: float = 0.0       # s, detector's lag on a 10 us ramp      [characterise.detection_delay]
     noise_d1: float = float("nan")   # V rms at d1                    [characterise.d1_noise]
 
 
-def detector_from(vdd, d1, r0, string_v, string_r, trip_vdd, trip):
-    """Detector parameters from the divider and string sweeps."""
-    keep = (vdd >= V_LOW) & (r0 > 0)
-    vdd, d1, r0 = vdd[keep], d1[keep], r0[keep]
-    r = np.interp(r0, string_v, string_r)
-    k = d1 / r0
-    rds1 = (vdd - r0) * r / r0
-    return Detector(vdd=vdd, k=k, r_string=r, rds1=rds1, trip_vdd=trip_vdd, trip=trip)
+def _bilinear(xs, ys, table, x, y):
+    """table[x, y] on the grids xs, ys, linear in each, clamped at the edges."""
+    x, y = np.broadcast_arrays(np.asarray(x, float), np.asarray(y, float))
+    fx = np.clip(np.interp(x, xs, np.arange(len(xs))), 0, len(xs) - 1.000001)
+    fy = np.clip(np.interp(y, ys, np.arange(len(ys))), 0, len(ys) - 1.000001)
+    i, j = fx.astype(int), fy.astype(int)
+    u, w = fx - i, fy - j
+    return ((1 - u) * ((1 - w) * table[i, j] + w * table[i, j + 1])
+            + u * ((1 - w) * table[i + 1, j] + w * table[i + 1, j + 1]))
 
 
-def d1(det, v):
-    """The divider node with M1 on: d1 = k V R / (R + Rds1)."""
-    k = np.interp(v, det.vdd, det.k)
-    r = np.interp(v, det.vdd, det.r_string)
-    rds1 = np.interp(v, det.vdd, det.rds1)
-    return k * v * r / (r + rds1)
+def det_en(det, v, steps=4):
+    """e, det_en's level with INV10 sinking the replica's current. The
+    replica's current hardly moves with e, so a few passes settle it."""
+    v = np.asarray(v, float)
+    e = np.zeros_like(v)
+    for _ in range(steps):
+        i_r = np.interp(v - e, det.vdd, det.i_rep)
+        e = _bilinear(det.en_vdd, det.en_i, det.en_v, v, i_r)
+    return e
+
+
+def i_replica(det, v):
+    return np.interp(v - det_en(det, v), det.vdd, det.i_rep)
+
+
+def vsg_mr(det, v):
+    return np.interp(v - det_en(det, v), det.vdd, det.vsg_mr)
+
+
+def i_m1(det, v, d):
+    """M1's current at VDD v with its drain at d."""
+    e = det_en(det, v)
+    return _bilinear(det.vdd, det.d1_grid, det.i1, v - e, d - e)
+
+
+def vgs_md(det, i):
+    return np.interp(i, det.leg_i, det.vgs_md)
+
+
+def lower_leg(det, i):
+    """d1 when the lower leg carries i: Vgs_MD(i) + i R2."""
+    return vgs_md(det, i) + i * np.interp(i, det.leg_i, det.r2)
+
+
+def d1(det, v, steps=40):
+    """The divider node with M1 on: the d1 at which the lower leg carries
+    M1's current. Bisection on d1, since M1's current falls as d1 rises and
+    the leg's voltage rises with its current."""
+    v = np.asarray(v, float)
+    lo = np.full_like(v, det.d1_grid[0])
+    hi = np.minimum(v, det.d1_grid[-1])
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        above = lower_leg(det, i_m1(det, v, mid)) > mid
+        lo = np.where(above, mid, lo)
+        hi = np.where(above, hi, mid)
+    return 0.5 * (lo + hi)
 
 
 def vtrip1(det, v):
-    return np.interp(v, det.trip_vdd, det.trip)
+    v = v - det_en(det, v)
+    return np.interp(v, det.trip_vdd, det.trip) + np.interp(v, det.fold_vdd, det.fold)
 
 
 def release_static(det, v_max=1.32):
@@ -79,7 +152,7 @@ def release_static(det, v_max=1.32):
     if g[0] >= 0 or len(up) == 0:
         return None
     i = up[0]
-    return brentq(lambda v: d1(det, v) - vtrip1(det, v), grid[i], grid[i + 1], xtol=1e-6)
+    return brentq(lambda v: float(d1(det, v) - vtrip1(det, v)), grid[i], grid[i + 1], xtol=1e-6)
 
 
 def release_threshold(det, t_ramp, v_final, v0=None):
@@ -91,11 +164,31 @@ def release_threshold(det, t_ramp, v_final, v0=None):
     return v0 + det.t_det * v_final / t_ramp
 
 
+def operating_point(det, v):
+    """The release's parts at VDD v, in the specification's terms (divider
+    ratio, M1's on-resistance, INV1's trip) and the ratio form's."""
+    e = float(det_en(det, v))
+    d = float(d1(det, v))
+    i1 = float(i_m1(det, v, d))
+    i_r = float(i_replica(det, v))
+    vsg = float(vsg_mr(det, v))
+    r2 = float(np.interp(i1, det.leg_i, det.r2))
+    rr = (v - e - vsg) / i_r
+    mirror = i1 / i_r
+    trip = float(vtrip1(det, v))
+    vgs = float(vgs_md(det, i1))
+    fold = float(np.interp(v - e, det.fold_vdd, det.fold))
+    return {"det_en": e, "fold": fold, "d1": d, "i1": i1, "i_rep": i_r, "vsg_mr": vsg,
+            "rr": rr, "r2": r2, "mirror": mirror, "vgs_md": vgs, "vtrip1": trip,
+            "rds1": (v - d) / i1, "r_low": d / i1, "divider": d / v,
+            "ratio_form": e + vsg + (rr / r2) * (trip - vgs) / mirror}
+
+
 def slope_difference(det, v, dv=0.01):
     """d d1/dV - d Vtrip1/dV at v (design review R1: at least 0.3)."""
     s_d1 = (d1(det, v + dv) - d1(det, v - dv)) / (2 * dv)
     s_trip = (vtrip1(det, v + dv) - vtrip1(det, v - dv)) / (2 * dv)
-    return s_d1 - s_trip
+    return float(s_d1 - s_trip)
 
 
 def jitter(det, v0):

@@ -55,7 +55,7 @@ def main(argv):
     if not corners:
         print("error: no model runs under %s" % run_dir, file=sys.stderr)
         return 2
-    order = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
+    order = ["tt", "ss", "ff", "sf", "fs"]
     corners.sort(key=lambda c: order.index(c) if c in order else len(order))
     sweeps, points, params, early = [], [], [], []
     netlists = set()
@@ -75,10 +75,17 @@ def main(argv):
                           "" if lvl is not None else "reset does not assert"])
         for t, v in m.get("fall_sweep", []):
             sweeps.append([c, "fall", "%.4g" % t, fmt(v), "" if v is not None else "reset does not assert"])
+        at = m.get("at_v0", {})
+
+        def part(name, scale=1.0, f="%.4f"):
+            return fmt(None if name not in at else at[name] * scale, f)
+
         params.append([c, fmt(m.get("v0")), fmt(m.get("t_det", 0) * 1e9, "%.1f"),
-                       fmt(m.get("slope_diff"), "%.3f"), fmt(m.get("k_at_v0"), "%.4f"),
-                       fmt(m.get("r_string_at_v0", 0) / 1e3, "%.0f"),
-                       fmt(m.get("rds1_at_v0", 0) / 1e3, "%.0f"), fmt(m.get("trip_at_v0")),
+                       fmt(m.get("slope_diff"), "%.3f"), part("det_en", 1e3, "%.2f"),
+                       part("vsg_mr"), part("i_rep", 1e6, "%.4f"), part("mirror"),
+                       part("rr", 1e-3, "%.0f"), part("r2", 1e-3, "%.0f"),
+                       part("rds1", 1e-3, "%.0f"), part("vgs_md"), part("vtrip1"),
+                       part("fold", 1e3, "%.2f"),
                        fmt(m.get("noise_d1", 0) * 1e3, "%.3f"), fmt(m.get("jitter", 0) * 1e3, "%.3f"),
                        fmt(m.get("model_vrel")), fmt(m.get("vrel")),
                        fmt(None if m.get("model_vrel") is None or m.get("vrel") is None
@@ -118,10 +125,11 @@ def main(argv):
             ("model_sweeps.csv", ["corner", "kind", "time_s", "model_v", "note"], sweeps),
             ("model_points.csv", ["corner", "kind", "time_s", "model_v", "transistor_v",
                                   "error_mv", "source"], points),
-            ("model_corners.csv", ["corner", "v0", "t_det_ns", "slope_diff", "k", "r_string_kohm",
-                                   "rds1_kohm", "vtrip1", "noise_d1_mv", "jitter_mv_estimate",
-                                   "model_vrel_1ms", "vrel_1ms", "error_mv", "cap_vdd_stored",
-                                   "c1_pf"], params),
+            ("model_corners.csv", ["corner", "v0", "t_det_ns", "slope_diff", "det_en_mv", "vsg_mr",
+                                   "i_rep_ua", "mirror", "rr_kohm", "r2_kohm", "rds1_kohm",
+                                   "vgs_md", "vtrip1", "fold_mv", "noise_d1_mv",
+                                   "jitter_mv_estimate", "model_vrel_1ms", "vrel_1ms", "error_mv",
+                                   "cap_vdd_stored", "c1_pf"], params),
             ("model_early.csv", ["corner", "time_after_ramp_s", "cap_vdd", "model_assert_1ms",
                                  "note"], early)):
         with open(os.path.join(doc, name), "w", newline="") as fh:

@@ -2,44 +2,126 @@
 import numpy as np
 import pytest
 
+from pormodel import bench
 from pormodel import model as m
+from pormodel.sim import SimError
+
+RR, R2, MIRROR = 300e3, 400e3, 0.25      # unequal, so that a swap shows
+VSG, VGS_MD = 0.35, 0.2
 
 
-def linear_detector(k=0.6, trip0=0.1, trip_slope=0.3, rds_ratio=0.0, t_det=0.0):
-    """d1 = k V / (1 + rds_ratio), trip = trip0 + trip_slope V: root known."""
-    v = np.linspace(0.45, 1.32, 200)
-    r = np.full_like(v, 1e6)
-    return m.Detector(vdd=v, k=np.full_like(v, k), r_string=r, rds1=r * rds_ratio,
-                      trip_vdd=v, trip=trip0 + trip_slope * v, t_det=t_det)
+def ratio_detector(trip0=0.35, trip_slope=0.0, r_en=0.0, lam=0.0, fold=0.0, t_det=0.0):
+    """A detector whose parts are linear: I_R = (V - e - Vsg)/RR, I1 = m I_R
+    (1 - lam (d1 - 0.3)), Vgs_MD flat, R2 fixed, det_en = r_en I_R, trip =
+    trip0 + trip_slope V plus a fixed fold. Linear parts interpolate exactly."""
+    v = np.linspace(0.0, 1.4, 141)
+    d = np.linspace(0.0, 0.8, 41)
+    i_rep = (v - VSG) / RR
+    i1 = MIRROR * i_rep[:, None] * (1 - lam * (d[None, :] - 0.3))
+    leg_i = np.linspace(-1e-6, 4e-6, 51)
+    en_i = np.linspace(-1e-6, 4e-6, 6)
+    return m.Detector(vdd=v, i_rep=i_rep, vsg_mr=np.full_like(v, VSG), d1_grid=d, i1=i1,
+                      leg_i=leg_i, vgs_md=np.full_like(leg_i, VGS_MD), r2=np.full_like(leg_i, R2),
+                      trip_vdd=v, trip=trip0 + trip_slope * v,
+                      en_vdd=v, en_i=en_i, en_v=np.tile(r_en * en_i, (len(v), 1)),
+                      fold_vdd=v, fold=np.full_like(v, fold), t_det=t_det)
 
 
-def test_release_is_the_root_of_d1_against_the_trip():
-    # 0.6 V = 0.1 + 0.3 V at V = 1/3: below V_LOW, where the model looks for no root
-    assert m.release_static(linear_detector(trip0=0.1)) is None
-    det = linear_detector(trip0=0.2)            # 0.6 V = 0.2 + 0.3 V at V = 2/3
-    assert m.release_static(det) == pytest.approx(0.2 / 0.3, abs=1e-5)
+def test_release_is_the_ratio_root():
+    # I1 R2 = trip - Vgs_MD: I_R = 0.15 V / (m R2) = 1.5 uA, V0 = Vsg + RR I_R
+    det = ratio_detector()
+    assert m.release_static(det) == pytest.approx(VSG + RR * 0.15 / (MIRROR * R2), abs=1e-5)
+    assert m.release_static(det) == pytest.approx(0.80, abs=1e-5)
 
 
-def test_m1_resistance_divides_d1():
-    det = linear_detector(trip0=0.2, rds_ratio=1.0)   # d1 = 0.3 V: never meets 0.2 + 0.3 V
-    assert m.release_static(det) is None
-    det = linear_detector(k=0.9, trip0=0.2, rds_ratio=0.5)   # d1 = 0.6 V
-    assert m.release_static(det) == pytest.approx(0.2 / 0.3, abs=1e-5)
+def test_no_release_when_d1_stays_below_the_trip():
+    # the trip at 0.8 V needs I_R of 6 uA: VDD 2.15 V
+    assert m.release_static(ratio_detector(trip0=0.8)) is None
+
+
+def test_det_en_level_adds_to_the_release():
+    # I_R at the root is fixed by the trip, so det_en adds r_en I_R = 9 mV
+    det = ratio_detector(r_en=6e3)
+    assert float(m.det_en(det, 0.809)) == pytest.approx(6e3 * 1.5e-6, rel=1e-3)
+    assert m.release_static(det) == pytest.approx(VSG + (RR + 6e3) * 1.5e-6, abs=1e-5)
+
+
+def test_fold_raises_the_trip():
+    det = ratio_detector(fold=0.003)
+    assert m.release_static(det) == pytest.approx(VSG + RR * 0.153 / (MIRROR * R2), abs=1e-5)
+
+
+def test_d1_takes_m1_current_at_its_own_drain():
+    # d1 = Vgs_MD + R2 m I_R (1 - lam (d1 - 0.3)), solved for d1
+    lam, v = 0.5, 1.0
+    det = ratio_detector(lam=lam)
+    k = R2 * MIRROR * (v - VSG) / RR
+    assert float(m.d1(det, v)) == pytest.approx((VGS_MD + k * (1 + 0.3 * lam)) / (1 + k * lam),
+                                                abs=1e-6)
+
+
+def test_operating_point_reads_the_parts():
+    det = ratio_detector(r_en=6e3)
+    v0 = m.release_static(det)
+    point = m.operating_point(det, v0)
+    assert point["rr"] == pytest.approx(RR, rel=1e-4)
+    assert point["r2"] == pytest.approx(R2, rel=1e-6)
+    assert point["mirror"] == pytest.approx(MIRROR, rel=1e-6)
+    assert point["vgs_md"] == pytest.approx(VGS_MD)
+    assert point["ratio_form"] == pytest.approx(v0, abs=1e-5)
+    assert point["d1"] == pytest.approx(v0 * point["r_low"] / (point["r_low"] + point["rds1"]))
 
 
 def test_ramp_term_is_delay_times_rate():
-    det = linear_detector(trip0=0.2, t_det=100e-9)
+    det = ratio_detector(t_det=100e-9)
     v0 = m.release_static(det)
     assert m.release_threshold(det, 10e-6, 1.2) == pytest.approx(v0 + 100e-9 * 1.2 / 10e-6)
     assert m.release_threshold(det, 25e-3, 1.2) == pytest.approx(v0, abs=1e-5)
 
 
 def test_jitter_is_noise_over_slope_difference():
-    det = linear_detector(trip0=0.2)
+    # d1 rises R2 m / RR = 1/3 V/V against the trip's 0.05 V/V
+    det = ratio_detector(trip0=0.3, trip_slope=0.05)
     det.noise_d1 = 1e-3
     v0 = m.release_static(det)
-    assert m.slope_difference(det, v0) == pytest.approx(0.3, abs=1e-6)
-    assert m.jitter(det, v0) == pytest.approx(1e-3 / 0.3, rel=1e-6)
+    assert v0 == pytest.approx((0.3 - VGS_MD + VSG / 3) / (1 / 3 - 0.05), abs=1e-5)
+    assert m.slope_difference(det, v0) == pytest.approx(1 / 3 - 0.05, abs=1e-6)
+    assert m.jitter(det, v0) == pytest.approx(1e-3 / (1 / 3 - 0.05), rel=1e-5)
+
+
+def corner_env(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+
+
+def test_failed_simulation_exits_without_a_figure(monkeypatch, tmp_path, capsys):
+    # the netlist holds no por_detector, so ngspice stops on the first deck
+    corner_env(monkeypatch, tmp_path)
+    assert bench.main() == 2
+    out, err = capsys.readouterr()
+    assert "model_vrel" not in out and "error_mv" not in out
+    assert "replica" in err
+
+
+def test_failed_ramp_exits_without_a_figure(monkeypatch, tmp_path, capsys):
+    corner_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(bench, "characterise_detector", lambda s: (ratio_detector(), 0.8))
+    monkeypatch.setattr(bench, "characterise_brownout", lambda s: (None, None, None))
+    monkeypatch.setattr(bench.ch, "rhigh_noise", lambda s: (1.0, 1.0))
+
+    def no_ramp(s, vdd):
+        raise SimError("ramp_1ms: ngspice exit 1")
+
+    monkeypatch.setattr(bench, "transistor_ramp", no_ramp)
+    assert bench.main() == 2
+    out, _ = capsys.readouterr()
+    assert out == ""
 
 
 def brownout(i_out=0.0, vc0=1.0):
