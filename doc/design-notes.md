@@ -699,3 +699,52 @@ a gain of about 3). Two trials traded it against other budgets. PMOS
 fingers of 4/4 um gave sigma 14 to 17 mV, but a drift of +0.69 to
 +0.77 mV/K and a slope difference of 0.29. PMOS fingers of 0.5 um gave a
 drift of +0.47 mV/K, but sigma 46 to 52 mV.
+
+**The detector's row did not fit at 0.8 um pitch.** RR's 22 and R2's 28
+units with a dummy at each end are 52 units, 41.6 um at the first cut's
+pitch, wider than the top's left column. Fix: 0.7 um pitch. Poly spacing
+is then 0.2 um against the 0.18 um rule, and the EXTBlock, SalBlock and
+pSD shapes of neighbouring units still overlap (DRC clean).
+
+**The keeper's gate contact failed M1.b.** The generator's gate contact of
+the 0.15/10 um keeper runs the whole gate length and came within 0.15 um
+of the widened source and drain contacts. Fix: `polycov 50`.
+
+**A 0.2 x 0.15 um Via1 gave no cut.** LVS split o1 and left the keeper's
+drain open. Fix: a 0.2 x 0.2 um cut.
+
+**The n-well tie crossed a gap between two n-wells (NW.d, NW.e).** Fix:
+one merged n-well under the PMOS row and INV2.
+
+### The model on the new detector (R27)
+
+**The old leaves were gone.** The model bench stopped on the new detector
+("divider: no writable vector", xdet.r0 no longer exists). Fix: new
+leaves, each simulated alone at the corner: the replica's current and
+MR's Vsg, M1's current with d1 forced, MD's gate voltage and R2 with a
+current forced into d1, INV1's trip as the zero of MN's current against
+MP's with o1 at VDD/2.
+
+**det_en is not at 0 V while the detector is live.** With only those
+leaves the model read 7.6 mV low at tt and 22 mV low at ff (bench model,
+schematic). Cause: the replica's 0.9 to 2.3 uA flows into det_en, and the
+latch's INV10 NMOS (0.3/0.13 um) holds det_en 5.5 to 10.9 mV above
+ground, which adds one for one to the release. Fix: a leaf of the latch
+alone that sinks that current into det_en, and the replica read at
+VDD - det_en.
+
+**The keeper delays the trip.** INV1's trip read at o1 = VDD/2 with
+det_out low is 3 to 13 mV of VDD below where det_out rises, because the
+0.15/10 um keeper is on until det_out rises. Fix: a "fold" leaf, the
+detector with det_out free at five supplies near the root, which gives
+the further rise of d1 (-0.65 to +6.2 mV).
+
+**The trip sweep took 50 s.** The first cut's 1 mV nested sweep of d1 ran
+50 CPU-s on the new detector alone. Fix: the zero of MN's current against
+MP's on a 5 mV by 40 mV grid, within 1.5 mV of the old sweep, in 3.5 s.
+
+**A small residual is not explained.** The model reads 2 to 6 mV above
+the transistors at every corner: the detector alone trips a little below
+its DC root on slow ramps (ff, det_en at 10.9 mV: DC 0.8152 V, 10 ms
+0.8148 V, 1 ms 0.8127 V, 100 us 0.8122 V), which the lag on a 10 us ramp
+(-8 to +116 ns) does not capture.
