@@ -9,8 +9,8 @@
 #                                   build/gds/CELL.gds, with the rhigh layers added
 #   make gds-rules                  the layout's own rule figures (LU.b, wide-line spacing)
 #                                   on every GDS; fails on a rule not met or a GDS not read
-#   make mismatch-corners           100 mismatch samples of ramp_1ms at ss, ff, ss_rbcs and
-#                                   ff_rwcs (outside CI), one summary row a corner
+#   make mismatch-corners           100 mismatch samples of ramp_1ms at ss, ff and the two
+#                                   crossing corners (outside CI), one summary row a corner
 #   make model-sweeps               the model's sweeps of ramp and fall times (10 us to 25 ms)
 #                                   at every corner, with transistor points beside them, to
 #                                   doc/model_*.csv and their plots (outside CI)
@@ -60,7 +60,7 @@ crossings: gds
 	$(PYTHON) tools/crossings.py collect
 	$(PYTHON) tools/plots.py crossings
 
-MISMATCH_CORNERS ?= ss ff ss_rbcs ff_rwcs
+MISMATCH_CORNERS ?= ss ff fs_rbcs_hot_1v32 ff_rwcs_cold_1v08
 
 # Each corner's run empties the bench's run folder, so each is summarised
 # right after it; the table is left in build/mismatch_corners.md.

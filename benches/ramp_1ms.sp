@@ -10,7 +10,9 @@ vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})
 .control
 set num_threads=1
 save v(vdd) v(por_out_b) v(xdut.det_out) v(xdut.xlat.pl3) v(xdut.xlat.pl4) v(xdut.xlat.pl5)
-tran 200n 1.021m 0 200n uic
+* Cap the step at 50 ns. At 200 ns a single step reached from the trip's
+* slow approach into its regeneration, and the run stopped at node vdd.
+tran 200n 1.021m 0 50n uic
 write ramp_1ms.raw v(vdd) v(por_out_b) v(xdut.det_out) v(xdut.xlat.pl3) v(xdut.xlat.pl4) v(xdut.xlat.pl5)
 .endc
 .end

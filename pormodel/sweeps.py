@@ -55,7 +55,7 @@ def main(argv):
     if not corners:
         print("error: no model runs under %s" % run_dir, file=sys.stderr)
         return 2
-    order = ["tt", "ss", "ff", "sf", "fs"]
+    order = ["tt", "ss", "ff", "fs_rbcs_hot_1v32", "ff_rwcs_cold_1v08"]
     corners.sort(key=lambda c: order.index(c) if c in order else len(order))
     sweeps, points, params, early = [], [], [], []
     netlists = set()

@@ -24,7 +24,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from pormeas.runs import netlist, printed  # noqa: E402
 
-ORDER = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
+ORDER = ["tt", "ss", "ff", "fs_rbcs_hot_1v32", "ff_rwcs_cold_1v08"]
 
 
 def write(path, head, cols, rows):

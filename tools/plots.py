@@ -18,9 +18,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_rbcs", "ff_rwcs"]
-COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:green", "tab:orange",
-                             "tab:purple", "tab:brown"]))
+CORNERS = ["tt", "ss", "ff", "fs_rbcs_hot_1v32", "ff_rwcs_cold_1v08"]
+COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:orange", "tab:green"]))
+RAMP_OF = {"vrel_10us": 10e-6, "vrel_25ms": 25e-3}
 SIZE, DPI = (6.4, 3.6), 90
 
 
@@ -61,6 +61,12 @@ def model_plots():
                 ax.plot(num(r["time_s"]), num(r["transistor_v"]), marker, mfc="none",
                         color=COLOURS[c], ms=6)
         if kind == "ramp":
+            # Add every crossing's ramps beside the model's corners
+            _, crossings = read("doc/crossings.csv")
+            pts = [(RAMP_OF[r["figure"]], num(r["value"])) for r in crossings
+                   if r["figure"] in RAMP_OF and num(r["value"]) is not None]
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], ".", color="0.6", ms=3,
+                    label="60 crossings")
             for lim in (0.65, 1.02):
                 ax.axhline(lim, color="0.5", ls="--", lw=0.8)
         else:
@@ -75,6 +81,8 @@ def model_plots():
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=6, ncol=2, loc="best")
         note = "lines: model; circles: transistors (extracted)"
+        if kind == "ramp":
+            note += "; dots: every crossing (make crossings, doc/crossings.csv)"
         if kind == "fall":
             note += "; squares: 25 ms fall to 0.25 V (brownout_slow)"
         footnote(fig, note + ". " + head)

@@ -700,6 +700,30 @@ fingers of 4/4 um gave sigma 14 to 17 mV, but a drift of +0.69 to
 +0.77 mV/K and a slope difference of 0.29. PMOS fingers of 0.5 um gave a
 drift of +0.47 mV/K, but sigma 46 to 52 mV.
 
+**Attempt 3 on mismatch: source degeneration of the mirror (met at tt on
+the schematic, not adopted in this stage).** A helper's ten variants, each
+with DC release over 13 to 45 crossings and a DC sigma from 30 seeds at tt
+(scratch decks, schematic). Per-part split of the kept detector's 21.6 mV
+DC sigma: MR against M1 16.9 mV, MN against MD 13.3 mV, RR against R2
+5.3 mV. The best variant (V10) puts rhigh strings of the same unit in the
+sources of MR (6 units), M1 (24) and MP (3), each PMOS set in an n-well
+tied to its source, with PMOS fingers at 4/0.5 um, RR 13 and R2 29 units,
+MD 128 and MN 4 fingers and MP 16 fingers. DC release 0.7365 to 0.8594 V
+over 45 crossings, drift +0.11 to +0.57 mV/K, slope difference 0.344 to
+0.378, rhigh bcs to wcs -21 mV at tt. ramp_1ms, tt, 100 samples,
+schematic: 3 sigma 32.7 mV from 99 samples; sample 9 released, fell back
+and released again inside one 6 ns step of the latch (with a 10 ns cap it
+released once). ramps at tt, ss and ff met every row (least 0.7936 V,
+shift at most 22.7 mV). What limits it now is the rhigh units' own
+mismatch (about 4 % a 0.5 um wide unit): the degeneration cut the
+mirror's share from 16.9 to 3.6 mV but the unit ratios of RA and RB added
+6.9 mV. MN with 8 fingers and MD with 256 dropped MD's current density so
+far that d1 fell to 0.18 V at ff, 70 C. Not adopted in this stage: it
+doubles the MD row, adds 33 resistor units and three n-wells, and would
+need the detector redrawn and every row, crossing and mismatch set run
+again; not run at the other corners, extracted, or on the brown-out and
+stress benches. It is the next step for the mismatch budget.
+
 **The detector's row did not fit at 0.8 um pitch.** RR's 22 and R2's 28
 units with a dummy at each end are 52 units, 41.6 um at the first cut's
 pitch, wider than the top's left column. Fix: 0.7 um pitch. Poly spacing
@@ -748,3 +772,29 @@ the transistors at every corner: the detector alone trips a little below
 its DC root on slow ramps (ff, det_en at 10.9 mV: DC 0.8152 V, 10 ms
 0.8148 V, 1 ms 0.8127 V, 100 us 0.8122 V), which the lag on a 10 us ramp
 (-8 to +116 ns) does not capture.
+
+### Simulator stops at the trip
+
+**Timestep too small at the trip's onset.** The stops "timestep too small
+... node vdd" of the mismatch runs sit where the detector starts to trip.
+Traced on ss sample 6 of the first cut (ramp_1ms, extracted, rerun by hand
+with every node saved): the integrator took its full 200 ns steps along
+o1's slow slide (4 mV a step at 0.45 V), and the step that reached the
+start of the regeneration (det_out at 8 mV and rising) failed to converge.
+Every cut step after it failed too, down to 2.5e-19 s, and ngspice named
+vdd, whose 10 ohm source and CV make it the stiffest node. A higher
+iteration limit (itl4 30 to 100) stopped at the same point. A 50 ns or
+20 ns step cap or the trapezoidal rule ran it. Fix: ramp_1ms caps its
+step at 50 ns. With that cap the first cut's ss set ran 100 of 100
+samples (it had stopped samples 6, 63 and 79) and printed both release
+diagnostics in all 100, at about 16 CPU-s a sample instead of 5.
+On the ratio-set detector (make mismatch-corners, extracted) ss,
+fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 run 100 of 100, and ff sample 71
+still stops, at 0.640 ms. There the circuit is still smooth: the same
+sample with first-order gear shows det_out moving 0.6 mV in 50 ns at that
+time and the fast edge only later. The stop came after gear-2 steps of
+50, 6.25 and 12.5 ns, and every cut step failed again. First-order gear,
+the trapezoidal rule, a 10 ns cap and abstol 10 pA each ran the sample by
+hand. The cause is the second-order integrator's step sequence at the
+trip's onset, not a device or loop that switches, and no option is
+adopted on one sample's evidence (pending, mismatch_stops).
