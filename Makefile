@@ -14,7 +14,7 @@
 #   make model-sweeps               the model's sweeps of ramp and fall times (10 us to 25 ms)
 #                                   at every corner, with transistor points beside them, to
 #                                   doc/model_*.csv and their plots (outside CI)
-#   make idle-sweep                 idle current at the five corners, 0 to 70 C, to
+#   make idle-sweep                 idle current at the five sign-off corners, 0 to 70 C, to
 #                                   doc/idle_vs_temp.csv and its plot (outside CI)
 #   make crossings                  ramps, stress and recovery_slow at every crossing of MOS,
 #                                   passive, temperature and supply corners (outside CI), to
@@ -91,7 +91,7 @@ model-sweeps: gds
 # (the 20 nA limit at ff, 70 C), so its status is printed, not gated.
 idle-sweep: gds
 	mkdir -p build
-	status=0; signoff sim $(CONFIG) idle --corner tt,ss,ff,sf,fs --at temp=0,27,50,70 \
+	status=0; signoff sim $(CONFIG) idle --corner tt,ss,ff,fs_rbcs_hot_1v32,ff_rwcs_cold_1v08 --at temp=0,27,50,70 \
 	  --out build/idle_sweep > build/idle_sweep.log 2>&1 || status=$$?; \
 	grep -E '^row ' build/idle_sweep.log; echo "signoff sim exited $$status"
 	$(PYTHON) tools/datasheet_data.py idle

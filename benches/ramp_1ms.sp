@@ -6,6 +6,10 @@
 * ramp_1ms).
 .include ../spice/perrail_reset.sp
 .include harness.inc
+
+* First-order gear. Second-order gear stopped some samples at the trip's
+* onset: every cut step after one failed step failed again.
+.options maxord=1
 vs src 0 pwl(0 0 1u 0 1.001m {vdd} 1.021m {vdd})
 .control
 set num_threads=1

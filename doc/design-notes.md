@@ -798,3 +798,36 @@ the trapezoidal rule, a 10 ns cap and abstol 10 pA each ran the sample by
 hand. The cause is the second-order integrator's step sequence at the
 trip's onset, not a device or loop that switches, and no option is
 adopted on one sample's evidence (pending, mismatch_stops).
+
+### The hold fault is tolerated
+
+**detector_hold_removed caught by no row.** The planted slip tied the
+gates of both hold devices to vss, so INV2 became a plain inverter of o1,
+in the schematic and the layout script alike. Benches recovery_slow and
+early_brownout at the 15 crossings at 70 C and 1.32 V (the leakiest), on
+the extracted block with the slip, released cleanly everywhere: 0.7821 to
+0.8882 V on the slow recoveries and 0.7894 to 0.8922 V after the early
+fall, with no re-assertion. One run stopped with "timestep too small"
+(recovery_slow at ss with wcs passives). brownout and stress at four fast
+and hot crossings on the schematic with the slip also released at the
+normal threshold, and two of those runs stopped the same way. The latch
+resets on bo during the fall, det_en falls a few gates after pl3 while bo
+still holds pl4 low, and by the time bo clears the detector has been live
+for the whole hold, so det_out's state while det_en was high never
+reaches the latch. The hold stays in the design, since it defines det_out
+while the detector is off (R24). The fault is dropped, as R15 dropped the
+first plan's two tolerated faults, since a stopped run is not a caught
+fault. Cold crossings leak two to three orders less and were not run with
+the slip.
+
+**Stops at the trip with second-order gear, ended with first order.** The
+first whole sign-off run on the ratio-set detector, with the 50 ns cap,
+stopped tt samples 33 and 72 of release_mismatch the same way (0.664 and
+0.668 ms), so the row had no value. The four stopped samples (tt 33 and
+72, ff 71, ff_rwcs_cold_1v08 12) each ran by hand with first-order gear
+(maxord 1) and with the trapezoidal rule. Fix: ramp_1ms runs first-order
+gear. Then tt and ff each ran 100 of 100 samples with every release
+diagnostic printed (signoff sim, extracted): tt mean 0.8252 V, 3 sigma
+68.2 mV; ff 3 sigma 66.7 mV. The other three corners were not rerun
+since the change. First order costs more steps (35 to 43 CPU-s a sample
+with four at once, against 24 s).
