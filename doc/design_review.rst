@@ -1,7 +1,7 @@
 perrail_reset design review table
 =================================
 
-One row for each finding of "perrail_reset design review" (R1 to R23) and
+One row for each finding of "perrail_reset design review" (R1 to R28) and
 for the case of the second review of the plan: the failing case in short,
 its severity, the fix or the reason for none, the test or run that covers
 it, and its result now. Severity: **high**, a row could pass on a broken
@@ -26,26 +26,24 @@ are named with their bench, corner and netlist.
      - Release sensitivity is 1/(dd1/dVDD - dVtrip1/dVDD): a fixed divider
        into a subthreshold INV1 gains about 20 on any trip offset.
      - high
-     - M1, long and weak, carries most of the string's drop near release,
-       so d1 rises faster than INV1's trip.
-     - INV1's trip swept against its own supply at the five corners
-       (design notes, "INV1's trip and the slope difference"); benches
-       ramps and ramp_1ms.
-     - Slope difference 0.44 (sf) to 0.71 (fs), detector alone, DC, first
-       cut (the detector has gained only MH, which acts after the trip);
-       0.44 to 0.71 again in the model bench (extracted, every corner).
-       The model solves the same root: model_vrel within 0.75 to 5.5 mV of
-       the whole block's 1 ms ramp at all seven corners (bench model,
-       extracted, make model-sweeps).
-       Release 0.8328 V at tt on the 10 us ramp; 0.6560 to 1.0099 V over
-       seven corners and both ramps (sign-off run).
+     - First cut: M1, long and weak, carried most of the string's drop.
+       Ratio-set detector: d1 = Vgs(MD) + I1 R2 rises with the replica's
+       current while INV1's trip (MN's gate voltage at MP's current)
+       rises more slowly.
+     - The detector alone, DC, at every crossing (design notes, "Fourth
+       stage"); the model bench's slope_diff at the five corners.
+     - Slope difference 0.314 to 0.328 over 45 crossings (detector alone,
+       DC, schematic) and 0.315 to 0.320 at the five corners (bench
+       model, extracted, make model-sweeps). The model solves the same
+       root within 1.72 to 5.31 mV of the whole block's 1 ms ramp
+       (sign-off run).
    * - R2
      - The NMOS keeper M3 holds pl4 at VDD - Vgs3, so INV3 conducts tens of
        nA after release.
      - high
      - PMOS keeper M3P (gate pl5) beside M3 pulls pl4 to VDD.
      - Bench idle at tt (idle_current) and ff (idle_current_hot).
-     - idle 2.22 nA at tt, 27 C, 1.2 V; 34.9 nA at ff, 70 C, 1.32 V
+     - idle 3.49 nA at tt, 27 C, 1.2 V; 43.1 nA at ff, 70 C, 1.32 V
        (sign-off run; limits 20 and 200 nA).
    * - R3
      - The brown-out rows passed with bo tied to vss: the latch returned to
@@ -66,8 +64,8 @@ are named with their bench, corner and netlist.
        at hot, fast corners.
      - Benches droop and ripple at every corner (they print bo_max and
        cap_vdd).
-     - droop 0.9959, ripple 0.9979 at tt; worst over seven corners: droop
-       0.995 (ss_rbcs), ripple 0.9977 (ss) (sign-off run). The plan's
+     - droop 0.9959, ripple 0.9979 at tt; worst over five corners: droop
+       0.9951 (ss), ripple 0.9976 (fs_rbcs_hot_1v32) (sign-off run). The plan's
        ceiling, cap_vdd - |Vtp5| at most 0.80 V, is not met at ff
        (0.907 V; design notes): the M6 stack, not the ceiling, holds bo
        through the droop (pending, plan_budgets).
@@ -78,7 +76,7 @@ are named with their bench, corner and netlist.
      - Bench brownout prints cap_vdd before the fall and bo_level.
      - ss: cap_vdd 0.893 V, assertion 0.224 V on the 1 us fall (bench
        brownout, ss, schematic with wire loads); extracted, worst over
-       seven corners 0.1985 V at ss with the twelve-device M6 (sign-off
+       five corners 0.1985 V at ss with the twelve-device M6 (sign-off
        run; the row's floor is 0.10 V, the plan's target 0.20 V).
    * - R6
      - The brown-out ceiling was unbudgeted: bo could hold the recovery's
@@ -87,8 +85,8 @@ are named with their bench, corner and netlist.
      - bo_off printed; the recovery rows and stress_recovery.
      - Benches brownout and stress (bo_off, rearm).
      - bo_off at most 0.52 V (bench brownout, seven corners, schematic
-       with wire loads); recovery rows met at every corner, worst 1.0101 V
-       at ss_rbcs (sign-off run).
+       with wire loads); recovery rows met at every corner, 0.7757 to
+       0.8914 V (sign-off run).
    * - R7
      - An aborted simulation could still give a passing figure.
      - high
@@ -109,9 +107,9 @@ are named with their bench, corner and netlist.
      - medium
      - A project bench early_brownout (stretch rows).
      - early_brownout_assert and early_brownout_rearm at every corner.
-     - Asserts at 0.100 V, the fall's bottom, at tt, ss, sf and ss_rbcs;
-       up to 0.308 V elsewhere; recovery met at every corner, worst
-       1.0088 V at ss_rbcs (sign-off run, stretch rows). The datasheet
+     - Asserts at 0.100 V, the fall's bottom, at tt and ss; 0.11 to
+       0.31 V elsewhere; recovery 0.7744 to 0.8922 V (sign-off run,
+       stretch rows). The datasheet
        states how soon it can fire (section 7), with C1's charge from the
        model.
    * - R10
@@ -119,15 +117,18 @@ are named with their bench, corner and netlist.
      - medium
      - Mismatch samples of about 6 s; one thread a run.
      - CPU seconds of each bench at tt on the extracted netlist (README).
-     - Every bench within its budget at tt (README, "CPU time").
+     - Not met for ramp_1ms (24 CPU-s a sample with the 50 ns cap, more
+       at first-order gear, against 15) and at the edge for the model
+       bench (51 to 61 s against 60), measured with the machine shared
+       (README, "CPU time"; pending, cpu_budgets).
    * - R11
      - The release budget's arithmetic left 25 mV.
      - medium
      - Release centred at 0.82 V at tt.
      - Bench ramp_1ms at tt, nominal and 100 samples.
-     - 0.8170 V nominal (ramp_1ms, tt, extracted, the layout
-       configuration); 100 samples: mean 0.8103 V, 3 sigma 21.5 mV
-       (sign-off run).
+     - 0.8279 V nominal (ramp_1ms, tt, extracted, the layout
+       configuration); 100 samples: mean 0.8252 V, 3 sigma 68.2 mV
+       (ramp_1ms, first-order gear, extracted).
    * - R12
      - The latch's set was a race: tt sample 4 and ss sample 95 released,
        fell back and released again.
@@ -136,11 +137,13 @@ are named with their bench, corner and netlist.
        INV3 trips), and det_en comes from pl3, so M1 turns off only after
        M2 has closed.
      - ramp_1ms prints set_margin_mv in every sample; 100 samples at tt in
-       CI, and at ss, ff, ss_rbcs, ff_rwcs by make mismatch-corners.
-     - 100 of 100 tt samples release once, least set margin 181 mV where
-       resolved (sign-off run); ss_rbcs, ff_rwcs 100 of 100, ff 99 and ss
-       97 of 100 (the others stop at release, "timestep too small"), least
-       margin 140 mV (README, "Mismatch at the corners").
+       CI, and at ss, ff and the two crossing corners by make
+       mismatch-corners.
+     - With first-order gear 100 of 100 samples release once at tt and
+       at ff, least set margin 194 and 239 mV, printed in every sample.
+       With second-order gear ss and fs_rbcs_hot_1v32 ran 100 of 100 and
+       ff_rwcs_cold_1v08 99 (one stop), least margin 139 mV (README,
+       "Mismatch at the corners").
    * - R13
      - The trip was a slow slide, and the integrator stalled on it ("timestep
        too small ... node vdd").
@@ -149,10 +152,11 @@ are named with their bench, corner and netlist.
        chgtol 1e-17 C (chgtol's default hid the small nodes from the step
        control).
      - ramp_1ms prints edge_ns; every run of the sign-off must end.
-     - det_out's edge 40.7 ns at ss, 16.4 ns at ff (ramp_1ms, extracted);
-       no run of the sign-off's binding rows stops; four mismatch samples
-       of 400 outside CI do (ss 6, 63, 79 and ff 7, at release), and the
-       stretch row's 25 ms fall at ss_rbcs (pending).
+     - det_out's slowest edge 48.9 ns at tt and 32.8 ns at ff over 100
+       samples (ramp_1ms, first-order gear, extracted). Stops at the
+       trip's onset with second-order gear were traced to the integrator
+       and ended by first order for tt and ff; ss and the crossing
+       corners are not rerun since (pending, mismatch_stops).
    * - R14
      - The schematic had no wire loads: the vdd pin was 10 ohm into a few
        fF.
@@ -182,27 +186,25 @@ are named with their bench, corner and netlist.
      - The release rides on rhigh's absolute value: ss MOS with bcs
        passives released at 1.000 V, ff MOS with wcs at 0.654 V.
      - high
-     - Not fixed. Three attempts (a diode in the string, a weak M1 with a
-       diode, rhigh under INV1's NMOS) each cut the rhigh dependence and
-       widened the MOS spread more (design notes). A fourth, a detector
-       whose release is set by a ratio of rhigh units and an NMOS pair,
-       met the task on the schematic (ss_rbcs 0.8728 V, ff_rwcs 0.8110 V,
-       stress_recovery 0.9411 V at ss_rbcs; bench ramps and stress,
-       schematic) and is not adopted: it is not the specification's
-       detector nor the model's form, and it would need the block redrawn
-       (design notes, attempt 4); put to the lead. The two crossings are
-       corners of the project, so every row is held there.
-     - ss_rbcs and ff_rwcs in signoff/perrail_reset.toml; make
-       mismatch-corners.
-     - Open, on the pending list: ss_rbcs 1.0099 V on the 10 us ramp,
-       ff_rwcs 0.6554 V on the 25 ms ramp, both inside the limits with
-       less than the plan's 40 mV (sign-off run).
+     - The detector set by ratios (fourth stage): the replica MR and RR
+       set the current that M1 mirrors into R2 over MD, and INV1 is MN
+       against MP, so the release is Vsg(MR) plus a ratio of like rhigh
+       units times the difference of two like NMOS gate voltages. Three
+       earlier attempts and attempt 4 are in the design notes.
+     - make crossings (doc/crossings.csv); the two extreme crossings are
+       corners of the sign-off.
+     - Fixed. Release 0.7650 to 0.8929 V over every crossing of MOS,
+       passive, temperature and supply corners on the 10 us and 25 ms
+       ramps, the stress recovery and the slow recoveries (make
+       crossings, extracted). rhigh's corner alone moves it 17 mV at tt
+       (detector alone, DC).
    * - R18
      - A shift of a millivolt or two read as a figure without its unit.
      - low
      - ramps lists shift_mv in as_printed.
      - Bench ramps at every corner.
-     - Printed and judged at every corner, 4.7 to 25.1 mV (sign-off run).
+     - Printed and judged at every corner, 2.03 to 18.69 mV (sign-off
+       run); at most 21.7 mV over every crossing (make crossings).
    * - R19
      - C1 could not be drawn as one 80 um cap_cmim.
      - high
@@ -222,24 +224,27 @@ are named with their bench, corner and netlist.
      - CV, a 200 fF cap_cmim from vdd to vss in the top, drawn.
      - LVS of the top; the mismatch runs and ripple at ff on the extracted
        block.
-     - Drawn and matched; the 100 tt samples and ripple at ff run to the
-       end on the extracted block (sign-off run).
+     - Drawn and matched; ripple at ff runs to the end on the extracted
+       block (sign-off run), and the 100 tt samples with first-order gear
+       (R13).
    * - R22
      - stress_recovery at ss_rbcs, 70 C: the lowest rhigh reaches about
        1.05 V.
      - high
-     - Not fixed (see R17).
-     - stress_recovery at ss_rbcs in the sign-off.
-     - Missed: 1.0800 V (sign-off run, extracted); pending with its
-       figure.
+     - Fixed with R17: the release no longer follows rhigh's value.
+     - stress at every MOS and passive crossing at 1.32 V and 70 C (make
+       crossings).
+     - 0.8887 V at ss with bcs passives; 0.7894 to 0.8922 V over the 15
+       crossings (bench stress, extracted, make crossings).
    * - R23
      - A 50 ns det_out edge cannot give 0.15 V of set margin if M2 closes
        3 to 5 ns after INV3 trips.
      - medium
      - M2 held open about 15 ns after INV3 trips (the slow set path).
      - set_margin_mv in ramp_1ms.
-     - 180 mV at ss, 280 mV at ff (ramp_1ms, extracted, the layout
-       configuration); at tt not resolved by the simulator in that run.
+     - Least over 100 samples 194 mV at tt and 239 mV at ff
+       (first-order gear), 139 mV at ss (second-order gear) (ramp_1ms,
+       extracted).
    * - Second review, case 1
      - The mismatch bench stopped just after release and could not see a
        later re-assertion.
@@ -251,16 +256,89 @@ are named with their bench, corner and netlist.
      - divider_tap_swapped (R1 and R2 exchanged) leaves d1 below INV1's trip
        up to 1.32 V, so the model would have no root and no moved figure.
      - low
-     - divider_tap_misplaced: d1 (INV1's gates, CF, MH) taken two units
-       lower in the string, at the node between R2b and R2c (R1 10 units,
-       R2 12), in spice/por_detector.sp and layout/por_detector.tcl alike,
-       build = "make gds".
+     - divider_tap_misplaced: INV1's gates and CF taken from the node 8 of
+       R2's 28 units below d1 (r2_8), in spice/por_detector.sp and
+       layout/por_detector.tcl alike, build = "make gds". M1's drains and
+       R2's top stay on d1.
      - signoff's faults check on the main configuration (fails =
        spec:release_10us).
-     - Model release threshold at 1 ms, without and with the slip: tt
-       0.8162 and 0.9374 V, ss_rbcs 0.9997 and 1.1492 V (root below
-       1.32 V); the slipped block never releases on the 10 us ramp to
-       1.08 V at ss_rbcs and releases at 1.0021 V at sf (benches model and
-       ramps, patched copy, extracted, signoff sim by hand). Caught in the
-       sign-off run: see README, "Results".
-
+     - With the slip the release is 1.0324 V at tt, 1.1113 V at
+       fs_rbcs_hot_1v32 and 1.0044 V at ss on the 10 us ramp, and the
+       model's release at 1 ms moves from 0.830 to 1.0326 V at tt (root
+       below 1.32 V at every corner run: 0.9984 V at ss, 1.1178 V at
+       fs_rbcs_hot_1v32) (benches ramps and model, patched copy,
+       extracted, signoff sim by hand).
+   * - R24
+     - A disabled ratio-set detector holds o1 only by leakage, so det_out
+       can rise while det_en is high and the latch can set falsely on a
+       slow recovery.
+     - high
+     - The hold pair: xholdn pulls det_out low and xholdp opens INV2's
+       pull-up while det_en is high (INV2 becomes a NOR of o1 and
+       det_en), with no static DC path.
+     - The detector alone, DC, det_en at vdd, VDD 0.1 to 1.32 V at every
+       crossing; bench recovery_slow (rows recovery_slow_1ms and
+       recovery_slow_25ms) in the sign-off and at every crossing (make
+       crossings).
+     - det_out/VDD at most 0.026 (sf, wcs, 70 C, VDD 0.1 V; detector
+       alone, DC, schematic). recovery_slow met at every crossing (make
+       crossings). The planted fault detector_hold_removed (both hold
+       gates on vss) is tolerated: recovery_slow and early_brownout at the
+       15 crossings at 70 C released at the normal threshold with the
+       slip (extracted, signoff sim by hand), one run stopping in the
+       simulator. Dropped as R15 dropped its faults (design notes).
+   * - R25
+     - The ratio-set release drifts +1 mV/K and has a gain of about 3 on
+       its pair's offset; the sign-off's corners miss both extremes.
+     - medium
+     - MR in weak inversion (8 fingers of 4/0.7 um), so its Vsg falls
+       against the PTAT term; rhigh units of 0.5 x 5 um for twice the
+       current; MD 64 and MN 2 fingers (current density ratio 128).
+     - DC sweeps at 0, 27 and 70 C at every crossing; make crossings;
+       make mismatch-corners.
+     - Drift +0.23 to +0.54 mV/K, slope difference 0.314 to 0.328
+       (detector alone, DC, schematic). Release 0.7650 to 0.8929 V over
+       every crossing (make crossings, extracted). Mismatch 3 sigma
+       65.9 to 71.4 mV at ss, ff and the two crossing corners (make
+       mismatch-corners, extracted) and 68.2 mV at tt (ramp_1ms, first-order gear), over the plan's 40 mV;
+       every corner's mean +- 3 sigma stays within 0.69 to 0.98 V. Pending
+       with its attempts.
+   * - R26
+     - Three ratios set the release, and extraction shows none of their
+       systematic offsets.
+     - medium
+     - RR and R2 from one 0.5 x 5 um unit, interleaved symmetrically in
+       one row with a dummy at each end; MN's two fingers in the middle of
+       one row of 68 identical fingers with MD's 64 and end dummies; MR,
+       M1 and MP fingers interleaved about the row's centre with end
+       dummies. MD renamed from MB.
+     - The arrangement in layout/por_detector.tcl's comments;
+       doc/detector_layout.png; DRC and LVS.
+     - Drawn; DRC and LVS of all five cells pass (layout configuration).
+   * - R27
+     - The model's leaves did not exist in the ratio-set detector.
+     - high
+     - New leaves simulated alone at the corner: the replica's current and
+       MR's Vsg, M1's current, MD's gate voltage and R2, det_en's level,
+       INV1's trip from MN's and MP's currents, the keeper's fold. The
+       root is still d1(VDD) = Vtrip1(VDD), with M1's on-resistance
+       (VDD - d1)/I1.
+     - model_agreement at the five corners; make model-sweeps.
+     - Met: error_mv 1.72 (ss) to 5.31 mV (fs_rbcs_hot_1v32) at the five
+       corners (bench model, extracted, sign-off run), inside the
+       10 mV moonshot. The model reads 2 to 6 mV high; its residual is
+       not explained (design notes). With divider_tap_misplaced the
+       model's root moves to 1.0326 V at tt.
+   * - R28
+     - Seven corners in the sign-off, and the passive crossings chosen for
+       the first cut.
+     - medium
+     - The lock holds tt, ss and ff; make crossings runs every crossing,
+       and the configuration carries the two with the highest and lowest
+       release, fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08.
+     - doc/crossings.csv beside signoff/perrail_reset.toml.
+     - The sweep's highest release is at fs_rbcs_hot_1v32 (0.8929 V, 10 us
+       ramp) and its lowest at ff with wcs passives at 0 C (0.7650 V on
+       recovery_slow's 1 ms recovery at 1.2 V, 0.7659 V on the 25 ms ramp
+       at 1.08 V): the configuration's two corners, since recovery_slow
+       runs at 1.2 V at either supply (make crossings, extracted).

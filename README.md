@@ -11,16 +11,18 @@ and returns the latch, and por_out_b, to reset when the rail falls well
 below the level stored on C1. The requirement is "perrail_reset
 specification"; the plan is "perrail_reset architecture".
 
-Status: third stage. The whole block is drawn in Magic by the scripts in
-`layout/`, passes DRC and LVS cell by cell, and every row runs on its
-extracted netlist. A Python model (`pormodel`) gives the release threshold,
-the brown-out level and a jitter estimate from simulations of each leaf
-alone, and agrees with the transistors within 5.7 mV at every corner
-(bench model, extracted, sign-off run). The
-datasheet is [doc/datasheet.md](doc/datasheet.md). Not signed off: the
-sign-off ends SIGNOFF OPEN, with what is missed or not built on
-`signoff/pending` (the recovery release after the stress fall at the
-passive crossing ss_rbcs).
+Status: fourth stage. The release is set by ratios of like devices, so
+every crossing of MOS, passive, temperature and supply corners releases
+within 0.7650 to 0.8929 V (make crossings, extracted). The whole block is
+drawn in Magic by the scripts in `layout/`, passes DRC and LVS cell by
+cell, and every row runs on its extracted netlist. A Python model
+(`pormodel`) gives the release threshold, the brown-out level and a
+jitter estimate from simulations of each leaf alone, and agrees with the
+transistors within 5.31 mV at every corner (bench model, extracted,
+sign-off run). The
+datasheet is [doc/datasheet.md](doc/datasheet.md). What is short of the
+plan (mismatch against its 40 mV budget, the brown-out budgets, the 25 ms
+stretch fall) is on `signoff/pending`.
 
 ## Block diagram
 
@@ -29,11 +31,11 @@ passive crossing ss_rbcs).
        │                      │                          │                  │
   ┌────┴───────────┐ det_out ┌┴──────────────────┐ latch_out ┌──────────────┴┐
   │ por_detector   ├────────►│    por_latch      ├──────────►│  por_buffer   ├─► por_out_b
-  │ M1 R1 R2 MH    │         │ M2 C2 M3 M3P INV3 │           │ INV12 INV13   │
-  │ INV1 INV2      │ det_en  │ INV4/INV5 C0      │           │ CB, MB (bo)   │
-  │ CD CO CF       │◄────────┤ INV6..INV10 C6 C7 │           └────────▲──────┘
-  └────────────────┘         │ M7 M8 M9          │                    │ bo
-                             └────▲───────▲──────┘                    │
+  │ MR RR M1 R2 MD │         │ M2 C2 M3 M3P INV3 │           │ INV12 INV13   │
+  │ INV1 (MN, MP)  │ det_en  │ INV4/INV5 C0      │           │ CB, MB (bo)   │
+  │ INV2 MH hold   │◄────────┤ INV6..INV10 C6 C7 │           └────────▲──────┘
+  │ CD CO CF       │         │ M7 M8 M9          │                    │ bo
+  └────────────────┘         └────▲───────▲──────┘                    │
                                 bo│       │cap_vdd                    │
                              ┌────┴───────┴──────┐                    │
                              │      por_bod      ├────────────────────┘
@@ -43,11 +45,16 @@ passive crossing ss_rbcs).
 ```
 
 Power-up: C0 and CB hold the latch and the output in reset while the rail
-rises. M1 (gate det_en, low) lets R1 and R2 set d1; when d1 crosses INV1's
-trip, det_out rises (CF and MH make it one edge), M2 passes it to pl4, the
-latch sets, and only then does the delay chain close M2 (pl3) and, two
-gates later, raise det_en, which turns M1 off: from then on the divider
-and INV1 carry no current, and por_out_b is released. C1 charges through
+rises. det_en is low, so the detector is live. The replica MR and RR set a
+current (VDD - Vsg(MR))/RR that M1 mirrors into R2 over the NMOS diode MD,
+and INV1 (MN against MP, a further mirror) trips when I1 R2 equals the
+difference of MN's and MD's gate voltages. The release is therefore set by
+ratios of like devices (rhigh units, NMOS fingers, PMOS fingers), not by
+rhigh's sheet value. When d1 crosses INV1's trip, det_out rises (CF and MH
+make it one edge), M2 passes it to pl4, the latch sets, and only then does
+the delay chain close M2 (pl3) and, two gates later, raise det_en, which
+turns MR, M1 and MP off. From then on the detector carries no current, its
+hold pair keeps det_out low, and por_out_b is released. C1 charges through
 M4 toward VDD - |Vtp|. When the rail falls well below cap_vdd, M5 raises bo
 against M6; M7, M8 and M9 return the latch to reset, and MB pulls
 por_out_b low at once. The next rise releases at the normal threshold.
@@ -58,112 +65,131 @@ benches use four sg13g2_inv_4).
 
 ## Results
 
-Every figure in this table is from one whole sign-off run, `make signoff`
-as CI runs it, in the working copy with the circuit, layout and benches of
-this commit; CI's last run (`.ci/run` on a clean clone, empty HOME, 7
-minutes on 8 cores) gave the same spec/values.csv line for line, at the
-seven corners of signoff/perrail_reset.toml: the five of
-"perrail_reset specification", section 2, and the project's two passive
-crossings ss_rbcs (ss MOS, 1.08 V, 0 C, rhigh and cap_cmim at bcs) and
-ff_rwcs (ff MOS, 1.32 V, 70 C, wcs). Every bench ran on the **extracted**
-netlist of the whole drawn top (Magic, capacitance only); the column
-"netlist simulated" is read from each run's cells.spice, because signoff's
-own table calls every figure of this configuration "on the schematic"
-(a `tool:` row on the pending list). The table is printed by
-`tools/results_table.py` from that run's spec/values.csv and spec/table.md.
-"worst" is the value nearest a limit and where it was found. Rows marked
-stretch gate nothing. release_mismatch is the 100 fixed-seed samples at tt.
+Every figure in this table is from one whole sign-off run: CI's run
+(`.ci/run` on a clean clone of commit cc5ad62, empty HOME, 22 minutes on
+8 cores), at the five corners of signoff/perrail_reset.toml (tt, ss and ff
+of "perrail_reset specification", section 2, and the crossings
+fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08). Every bench ran on the
+**extracted** netlist of the whole drawn top (Magic, capacitance only).
+The column "netlist simulated" is read from each run's cells.spice,
+because signoff's own table calls every figure of this configuration "on
+the schematic" (a `tool:` row on the pending list). The table is printed
+by `tools/results_table.py` from that run's spec/values.csv and
+spec/table.md. "worst" is the value nearest a limit and where it was
+found. Rows marked stretch gate nothing. release_mismatch is the 100
+fixed-seed samples at tt.
 
 | row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |
 |---|---|---|---|---|---|
-| release_10us | 0.65 to 1.02 V | 0.8328 | 1.0099 (ss_rbcs) | extracted | met on the schematic |
-| release_25ms | 0.65 to 1.02 V | 0.8183 | 0.656 (ff_rwcs) | extracted | met on the schematic |
-| ramp_shift | at most 50 mV | 14.57 | 25.18 (ss) | extracted | met on the schematic |
-| release_mismatch | 0.65 to 1.02 V | 100 of 100 samples: mean 0.8103, 3 sigma 0.0215 (0.7888 to 0.8319) | 0.78878 (tt, 3sigma of 100 samples) | extracted | met on the schematic |
+| release_10us | 0.65 to 1.02 V | 0.8386 | 0.7754 (ff_rwcs_cold_1v08) | extracted | met on the schematic |
+| release_25ms | 0.65 to 1.02 V | 0.8298 | 0.7659 (ff_rwcs_cold_1v08) | extracted | met on the schematic |
+| ramp_shift | at most 50 mV | 8.74 | 18.69 (ss) | extracted | met on the schematic |
+| release_mismatch | 0.65 to 1.02 V | 100 of 100 samples: mean 0.8252, 3 sigma 0.0682 (0.757 to 0.8934) | 0.75697 (tt, 3sigma of 100 samples) | extracted | met on the schematic |
 | brownout_1us | at least 0.1 V | 0.3315 | 0.1985 (ss vdd=1.2) | extracted | met on the schematic |
 | brownout_1ms | at least 0.1 V | 0.3915 | 0.2715 (ff vdd=1.2) | extracted | met on the schematic |
-| recovery_1us | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
-| recovery_1ms | 0.65 to 1.02 V | 0.8314 | 1.0101 (ss_rbcs vdd=1.2) | extracted | met on the schematic |
-| droop | at least 0.8 | 0.9959 | 0.995 (ss_rbcs vdd=1.08) | extracted | met on the schematic |
-| ripple | at least 0.8 | 0.9979 | 0.9977 (ss vdd=1.08) | extracted | met on the schematic |
-| stress_brownout | at least 0.1 V | 0.4054 | 0.346 (fs temp=70 vdd=1.32) | extracted | met on the schematic |
-| idle_current | at most 20 nA | 2.224 | 2.224 (tt temp=27 vdd=1.2) | extracted | met on the schematic |
-| model_agreement | at most 30 mV | 0.79 | 5.68 (ff) | extracted | met |
-| idle_current_hot (stretch) | at most 200 nA | - | 34.879 (ff temp=70 vdd=1.32) | extracted | met on the schematic (stretch) |
-| brownout_25ms (stretch) | at least 0.25 V | 0.2663 | 0.2663 (tt vdd 1.2; 3 of 7 runs printed it) | extracted | not measured (stretch) |
-| stress_recovery | 0.65 to 1.02 V | 0.8534 | 1.08 (ss_rbcs temp=70 vdd=1.32) | extracted | missed on the schematic |
+| recovery_1us | 0.65 to 1.02 V | 0.8377 | 0.7757 (ff_rwcs_cold_1v08 vdd=1.2) | extracted | met on the schematic |
+| recovery_1ms | 0.65 to 1.02 V | 0.8377 | 0.7757 (ff_rwcs_cold_1v08 vdd=1.2) | extracted | met on the schematic |
+| droop | at least 0.8 | 0.9959 | 0.9951 (ss vdd=1.08) | extracted | met on the schematic |
+| ripple | at least 0.8 | 0.9979 | 0.9976 (fs_rbcs_hot_1v32 vdd=1.08) | extracted | met on the schematic |
+| stress_brownout | at least 0.1 V | 0.4054 | 0.346 (fs_rbcs_hot_1v32 temp=70 vdd=1.32) | extracted | met on the schematic |
+| idle_current | at most 20 nA | 3.494 | 3.494 (tt temp=27 vdd=1.2) | extracted | met on the schematic |
+| model_agreement | at most 30 mV | 2.52 | 5.31 (fs_rbcs_hot_1v32) | extracted | met |
+| idle_current_hot (stretch) | at most 200 nA | - | 43.106 (ff temp=70 vdd=1.32) | extracted | met on the schematic (stretch) |
+| brownout_25ms (stretch) | at least 0.25 V | 0.2663 | 0.2663 (tt vdd 1.2; 2 of 5 runs printed it) | extracted | not measured (stretch) |
+| stress_recovery | 0.65 to 1.02 V | 0.855 | 0.8922 (fs_rbcs_hot_1v32 temp=70 vdd=1.32) | extracted | met on the schematic |
+| recovery_slow_1ms | 0.65 to 1.02 V | 0.8282 | 0.765 (ff_rwcs_cold_1v08 vdd=1.2) | extracted | met on the schematic |
+| recovery_slow_25ms | 0.65 to 1.02 V | 0.8288 | 0.766 (ff_rwcs_cold_1v08 vdd=1.2) | extracted | met on the schematic |
 | early_brownout_assert (stretch) | at least 0.1 V | 0.1 | 0.1 (tt) | extracted | met on the schematic (stretch) |
-| early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8314 | 1.0088 (ss_rbcs) | extracted | met on the schematic (stretch) |
+| early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8377 | 0.7744 (ff_rwcs_cold_1v08) | extracted | met on the schematic (stretch) |
 | brownout_1us_108 (stretch) | at least 0.1 V | 0.2454 | 0.1 (ss vdd=1.08) | extracted | met on the schematic (stretch) |
 
-Verdicts of that run: signoff/perrail_reset.toml (kind models, every row):
-**SIGNOFF OPEN**, 13 of its 14 binding rows met (the specification's 13 and
-the project's stress_recovery); open, on `signoff/pending`:
-stress_recovery (1.0800 V at ss_rbcs, 1.32 V, 70 C, over 1.02 V); planted
-faults bo_tied_low and divider_tap_misplaced caught.
-signoff/perrail_reset_layout.toml (kind analog, the drawn block):
-**SIGNOFF PASS**: DRC and LVS of all five cells, release_1ms_drawn 0.8170 V
-(tt), 0.8348 V (ss), 0.8253 V (ff) on the extracted top, planted fault
-cap_vdd_well_on_vdd caught by LVS.
-
-What is short of the plan, with its figure, is on `signoff/pending`; the
-main items:
-- **The release rides on rhigh's absolute value** (design review R17, R22).
-  The five specification corners release within 0.83 to 0.86 V (10 us
-  ramp), but the passive crossings move it: ss_rbcs 1.0099 V (10 us ramp),
-  ff_rwcs 0.6560 V (25 ms ramp), and the stress recovery at ss_rbcs, 70 C,
-  1.32 V misses at 1.0800 V. Four recorded attempts (design notes); the
-  fourth, a detector set by a ratio, met the rows on the schematic and is
-  not adopted in this stage, since it is not the specification's detector.
-- **The 25 ms stretch fall** asserts at tt, ss and sf; not at the 70 C
-  corners; at ss_rbcs its run stops with "timestep too small".
-- **Simulator stops in the mismatch runs** at ss and ff (outside CI).
+Verdicts of that run: signoff/perrail_reset.toml (kind models, every row)
+ends **SIGNOFF PASS**, with all 16 binding rows met (the specification's
+13 and the project's stress_recovery, recovery_slow_1ms and
+recovery_slow_25ms) and the planted faults bo_tied_low and
+divider_tap_misplaced caught. signoff/perrail_reset_layout.toml (kind
+analog, the drawn block) ends **SIGNOFF PASS**, with DRC and LVS of all
+five cells, release_1ms_drawn 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V
+(ff) on the extracted top, and the planted fault cap_vdd_well_on_vdd
+caught by LVS. The stretch row brownout_25ms is not met at ff and the two
+crossing corners. What is short of the plan, with its figure, is on
+`signoff/pending`.
 
 ## The model
 
 `pormodel` (numpy, scipy) computes, at one corner, from simulations of the
 leaves alone on the netlist that signoff gives (the extracted leaves in the
-sign-off): the release threshold as the root of d1(VDD) = Vtrip1(VDD)
-(the divider ratio, M1's on-resistance and INV1's trip) plus the detector's
-lag times the ramp rate; the brown-out level against fall time from C1's
-droop and the level at which M5 lifts bo past the buffer's reset level; and
-a jitter estimate from .noise at d1. The command bench `model` prints
-model_vrel, the whole block's transistor vrel on the same netlist, and
-error_mv: 0.79 to 5.68 mV over the seven corners (sign-off run;
-model_agreement, at most 30 mV). `make model-sweeps` runs the model from
-10 us to 25 ms at every corner with the transistor points beside it
+sign-off), the release threshold as the root of d1(VDD) = Vtrip1(VDD) plus
+the detector's lag times the ramp rate. d1 comes from the divider ratio
+(R2 over MD against M1's on-resistance (VDD - d1)/I1, with I1 set by the
+replica MR and RR) and Vtrip1 is INV1's trip (MN's gate voltage at MP's
+current). The model also gives the brown-out level against fall time from
+C1's droop and the level at which M5 lifts bo past the buffer's reset
+level, and a jitter estimate from .noise at d1 (2.2 to 2.5 mV rms). The
+command bench `model` prints model_vrel, the whole block's transistor vrel
+on the same netlist, and error_mv, 1.72 to 5.31 mV over the five corners
+(sign-off run, extracted; model_agreement allows 30 mV). `make
+model-sweeps` runs the model from 10 us to 25 ms at every corner with the
+transistor points and every crossing's ramps beside it
 (doc/model_sweeps.csv, doc/model_points.csv, doc/model_corners.csv,
-doc/model_early.csv; plots in the datasheet). The model's brown-out level
-is within 35 mV of the transistors for falls of 100 us and slower at tt and
-ss; on faster falls it reads high, by up to 109 mV at 10 us and 276 mV at
-1 us, since it takes bo at its DC level (design notes).
+doc/model_early.csv, plots in the datasheet). The model's brown-out level
+reads high on fast falls, since it takes bo at its DC level (design
+notes).
 
 ## Mismatch at the corners (outside CI)
 
-`make mismatch-corners`: ramp_1ms, 100 fixed-seed samples at ss, ff,
-ss_rbcs and ff_rwcs, extracted netlist of the drawn top, summarised by
-`tools/mismatch_corners.py`; the tt row is the sign-off run's
-release_mismatch samples. "clean releases" counts samples with a release
-figure and no re-assertion; the set margin (pl4 when pl3 closes M2, less
-INV3's trip read where pl5 falls through VDD/2) and det_out's 10 % to 90 %
-edge are printed only where the simulator resolved the crossings.
+`make mismatch-corners` runs ramp_1ms with 100 fixed-seed samples at ss, ff
+and the two crossing corners, on the extracted netlist of the drawn top,
+and `tools/mismatch_corners.py` summarises each corner (3 sigma here is
+three population standard deviations; signoff's row uses the sample
+standard deviation, 68.2 mV at tt). "clean releases" counts samples with a
+release figure and no re-assertion. The set margin (pl4 when pl3 closes
+M2, less INV3's trip) and det_out's 10 % to 90 % edge are printed only
+where the simulator resolved the crossings. The rows marked "second" ran
+before ramp_1ms moved from second-order to first-order gear. tt and ff
+were run again with first order (`signoff sim ... ramp_1ms --corner tt`
+and `ff --samples 100`, extracted, summarised by the same script).
 
-| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 100 | none | 0.8103 | 21.5 | 0.7888 to 0.8319 | 0.7944 (sample 40) | 0.8285 (sample 55) | 181 (84 printed) | 27.3 (84 printed) |
-| ss | 100 | 97 | 6 (timestep too small), 63 (timestep too small), 79 (timestep too small) | 0.8295 | 20.2 | 0.8092 to 0.8497 | 0.8144 (sample 40) | 0.8452 (sample 55) | 140 (85 printed) | 47.9 (87 printed) |
-| ff | 100 | 99 | 7 (timestep too small) | 0.8179 | 26.7 | 0.7912 to 0.8446 | 0.7993 (sample 40) | 0.8403 (sample 55) | 242 (74 printed) | 17.9 (73 printed) |
-| ss_rbcs | 100 | 100 | none | 0.9923 | 23.5 | 0.9688 to 1.0159 | 0.9748 (sample 40) | 1.0112 (sample 55) | 238 (84 printed) | 17.7 (83 printed) |
-| ff_rwcs | 100 | 100 | none | 0.6480 | 21.2 | 0.6268 to 0.6693 | 0.6324 (sample 40) | 0.6659 (sample 55) | 146 (87 printed) | 36.8 (87 printed) |
+| corner | gear order | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | first | 100 | 100 | none | 0.8252 | 67.9 | 0.7573 to 0.8931 | 0.7788 (sample 82) | 0.8782 (sample 42) | 194 (100 printed) | 48.9 (100 printed) |
+| ff | first | 100 | 100 | none | 0.8088 | 66.3 | 0.7424 to 0.8751 | 0.7626 (sample 82) | 0.8602 (sample 42) | 239 (100 printed) | 32.8 (100 printed) |
+| ss | second | 100 | 100 | none | 0.8181 | 66.7 | 0.7514 to 0.8847 | 0.7728 (sample 82) | 0.8710 (sample 42) | 139 (100 printed) | 95.5 (100 printed) |
+| ff | second | 100 | 99 | 71 (timestep too small) | 0.8083 | 65.9 | 0.7424 to 0.8741 | 0.7625 (sample 82) | 0.8600 (sample 42) | 239 (98 printed) | 34.1 (98 printed) |
+| fs_rbcs_hot_1v32 | second | 100 | 100 | none | 0.8831 | 66.4 | 0.8167 to 0.9496 | 0.8367 (sample 82) | 0.9344 (sample 42) | 286 (97 printed) | 39.8 (97 printed) |
+| ff_rwcs_cold_1v08 | second | 100 | 99 | 12 (timestep too small) | 0.7624 | 71.4 | 0.6911 to 0.8338 | 0.7147 (sample 82) | 0.8180 (sample 42) | 176 (99 printed) | 42.2 (99 printed) |
 
-The stopped samples stop with ngspice "timestep too small ... node vdd" at
-release (ss samples 6, 63 and 79 at 0.766 to 0.769 ms; ff sample 7 at
-0.619 ms). Before the twelve-device M6 the same targets stopped only ff
-sample 25; adding devices changes every sample's draw, and any change of
-the integrator's options, or of CV's size (tried at 0.95 pF and reverted),
-runs one and stops another (design notes). At
-ff_rwcs the mean itself, 0.6480 V, is under 0.65 V: the same rhigh
-dependence; the specification's mismatch row is at tt only.
+Every corner's mean +- 3 sigma lies within 0.69 to 0.98 V, and the
+diagnostics print in at least 97 of 100 samples. The plan's 3 sigma of
+40 mV is not met (66 to 71 mV). A third attempt, source degeneration of
+the mirror, met it at tt on the schematic and is recorded in the design
+notes for the next stage. With second-order gear two samples stopped with
+ngspice "timestep too small ... node vdd" at the onset of the trip (ff
+sample 71, ff_rwcs_cold_1v08 sample 12), and two more (tt samples 33 and
+72) in a whole sign-off run. With first-order gear tt and ff run 100 of
+100. ss and the two crossing corners have not been rerun since that
+change (pending, mismatch_stops).
+
+## Corner crossings (outside CI)
+
+The release depends on the MOS corner, rhigh's corner and temperature
+together. `make crossings` (`tools/crossings.py`) runs ramps, stress and
+recovery_slow at every crossing of tt, ss, ff, sf and fs MOS with typ, bcs
+and wcs passives, 0 and 70 C and 1.08 and 1.32 V, on the extracted top,
+and writes doc/crossings.csv (one line a crossing and figure) and
+doc/crossings.png. stress runs at 1.32 V and 70 C and recovery_slow at
+1.2 V whatever the crossing says, so each runs once a MOS and passive
+pair (and temperature).
+
+Every release of the sweep lies within 0.7650 to 0.8929 V, inside the
+plan's 0.73 to 0.94 V target and the moonshot's 0.76 to 0.91 V. The
+highest is the 10 us ramp at fs with bcs passives, 70 C, 1.32 V, and the
+lowest the 1 ms slow recovery at ff with wcs passives, 0 C (the 25 ms ramp
+there gives 0.7659 V). Those two crossings are the sign-off's own corners
+fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 (recovery_slow runs at 1.2 V at
+either). The largest ramp shift is 21.7 mV (ss, wcs, 0 C, 1.32 V).
+
+![release at every crossing](doc/crossings.png)
 
 ## Layout
 
@@ -173,9 +199,16 @@ dependence; the specification's mismatch row is at tt only.
 drawn by `tools/layout_png.py` (KLayout, the kit's layer colours). Core
 142.9 x 86.9 um, 12,375 um2 (budget 15,000 um2, aspect 1.64, budget 2:1);
 C1's 3 x 3 array of 26.7 um cap_cmim units is most of it, the detector
-(top left, the 24-unit rhigh row), the latch and the buffer with CV sit in
-a column on its left. Cell areas (signoff, pex): por_bod 8,246.8 um2,
-por_detector 1,040.2, por_latch 408.7, por_buffer 279.8. Each cell is drawn
+(top left), the latch and the buffer with CV sit in a column on its left.
+Cell areas (signoff, pex): por_bod 8,246.8 um2, por_detector 1,286.5,
+por_latch 408.7, por_buffer 279.8. The detector (doc/detector_layout.png)
+draws its three ratios for matching: RR's 22 and R2's 28 units of one
+0.5 x 5 um size interleaved symmetrically in one row with a dummy at each
+end, MN's two fingers in the middle of one row of 68 identical fingers
+with MD's 64 and end dummies, and MR, M1 and MP interleaved about the
+centre of one PMOS row with end dummies.
+
+![the drawn detector](doc/detector_layout.png) Each cell is drawn
 by its own Magic script in `layout/` from the kit's device generators;
 `layout/magic_common.tcl` holds the few Magic idioms they share.
 
@@ -191,17 +224,18 @@ between two wide lines, which is why the script measures it.
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff
-help`); the project does not write, wrap or test its checks. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. Two
-configurations: `signoff/perrail_reset.toml` (kind models, every row of
-the specification and the project's own rows, at seven corners) ends
-**SIGNOFF OPEN**, so the block is not signed off; everything that fails is
-on `signoff/pending`, which CI prints. `signoff/perrail_reset_layout.toml`
-(kind analog: DRC, LVS, the drawn block's release row and the layout fault)
-ends **SIGNOFF PASS**. The locked limits are
-`signoff/perrail_reset.limits.toml` and
-`signoff/perrail_reset_layout.limits.toml` (`signoff lock` compares them
-with the lead's copies).
+help`). The project does not write, wrap or test its checks. Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off. There are two
+configurations. `signoff/perrail_reset.toml` (kind models) holds every row
+of the specification and the project's own rows at five corners: tt, ss
+and ff from the locked limits, and the two crossings fs_rbcs_hot_1v32 and
+ff_rwcs_cold_1v08 that `make crossings` shows as the release's highest
+and lowest. `signoff/perrail_reset_layout.toml` (kind analog) holds DRC,
+LVS, the drawn block's release row and the layout fault. Both end
+**SIGNOFF PASS** in CI's last run ("Results"). The locked limits are `signoff/perrail_reset.limits.toml`
+and `signoff/perrail_reset_layout.limits.toml` (`signoff lock` compares
+them with the locked copies). What is short of the plan stays on
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -215,7 +249,8 @@ and, while designing:
     make gds                          # the layout: layout/*.tcl to build/gds/*.gds
     make gds-rules                    # the layout's own rule figures
     make sim BENCH=brownout CORNER=tt # one bench at one corner, on the extracted top
-    make mismatch-corners             # 100 samples at ss, ff, ss_rbcs, ff_rwcs (outside CI)
+    make mismatch-corners             # 100 samples at ss, ff and the two crossing corners (outside CI)
+    make crossings                    # ramps, stress, recovery_slow at every crossing (outside CI)
     make model-sweeps                 # the model from 10 us to 25 ms at every corner, with
                                       # transistor points, to doc/model_*.csv and plots
     make idle-sweep                   # idle current, five corners, 0 to 70 C (doc/)
@@ -226,36 +261,37 @@ kit's Python lacks it, then runs `make test`, `make gds`, `make gds-rules`
 and `make signoff`; SIGNOFF FAIL or ERROR, a rule not met or a GDS not
 written fails it. The tools it needs are on the machine: ngspice 45 with
 the kit's OSDI models, Magic, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, `signoff`, Python 3.11 and make. The last CI run took 7
+`$PDK_ROOT`, `signoff`, Python 3.11 and make. The last CI run took 22
 minutes on 8 cores.
 
 ## CPU time
 
-CPU seconds of `signoff sim signoff/perrail_reset.toml BENCH --corner tt`
-on the extracted top (one ngspice thread a run, this machine), against the
-plan's budget ("perrail_reset architecture", section 3):
+CPU seconds of one run of each bench on the extracted top (one ngspice
+thread a run, this machine), against the plan's budget ("perrail_reset
+architecture", section 3). The first column was measured on the third
+stage's circuit and not again. The second gives what was measured on
+this stage's circuit, at the corner named, while other runs shared the
+machine.
 
-| bench | CPU s at tt | runs in it | budget |
+| bench | CPU s, third stage (tt) | CPU s, this stage | budget |
 |---|---|---|---|
-| ramps | 14.5 | 10 us and 25 ms ramps | 180 |
-| ramp_1ms | 5.5 (one sample) | 1 ms ramp; 100 samples in the sign-off | 15 a sample |
-| brownout | 78.9 | 1 us and 1 ms falls, at 1.2 V and at 1.08 V (two rows' `at`) | 90 |
-| brownout_slow | 24.1 | 25 ms fall | 120 |
-| stress | 24.6 | 10 ms at 1.32 V, 70 C, 1 us fall | 60 |
-| droop | 9.6 | 10 ms history, droop | 60 |
-| ripple | 35.8 | 10 ms history, 2 us of ripple | 90 |
-| idle | 8.6 | at 1.2 V, 27 C and at 1.32 V, 70 C (two rows' `at`) | 60 |
-| early_brownout | 26.0 | fall 20 us after the ramp | 60 |
-| model | 28.4 | the leaves alone (DC sweeps, two short transients, .noise) and the whole block's 1 ms ramp | 60 |
+| ramps | 14.5 | 12 (sf_rbcs_hot_1v32 crossing, schematic, first cut) | 180 |
+| ramp_1ms | 5.5 (one sample) | 24 (one sample, 50 ns step cap, second-order gear); 35 to 43 (first-order gear, four samples at once) | 15 a sample |
+| brownout | 78.9 | not measured | 90 |
+| brownout_slow | 24.1 | not measured | 120 |
+| stress | 24.6 | not measured | 60 |
+| droop | 9.6 | not measured | 60 |
+| ripple | 35.8 | not measured | 90 |
+| idle | 8.6 | not measured | 60 |
+| early_brownout | 26.0 | not measured | 60 |
+| recovery_slow | | 39 (tt, schematic, first cut) | 60 |
+| model | 28.4 | 51 to 61 (five corners, schematic, about 11 runs at once) | 60 |
 
-brownout, brownout_slow and model were measured alone with `-j 1` on the
-third stage's circuit (brownout holds two runs, one for each row's `at`);
-the others are the second stage's figures, measured nine at once, on the
-same detector, latch and buffer and the four-device M6 (not re-measured).
-The whole sign-off of the main configuration took 311 s of wall time for
-its rows and 100 s for its two planted faults on 8 cores (`make signoff`,
-third stage), against a budget of 150 CPU-minutes (about 20 minutes on 8
-cores).
+ramp_1ms is over its budget since its step is capped at 50 ns and it runs
+first-order gear (design notes), and the model bench, which runs the same
+ramp, is at its budget. Both are on the pending list. The whole CI run took 22 minutes on 8 cores,
+17.5 of them for the main configuration's rows and 3.6 for its two
+planted faults.
 
 ## Layout of the project
 
@@ -268,19 +304,21 @@ cores).
 | `pormodel/` | the model: `model.py` (the equations), `characterise.py` (the leaf simulations that give its parameters), `bench.py` (the command bench `model`), `sweeps.py` (`make model-sweeps`) |
 | `tests/` | pytest tests; `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`); `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | `datasheet.md`; `design-notes.md` (each design failure, cause, fix; the corner crossings; the model); `design_review.rst` (the review table, R1 to R23); the datasheet's CSV files (each opens with the run that made it) and PNG plots, `layout.png` |
-| `tools/` | `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
+| `doc/` | `datasheet.md`; `design-notes.md` (each design failure, cause, fix; the corner crossings; the model); `design_review.rst` (the review table, R1 to R28); the datasheet's CSV files (each opens with the run that made it) and PNG plots, `layout.png` |
+| `tools/` | `crossings.py` (make crossings), `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
 
 Planted faults, each a patch that signoff applies to a copy:
 `tests/faults/bo_tied_low.patch` (bo tied to vss at the latch and the
 buffer, in the schematic and the top's layout script alike, design review
 R3, R16) must make brownout_1us fail;
-`tests/faults/divider_tap_misplaced.patch` (d1 taken two units lower in the
-rhigh string, in the detector's schematic and layout script alike; the
-model's release at 1 ms moves from 0.816 to 0.937 V at tt and from 1.000
-to 1.149 V at ss_rbcs, still a root below 1.32 V) must make release_10us
-fail; `tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5
+`tests/faults/divider_tap_misplaced.patch` (INV1's gates and CF taken 8
+of R2's 28 units below d1, in the detector's schematic and layout script
+alike; the release rises to 1.0324 V at tt, and the model's release at
+1 ms moves from 0.830 to 1.0326 V at tt, still a root below 1.32 V) must
+make release_10us fail; `tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5
 tied to vdd in por_bod's layout script) must make LVS of por_bod fail. The
 two faults of the first plan, the brown-out detector's well on vdd in the
 schematic and C2 removed, are dropped: the design tolerates both, so no row
-can catch them (design review R15).
+can catch them (design review R15). The detector's hold pair removed
+(both gates on vss) is dropped for the same reason: the block released at
+the normal threshold with it at every hot crossing (design review R24).
