@@ -141,9 +141,9 @@ are named with their bench, corner and netlist.
        mismatch-corners.
      - With first-order gear 100 of 100 samples release once at tt and
        at ff, least set margin 194 and 239 mV, printed in every sample.
-       With second-order gear ss and fs_rbcs_hot_1v32 ran 100 of 100 and
-       ff_rwcs_cold_1v08 99 (one stop), least margin 139 mV (README,
-       "Mismatch at the corners").
+       ss, fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 100 of 100 too, least
+       margin 139 mV (make mismatch-corners, README, "Mismatch at the
+       corners").
    * - R13
      - The trip was a slow slide, and the integrator stalled on it ("timestep
        too small ... node vdd").
@@ -155,8 +155,8 @@ are named with their bench, corner and netlist.
      - det_out's slowest edge 48.9 ns at tt and 32.8 ns at ff over 100
        samples (ramp_1ms, first-order gear, extracted). Stops at the
        trip's onset with second-order gear were traced to the integrator
-       and ended by first order for tt and ff; ss and the crossing
-       corners are not rerun since (pending, mismatch_stops).
+       and ended by first order: every sample of the five corners runs
+       to the end (make mismatch-corners, sign-off run).
    * - R14
      - The schematic had no wire loads: the vdd pin was 10 ohm into a few
        fF.
@@ -242,9 +242,9 @@ are named with their bench, corner and netlist.
      - medium
      - M2 held open about 15 ns after INV3 trips (the slow set path).
      - set_margin_mv in ramp_1ms.
-     - Least over 100 samples 194 mV at tt and 239 mV at ff
-       (first-order gear), 139 mV at ss (second-order gear) (ramp_1ms,
-       extracted).
+     - Least over 100 samples 194 mV at tt, 239 mV at ff, 139 mV at ss,
+       286 mV at fs_rbcs_hot_1v32 and 176 mV at ff_rwcs_cold_1v08
+       (ramp_1ms, first-order gear, extracted).
    * - Second review, case 1
      - The mismatch bench stopped just after release and could not see a
        later re-assertion.
@@ -299,7 +299,7 @@ are named with their bench, corner and netlist.
      - Drift +0.23 to +0.54 mV/K, slope difference 0.314 to 0.328
        (detector alone, DC, schematic). Release 0.7650 to 0.8929 V over
        every crossing (make crossings, extracted). Mismatch 3 sigma
-       65.9 to 71.4 mV at ss, ff and the two crossing corners (make
+       66.3 to 71.0 mV at ss, ff and the two crossing corners (make
        mismatch-corners, extracted) and 68.2 mV at tt (ramp_1ms, first-order gear), over the plan's 40 mV;
        every corner's mean +- 3 sigma stays within 0.69 to 0.98 V. Pending
        with its attempts.

@@ -145,30 +145,27 @@ three population standard deviations; signoff's row uses the sample
 standard deviation, 68.2 mV at tt). "clean releases" counts samples with a
 release figure and no re-assertion. The set margin (pl4 when pl3 closes
 M2, less INV3's trip) and det_out's 10 % to 90 % edge are printed only
-where the simulator resolved the crossings. The rows marked "second" ran
-before ramp_1ms moved from second-order to first-order gear. tt and ff
-were run again with first order (`signoff sim ... ramp_1ms --corner tt`
-and `ff --samples 100`, extracted, summarised by the same script).
+where the simulator resolved the crossings. The tt row is the sign-off
+run's samples, the ff row a run of `signoff sim ... ramp_1ms --corner ff
+--samples 100`, and the other three `make mismatch-corners`, all with the
+bench's first-order gear.
 
-| corner | gear order | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | first | 100 | 100 | none | 0.8252 | 67.9 | 0.7573 to 0.8931 | 0.7788 (sample 82) | 0.8782 (sample 42) | 194 (100 printed) | 48.9 (100 printed) |
-| ff | first | 100 | 100 | none | 0.8088 | 66.3 | 0.7424 to 0.8751 | 0.7626 (sample 82) | 0.8602 (sample 42) | 239 (100 printed) | 32.8 (100 printed) |
-| ss | second | 100 | 100 | none | 0.8181 | 66.7 | 0.7514 to 0.8847 | 0.7728 (sample 82) | 0.8710 (sample 42) | 139 (100 printed) | 95.5 (100 printed) |
-| ff | second | 100 | 99 | 71 (timestep too small) | 0.8083 | 65.9 | 0.7424 to 0.8741 | 0.7625 (sample 82) | 0.8600 (sample 42) | 239 (98 printed) | 34.1 (98 printed) |
-| fs_rbcs_hot_1v32 | second | 100 | 100 | none | 0.8831 | 66.4 | 0.8167 to 0.9496 | 0.8367 (sample 82) | 0.9344 (sample 42) | 286 (97 printed) | 39.8 (97 printed) |
-| ff_rwcs_cold_1v08 | second | 100 | 99 | 12 (timestep too small) | 0.7624 | 71.4 | 0.6911 to 0.8338 | 0.7147 (sample 82) | 0.8180 (sample 42) | 176 (99 printed) | 42.2 (99 printed) |
+| corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 100 | none | 0.8252 | 67.9 | 0.7573 to 0.8931 | 0.7788 (sample 82) | 0.8782 (sample 42) | 194 (100 printed) | 48.9 (100 printed) |
+| ff | 100 | 100 | none | 0.8088 | 66.3 | 0.7424 to 0.8751 | 0.7626 (sample 82) | 0.8602 (sample 42) | 239 (100 printed) | 32.8 (100 printed) |
+| ss | 100 | 100 | none | 0.8181 | 66.7 | 0.7514 to 0.8848 | 0.7728 (sample 82) | 0.8710 (sample 42) | 139 (100 printed) | 96.4 (100 printed) |
+| fs_rbcs_hot_1v32 | 100 | 100 | none | 0.8832 | 66.5 | 0.8167 to 0.9497 | 0.8368 (sample 82) | 0.9346 (sample 42) | 286 (100 printed) | 39.9 (100 printed) |
+| ff_rwcs_cold_1v08 | 100 | 100 | none | 0.7624 | 71.0 | 0.6914 to 0.8333 | 0.7148 (sample 82) | 0.8180 (sample 42) | 176 (100 printed) | 42.3 (100 printed) |
 
-Every corner's mean +- 3 sigma lies within 0.69 to 0.98 V, and the
-diagnostics print in at least 97 of 100 samples. The plan's 3 sigma of
-40 mV is not met (66 to 71 mV). A third attempt, source degeneration of
-the mirror, met it at tt on the schematic and is recorded in the design
-notes for the next stage. With second-order gear two samples stopped with
-ngspice "timestep too small ... node vdd" at the onset of the trip (ff
-sample 71, ff_rwcs_cold_1v08 sample 12), and two more (tt samples 33 and
-72) in a whole sign-off run. With first-order gear tt and ff run 100 of
-100. ss and the two crossing corners have not been rerun since that
-change (pending, mismatch_stops).
+Every sample at every corner releases once and runs to the end, with both
+diagnostics printed. Every corner's mean +- 3 sigma lies within 0.69 to
+0.98 V. The plan's 3 sigma of 40 mV is not met (66.3 to 71.0 mV). A third
+attempt, source degeneration of the mirror, met it at tt on the schematic
+and is recorded in the design notes for the next stage. With second-order
+gear four samples had stopped with ngspice "timestep too small ... node
+vdd" at the onset of the trip. The bench now runs first-order gear
+(design notes, "Timestep too small at the trip's onset").
 
 ## Corner crossings (outside CI)
 

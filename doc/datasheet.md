@@ -224,7 +224,7 @@ passive corner (detector alone, DC, schematic).
 **Mismatch.** 100 fixed-seed samples at tt, 1 ms ramp (sign-off run,
 extracted; doc/mismatch_tt.csv): every sample releases once, with a mean of
 0.8252 V and 3 sigma of 68.2 mV (0.7570 to 0.8934 V). At the other corners (make
-mismatch-corners, outside CI, extracted) 3 sigma is 65.9 to 71.4 mV, and
+mismatch-corners, outside CI, extracted) 3 sigma is 66.3 to 71.0 mV, and
 mean +- 3 sigma stays within 0.69 to 0.98 V (README, "Mismatch at the
 corners"). The release's gain on the offset between MN and MD, and on the
 mirror's offset between MR and M1, is about 3, which is why the spread is
@@ -388,15 +388,12 @@ Everything below is on `signoff/pending` (which CI prints), with its best
 figure. Figures are on the extracted layout unless stated.
 
 - **Mismatch against the plan's budget.** 3 sigma of the release over 100
-  samples is 68.2 mV at tt and 65.9 to 71.4 mV at the other four
+  samples is 68.2 mV at tt and 66.3 to 71.0 mV at the other four
   corners, against the plan's 40 mV. The specification's row is met, and
   mean +- 3 sigma stays within 0.69 to 0.98 V at every corner. Three
   attempts are recorded in the design notes. The third (source
   degeneration of the mirror) met the budget at tt on the schematic and is
   the next step, since it needs the detector redrawn.
-- **Simulator stops.** Two of 400 mismatch samples (ff sample 71 and
-  ff_rwcs_cold_1v08 sample 12) stop with "timestep too small" at the
-  onset of the trip (make mismatch-corners, outside CI).
 - **The 25 ms fall (stretch)** does not assert at ff, fs_rbcs_hot_1v32 and
   ff_rwcs_cold_1v08, because the M6 stack and M10 sink more than C1 can
   give bo on so slow a fall (ff_rwcs_cold_1v08 is cold, but its fast MOS

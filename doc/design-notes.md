@@ -797,7 +797,7 @@ time and the fast edge only later. The stop came after gear-2 steps of
 the trapezoidal rule, a 10 ns cap and abstol 10 pA each ran the sample by
 hand. The cause is the second-order integrator's step sequence at the
 trip's onset, not a device or loop that switches, and no option is
-adopted on one sample's evidence (pending, mismatch_stops).
+adopted on one sample's evidence (the next note ends them).
 
 ### The hold fault is tolerated
 
@@ -828,6 +828,7 @@ stopped tt samples 33 and 72 of release_mismatch the same way (0.664 and
 (maxord 1) and with the trapezoidal rule. Fix: ramp_1ms runs first-order
 gear. Then tt and ff each ran 100 of 100 samples with every release
 diagnostic printed (signoff sim, extracted): tt mean 0.8252 V, 3 sigma
-68.2 mV; ff 3 sigma 66.7 mV. The other three corners were not rerun
-since the change. First order costs more steps (35 to 43 CPU-s a sample
+68.2 mV; ff 3 sigma 66.7 mV. make mismatch-corners then ran ss,
+fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 100 of 100 each with every
+diagnostic printed, so no sample of the five corners stops. First order costs more steps (35 to 43 CPU-s a sample
 with four at once, against 24 s).
