@@ -166,8 +166,10 @@ xcd vdd o1 cap_cmim w=2.6u l=2.6u
 * out-leak the keeper below 0.4 V at fast, hot corners once MP is off, and
 * det_out must not follow o1 then (false release after a brown-out).
 * INV2's PMOS long (2 pA/um off) so it cannot out-leak the NMOS at 0.1 V
+* HOLDP twice INV2's PMOS width, short, so the pull-up is still INV2's
 xholdp i2s det_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi2p det_out o1 i2s vdd sg13_lv_pmos w=0.3u l=1u ng=1
+* INV2's NMOS as in the first cut; HOLDN short for the least off current
 xi2n det_out o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xholdn det_out det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
