@@ -1,15 +1,10 @@
-"""The figures of "perrail_reset specification", section 4.
-
-Every function takes the sampled waveforms (time t, VDD at the block's pin,
-por_out_b) and a window [t0, t1] given by the bench's schedule. Crossings are
-interpolated linearly between time points. A figure with no value is None,
-with the reason beside it.
-"""
+"""Bench figures."""
 import numpy as np
 
 RELEASE_FLOOR_V = 0.4     # the release figure starts where VDD first reaches this
 RELEASED_SHARE = 0.9      # released at a fall's start: por_out_b >= 0.9 VDD
 RATIO_TAIL_S = 200e-9     # the ratio window runs to 200 ns after a disturbance
+VALID_SHARE = 0.2         # a valid reset holds por_out_b below 0.2 VDD
 
 
 class WindowError(Exception):
@@ -17,7 +12,7 @@ class WindowError(Exception):
 
 
 def clip(t, ys, t0, t1):
-    """Samples of t and each y in ys on [t0, t1], with interpolated ends."""
+    """t and each y on [t0, t1], with interpolated ends."""
     if t0 < t[0] - 1e-15 or t1 > t[-1] * (1 + 1e-12) + 1e-15 or t1 < t0:
         raise WindowError("window %.6g..%.6g s not covered by time %.6g..%.6g s"
                           % (t0, t1, t[0], t[-1]))
@@ -31,31 +26,23 @@ def clip(t, ys, t0, t1):
 
 
 def _rising(g):
-    """Indices i where g crosses from below zero (g[i] < 0) to g[i+1] >= 0."""
+    """Indices i with g[i] < 0 <= g[i+1]."""
     return np.nonzero((g[:-1] < 0) & (g[1:] >= 0))[0]
 
 
 def _falling(g):
-    """Indices i where g crosses from g[i] >= 0 to below zero (g[i+1] < 0)."""
+    """Indices i with g[i] >= 0 > g[i+1]."""
     return np.nonzero((g[:-1] >= 0) & (g[1:] < 0))[0]
 
 
 def _at_crossing(i, g, v):
-    """v interpolated where g crosses zero between samples i and i+1."""
+    """v where g crosses zero between samples i and i+1."""
     frac = -g[i] / (g[i + 1] - g[i])
     return v[i] + frac * (v[i + 1] - v[i])
 
 
 def release(t, vdd, out, t0, t1):
-    """Release threshold in the rising window [t0, t1].
-
-    Returns (value, reasserts, reason). value is the VDD at which por_out_b
-    first rises through VDD/2 with VDD at or above 0.4 V. If por_out_b is
-    already at or above VDD/2 where VDD first reaches 0.4 V (or at t0, if VDD
-    is higher there), reset was never asserted and the value is that VDD. If
-    it never rises, or falls back below VDD/2 after rising, value is None;
-    reasserts counts those falls.
-    """
+    """Release threshold in a rising window, as (value, reasserts, reason)."""
     tc, vc, oc = clip(t, [vdd, out], t0, t1)
     g = oc - vc / 2
     if vc[0] >= RELEASE_FLOOR_V:
@@ -70,7 +57,7 @@ def release(t, vdd, out, t0, t1):
         g_floor = g[i] + frac * (g[i + 1] - g[i])
         if g_floor >= 0:
             return RELEASE_FLOOR_V, 0, "never asserted: released when VDD reached %.2f V" % RELEASE_FLOOR_V
-        # from the floor crossing on; sample i+1 is the first at or above it
+        # Keep the part from the floor crossing on
         g = np.concatenate(([g_floor], g[i + 1:]))
         vc = np.concatenate(([RELEASE_FLOOR_V], vc[i + 1:]))
     rises = _rising(g)
@@ -84,13 +71,32 @@ def release(t, vdd, out, t0, t1):
     return value, 0, "released"
 
 
-def assertion(t, vdd, out, t_fall, t_recover):
-    """Assertion level of a fall that starts at t_fall; recovery starts at t_recover.
+def valid_from(t, vdd, out, t0, t1):
+    """Lowest VDD from which por_out_b stays below 0.2 VDD until release."""
+    t_release = crossing_t(t, vdd, out, t0, t1)
+    if t_release is None:
+        return None
+    tc, vc, oc = clip(t, [vdd, out], t0, t_release)
+    g = oc - VALID_SHARE * vc
 
-    The block must be released (por_out_b >= 0.9 VDD) at t_fall. The value is
-    the VDD at the first time in [t_fall, t_recover] that por_out_b falls below
-    VDD/2, provided it stays below VDD/2 until t_recover. Returns (value, reason).
-    """
+    # Step back over the release edge
+    k = len(g) - 1
+    while k >= 0 and g[k] >= 0:
+        k -= 1
+    if k < 0:
+        return None
+
+    # Step back over the valid stretch
+    j = k
+    while j >= 0 and g[j] < 0:
+        j -= 1
+    if j < 0:
+        return float(vc[0])
+    return float(_at_crossing(j, g, vc))
+
+
+def assertion(t, vdd, out, t_fall, t_recover):
+    """Assertion level of a fall, as (value, reason)."""
     tc, vc, oc = clip(t, [vdd, out], t_fall, t_recover)
     if oc[0] < RELEASED_SHARE * vc[0]:
         return None, "not released when the fall starts (por_out_b %.3f V, VDD %.3f V)" % (oc[0], vc[0])
@@ -114,7 +120,7 @@ def min_ratio(t, vdd, out, t0, t1):
 
 
 def crossing_v(t, vdd, sig, level, t0, t1, rising=True):
-    """VDD where sig first crosses level in [t0, t1] (diagnostics); None if never."""
+    """VDD where sig first crosses level."""
     tc, vc, sc = clip(t, [vdd, sig], t0, t1)
     g = sc - level
     idx = _rising(g) if rising else _falling(g)
@@ -124,7 +130,7 @@ def crossing_v(t, vdd, sig, level, t0, t1, rising=True):
 
 
 def crossing_t(t, vdd, out, t0, t1):
-    """Time of the release crossing in [t0, t1] (for windows that start after it)."""
+    """Time of the release crossing."""
     tc, vc, oc = clip(t, [vdd, out], t0, t1)
     g = oc - vc / 2
     ok = vc >= RELEASE_FLOOR_V
@@ -135,14 +141,14 @@ def crossing_t(t, vdd, out, t0, t1):
 
 
 def mean_current(t, i, t0, t1):
-    """Mean of i over [t0, t1] by the trapezoid rule."""
+    """Mean of i by the trapezoid rule."""
     tc, ic = clip(t, [i], t0, t1)
     return float(np.trapezoid(ic, tc) / (t1 - t0)) if hasattr(np, "trapezoid") \
         else float(np.trapz(ic, tc) / (t1 - t0))
 
 
 def _first_time(t, g, rising=True, after=None):
-    """Time of the first crossing of g through zero (after `after`); None if never."""
+    """Time of the first zero crossing of g after `after`."""
     idx = _rising(g) if rising else _falling(g)
     for i in idx:
         tx = float(_at_crossing(i, g, t))
@@ -151,17 +157,16 @@ def _first_time(t, g, rising=True, after=None):
     return None
 
 
-RESOLVED_STEP_S = 2e-9   # a step this short always resolves a diagnostic's crossing
-RESOLVED_SHARE = 0.25    # else the step must be at most this share of the interval read
+RESOLVED_STEP_S = 2e-9   # a step this short always resolves a crossing
+RESOLVED_SHARE = 0.25    # else at most this share of the interval read
 
 
 def _resolved(tc, t_a, t_b):
-    """True if the crossings at t_a and t_b each lie in a simulator step of at
-    most RESOLVED_STEP_S or RESOLVED_SHARE of the interval between them.
+    """Whether both crossings lie in short simulator steps.
 
-    The integrator can step over a whole trip in one step of tens of ns
-    (design notes); a crossing read inside such a step is an interpolation,
-    not a figure."""
+    The integrator can step over a whole trip in one step of tens of ns, and
+    a crossing read inside such a step is an interpolation, not a figure.
+    """
     limit = max(RESOLVED_STEP_S, RESOLVED_SHARE * abs(t_b - t_a))
     for tx in (t_a, t_b):
         i = int(np.searchsorted(tc, tx))
@@ -172,16 +177,13 @@ def _resolved(tc, t_a, t_b):
 
 
 def _above_floor(tc, vc):
-    """Start of the part of a rising window where VDD has reached RELEASE_FLOOR_V."""
+    """Time at which VDD first reaches the release floor."""
     up = np.nonzero(vc >= RELEASE_FLOOR_V)[0]
     return None if len(up) == 0 else tc[up[0]]
 
 
 def edge_time(t, vdd, x, t0, t1):
-    """Diagnostic: the 10 % to 90 % rise of x (fractions of VDD) at its first
-    reach of 90 % of VDD in [t0, t1] with VDD at or above 0.4 V, in s: from the
-    last rise through 10 % before that (design review R13). None if x never
-    reaches 90 % of VDD there, or if a crossing is not resolved (_resolved)."""
+    """10 % to 90 % rise time of x at its first reach of 0.9 VDD, in s."""
     tc, vc, xc = clip(t, [vdd, x], t0, t1)
     tf = _above_floor(tc, vc)
     if tf is None:
@@ -198,12 +200,11 @@ def edge_time(t, vdd, x, t0, t1):
 
 
 def set_margin(t, vdd, pl3, pl4, pl5, t0, t1):
-    """Diagnostic: the latch's set margin in [t0, t1], in V (design review R12, R23).
+    """Latch set margin in V: pl4 when pl3 closes M2, less INV3's trip.
 
-    M2 closes where pl3 first rises through VDD/2 with VDD at or above 0.4 V.
-    INV3's trip is read where it switched before that: pl4 at the last fall
-    of pl5 through VDD/2. The margin is pl4 when M2 closes, less the trip.
-    None if either crossing is missing or not resolved (_resolved)."""
+    INV3's trip is pl4 at the last fall of pl5 through VDD/2 before M2
+    closes.
+    """
     tc, vc, p3, p4, p5 = clip(t, [vdd, pl3, pl4, pl5], t0, t1)
     tf = _above_floor(tc, vc)
     if tf is None:

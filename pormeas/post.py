@@ -1,27 +1,16 @@
-"""Print the figures of one bench from the raw files of its run.
-
-    python3 -m pormeas.post BENCH [--dir DIR] [--vdd VDD]
-
-DIR defaults to $SIGNOFF_DIR (the run folder), VDD to $SIGNOFF_VDD (the
-corner's supply, after a row's `at`). Every raw file is read and checked
-first; any fault (a file cut short, a missing vector, a NaN, a plot count
-other than one, a time axis that ends before the scheduled stop, a waveform
-off its schedule) exits with status 2 and prints no figure at all. A figure
-with no value (no release, no assertion) is not printed; a line says why,
-and its row then fails for want of a figure.
-"""
+"""Bench post-processing."""
 import argparse
 import os
 import sys
 
 import numpy as np
 
-from . import figures as fg
+from . import figures
 from .rawfile import RawError, read_one
 from .schedules import BENCHES, DROOP_WINDOW, IDLE_AFTER_RELEASE, IDLE_WINDOW
 
-SCHEDULE_TOL_V = 0.010   # v(vdd) against the PWL at each breakpoint: 10 ohm drop and edges
-BO_SENSE_V = 0.35        # bo's level for the bo_level and bo_off diagnostics (about Vtn of M7, M8)
+SCHEDULE_TOL_V = 0.010   # v(vdd) against the PWL: 10 ohm drop and edges
+BO_SENSE_V = 0.35        # about Vtn of M7 and M8
 
 
 class MeasureError(Exception):
@@ -40,7 +29,7 @@ def load(run, folder, vdd):
 
 
 def check_schedule(run, w, vdd):
-    """v(vdd) must sit on the PWL at each breakpoint of the schedule."""
+    """Check v(vdd) against the PWL at every breakpoint."""
     t, v = w["time"], w["v(vdd)"]
     for tk, vk in run.points(vdd)[1:]:
         got = float(np.interp(tk, t, v))
@@ -54,88 +43,92 @@ def _say(name, value, unit_scale=1.0, fmt="%.4f"):
 
 
 def _release(w, t0, t1):
-    return fg.release(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1)
+    return figures.release(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1)
 
 
 def fall_figures(run, w, suffix):
-    """Assertion, recovery and diagnostics of a bench built by _fall_run."""
+    """Figures of a fall run."""
     out = {}
     t_fall, t_rec = run.edge(3), run.edge(5)
     t_end = run.stop
     t, vdd, por = w["time"], w["v(vdd)"], w["v(por_out_b)"]
     up, _, why = _release(w, run.edge(1), t_fall)
     out["vrel_up" + suffix] = (up, why)
-    a, why = fg.assertion(t, vdd, por, t_fall, t_rec)
+    a, why = figures.assertion(t, vdd, por, t_fall, t_rec)
     out["assert" + suffix] = (a, why)
     r, n, why = _release(w, t_rec, t_end)
     out["rearm" + suffix] = (r, why)
     out["reasserts" + suffix] = (n, "")
     out["cap_vdd" + suffix] = (float(np.interp(t_fall, t, w["v(xdut.cap_vdd)"])), "")
-    out["bo_level" + suffix] = (fg.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_fall, t_rec),
+    out["bo_level" + suffix] = (figures.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_fall, t_rec),
                                 "bo never rises through %.2f V" % BO_SENSE_V)
-    out["bo_off" + suffix] = (fg.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_rec, t_end,
+    out["bo_off" + suffix] = (figures.crossing_v(t, vdd, w["v(xdut.bo)"], BO_SENSE_V, t_rec, t_end,
                                             rising=False), "bo does not fall through %.2f V" % BO_SENSE_V)
     return out
 
 
 def figures_of(bench, waves, runs):
-    """The figures of a bench: name -> (value or None, reason)."""
-    f = {}
+    """Figures of a bench, as name to (value or None, reason)."""
+    result = {}
     if bench == "ramps":
         for key in ("10us", "25ms"):
             v, n, why = _release(waves[key], runs[key].edge(1), runs[key].stop)
-            f["vrel_" + key] = (v, why)
-            f["reasserts_" + key] = (n, "")
-        a, b = f["vrel_10us"][0], f["vrel_25ms"][0]
-        f["shift_mv"] = (abs(b - a) * 1e3 if a is not None and b is not None else None,
+            result["vrel_" + key] = (v, why)
+            result["reasserts_" + key] = (n, "")
+            w = waves[key]
+            result["vvalid_" + key] = (figures.valid_from(w["time"], w["v(vdd)"], w["v(por_out_b)"],
+                                                runs[key].edge(1), runs[key].stop),
+                                  "no release, or por_out_b never below 0.2 VDD before it")
+        a, b = result["vrel_10us"][0], result["vrel_25ms"][0]
+        result["shift_mv"] = (abs(b - a) * 1e3 if a is not None and b is not None else None,
                          "a release threshold has no value")
     elif bench == "ramp_1ms":
         w, t0, t1 = waves["1ms"], runs["1ms"].edge(1), runs["1ms"].stop
         v, n, why = _release(w, t0, t1)
-        f["vrel"] = (v, why)
-        f["reasserts"] = (n, "")
-        edge = fg.edge_time(w["time"], w["v(vdd)"], w["v(xdut.det_out)"], t0, t1)
-        f["edge_ns"] = (None if edge is None else edge * 1e9,
+        result["vrel"] = (v, why)
+        result["reasserts"] = (n, "")
+        edge = figures.edge_time(w["time"], w["v(vdd)"], w["v(xdut.det_out)"], t0, t1)
+        result["edge_ns"] = (None if edge is None else edge * 1e9,
                         "det_out never rises from 10 % to 90 % of VDD, or a simulator "
                         "step too long to resolve it spans a crossing")
-        m = fg.set_margin(w["time"], w["v(vdd)"], w["v(xdut.xlat.pl3)"], w["v(xdut.xlat.pl4)"],
+        m = figures.set_margin(w["time"], w["v(vdd)"], w["v(xdut.xlat.pl3)"], w["v(xdut.xlat.pl4)"],
                           w["v(xdut.xlat.pl5)"], t0, t1)
-        f["set_margin_mv"] = (None if m is None else m * 1e3,
+        result["set_margin_mv"] = (None if m is None else m * 1e3,
                               "pl5 never falls or pl3 never rises through VDD/2, or a "
                               "simulator step too long to resolve it spans a crossing")
     elif bench == "brownout":
         for key in ("1us", "1ms"):
-            f.update(fall_figures(runs[key], waves[key], "_" + key))
+            result.update(fall_figures(runs[key], waves[key], "_" + key))
     elif bench == "recovery_slow":
         for key in ("1ms", "25ms"):
-            f.update(fall_figures(runs[key], waves[key], "_" + key))
-        counts = [f.pop("reasserts_" + key)[0] for key in ("1ms", "25ms")]
-        f["reasserts"] = (sum(counts), "")
+            result.update(fall_figures(runs[key], waves[key], "_" + key))
+        counts = [result.pop("reasserts_" + key)[0] for key in ("1ms", "25ms")]
+        result["reasserts"] = (sum(counts), "")
     elif bench in ("brownout_slow", "stress", "early_brownout"):
         (key,) = runs
-        f.update(fall_figures(runs[key], waves[key], ""))
+        result.update(fall_figures(runs[key], waves[key], ""))
     elif bench in ("droop", "ripple"):
         run, w = runs[bench], waves[bench]
         t0, t1 = DROOP_WINDOW if bench == "droop" else run.ripple
-        f["min_ratio"] = (fg.min_ratio(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1), "")
-        f["cap_vdd"] = (float(np.interp(t0, w["time"], w["v(xdut.cap_vdd)"])), "")
-        f["bo_max"] = (float(np.max(fg.clip(w["time"], [w["v(xdut.bo)"]], t0,
-                                            t1 + fg.RATIO_TAIL_S)[1])), "")
+        result["min_ratio"] = (figures.min_ratio(w["time"], w["v(vdd)"], w["v(por_out_b)"], t0, t1), "")
+        result["cap_vdd"] = (float(np.interp(t0, w["time"], w["v(xdut.cap_vdd)"])), "")
+        result["bo_max"] = (float(np.max(figures.clip(w["time"], [w["v(xdut.bo)"]], t0,
+                                            t1 + figures.RATIO_TAIL_S)[1])), "")
     elif bench == "idle":
         w, ramp0 = waves["idle"], runs["idle"].edge(1)
         t0, t1 = IDLE_WINDOW
         v, n, why = _release(w, ramp0, t1)
-        tr = fg.crossing_t(w["time"], w["v(vdd)"], w["v(por_out_b)"], ramp0, t1)
+        tr = figures.crossing_t(w["time"], w["v(vdd)"], w["v(por_out_b)"], ramp0, t1)
         if v is None or tr is None:
-            f["i_na"] = (None, "not released and held released: " + why)
+            result["i_na"] = (None, "not released and held released: " + why)
         elif tr + IDLE_AFTER_RELEASE > t0:
             raise MeasureError("release at %.6g s is less than 4 ms before the idle window" % tr)
         else:
-            f["i_na"] = (-fg.mean_current(w["time"], w["i(vs)"], t0, t1) * 1e9, "")
-        f["vrel"] = (v, why)
+            result["i_na"] = (-figures.mean_current(w["time"], w["i(vs)"], t0, t1) * 1e9, "")
+        result["vrel"] = (v, why)
     else:
         raise MeasureError("unknown bench %s" % bench)
-    return f
+    return result
 
 
 UNITS = {"shift_mv": "%.2f", "i_na": "%.3f", "min_ratio": "%.4f", "edge_ns": "%.2f",
@@ -147,11 +140,16 @@ def _fmt(name):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=sorted(BENCHES))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    ap.add_argument("--vdd", type=float, default=None)
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        description="Print the figures of one bench from the raw files of its run. A raw file "
+                    "that is cut short, lacks a vector, holds a NaN or more than one plot, or "
+                    "leaves the schedule uncovered exits 2 with no figure printed.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="the corner's supply (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
     vdd = args.vdd
     if vdd is None:
         if "SIGNOFF_VDD" not in os.environ:
@@ -161,11 +159,11 @@ def main(argv=None):
     runs = BENCHES[args.bench]
     try:
         waves = {key: load(run, args.dir, vdd) for key, run in runs.items()}
-        figs = figures_of(args.bench, waves, runs)
-    except (RawError, MeasureError, fg.WindowError) as exc:
+        found = figures_of(args.bench, waves, runs)
+    except (RawError, MeasureError, figures.WindowError) as exc:
         print("error: %s: %s; no figure printed" % (args.bench, exc), file=sys.stderr)
         return 2
-    for name, (value, why) in figs.items():
+    for name, (value, why) in found.items():
         if value is None:
             print("%s: no value (%s)" % (name, why))
         else:

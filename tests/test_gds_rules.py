@@ -1,30 +1,28 @@
-"""tools/gds_rules.py on small GDS cases made at test time.
-
-The layout's own rule figures (LU.b, wide-line spacing) must say "not met"
-where a case breaks a rule, and stop with status 2 on a file it cannot read.
-It runs under $PYTHON_EXE, the Python with KLayout's module (.ci/run sets
-it); without that module the test fails, never skips.
-"""
+"""Layout rule figure tests."""
 import os
 import subprocess
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PY = os.environ.get("PYTHON_EXE", "python3")
+PYTHON = os.environ.get("PYTHON_EXE", "python3")
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    subprocess.run([PY, os.path.join(ROOT, "tests", "cases", "make_gds_cases.py"), str(folder)],
+    subprocess.run([PYTHON, os.path.join(ROOT, "tests", "cases", "make_gds_cases.py"), str(folder)],
                    check=True)
     return folder
 
 
 def rules(path):
-    return subprocess.run([PY, os.path.join(ROOT, "tools", "gds_rules.py"), str(path)],
+    return subprocess.run([PYTHON, os.path.join(ROOT, "tools", "gds_rules.py"), str(path)],
                           capture_output=True, text=True)
+
+
+def figure(out, name):
+    return float(out.stdout.split(f"{name} = ")[1].split()[0])
 
 
 def test_tie_near_is_met(cases):
@@ -37,8 +35,7 @@ def test_tie_far_is_not_met(cases):
     out = rules(cases / "far.gds")
     assert out.returncode == 1
     assert "LU.b: not met" in out.stdout
-    lu = float(out.stdout.split("lu_b_max_um = ")[1].split()[0])
-    assert 29.0 < lu < 31.5
+    assert 29.0 < figure(out, "lu_b_max_um") < 31.5
 
 
 def test_two_wide_lines_too_close(cases):
@@ -46,6 +43,39 @@ def test_two_wide_lines_too_close(cases):
     assert out.returncode == 1
     assert "m2_wide_space_um = 0.220" in out.stdout
     assert "M2.e: not met" in out.stdout
+
+
+def test_topmetal2_too_close(cases):
+    out = rules(cases / "tm2_close.gds")
+    assert out.returncode == 1
+    assert figure(out, "tm2_wide_space_um") == pytest.approx(4.8, abs=1e-3)
+    assert "TM2.bR: not met" in out.stdout
+
+
+def test_topmetal2_apart(cases):
+    out = rules(cases / "tm2_apart.gds")
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert figure(out, "tm2_wide_space_um") == pytest.approx(5.2, abs=1e-3)
+    assert "TM2.bR: met" in out.stdout
+
+
+def test_topmetal2_short_run(cases):
+    out = rules(cases / "tm2_short_run.gds")
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert "tm2_wide_space_um = none within" in out.stdout
+
+
+def test_topmetal2_narrow(cases):
+    out = rules(cases / "tm2_narrow.gds")
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert "tm2_wide_space_um: no line wider than 5 um on TopMetal2" in out.stdout
+
+
+@pytest.mark.parametrize("name", ["tm2_gaps_up.gds", "tm2_gaps_down.gds"])
+def test_topmetal2_smallest_gap(cases, name):
+    out = rules(cases / name)
+    assert out.returncode == 1
+    assert figure(out, "tm2_wide_space_um") == pytest.approx(4.9, abs=1e-3)
 
 
 def test_unreadable_file_stops(cases):

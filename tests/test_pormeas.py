@@ -1,8 +1,4 @@
-"""Tests of the measurement module on the cases in tests/cases/.
-
-Each case file is made by tests/cases/make_cases.py with a known answer.
-A case that fails stays in and fails here: no case is dropped for failing.
-"""
+"""Measurement tests."""
 import glob
 import json
 import os
@@ -16,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from pormeas import figures as fg  # noqa: E402
+from pormeas import figures  # noqa: E402
 from pormeas.rawfile import RawError, read_one  # noqa: E402
 from rawwrite import plot_bytes, write_raw  # noqa: E402
 
@@ -38,13 +34,14 @@ def by_kind(kind):
 
 def test_cases_exist():
     kinds = {load(c)["kind"] for c in CASES}
-    assert kinds == {"release", "assertion", "ratio", "mean", "raw", "post", "edge", "margin"}
+    assert kinds == {"release", "assertion", "ratio", "mean", "raw", "post", "edge", "margin",
+                     "valid"}
 
 
 @pytest.mark.parametrize("path", by_kind("release"))
 def test_release(path):
     c = load(path)
-    value, reasserts, _ = fg.release(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
+    value, reasserts, _ = figures.release(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
     want = c["expect"]
     if want["value"] is None:
         assert value is None
@@ -56,7 +53,7 @@ def test_release(path):
 @pytest.mark.parametrize("path", by_kind("assertion"))
 def test_assertion(path):
     c = load(path)
-    value, _ = fg.assertion(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
+    value, _ = figures.assertion(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
     if c["expect"]["value"] is None:
         assert value is None
     else:
@@ -66,14 +63,14 @@ def test_assertion(path):
 @pytest.mark.parametrize("path", by_kind("ratio"))
 def test_ratio(path):
     c = load(path)
-    value = fg.min_ratio(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
+    value = figures.min_ratio(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
     assert value == pytest.approx(c["expect"]["value"], abs=1e-9)
 
 
 @pytest.mark.parametrize("path", by_kind("mean"))
 def test_mean_current(path):
     c = load(path)
-    value = fg.mean_current(arr(c["t"]), arr(c["i"]), *c["window"])
+    value = figures.mean_current(arr(c["t"]), arr(c["i"]), *c["window"])
     assert value == pytest.approx(c["expect"]["value"], rel=1e-6)
 
 
@@ -99,15 +96,25 @@ def test_raw(path, tmp_path):
 @pytest.mark.parametrize("path", by_kind("edge"))
 def test_edge_time(path):
     c = load(path)
-    value = fg.edge_time(arr(c["t"]), arr(c["vdd"]), arr(c["x"]), *c["window"])
+    value = figures.edge_time(arr(c["t"]), arr(c["vdd"]), arr(c["x"]), *c["window"])
     assert value == pytest.approx(c["expect"]["value"], abs=1e-12)
 
 
 @pytest.mark.parametrize("path", by_kind("margin"))
 def test_set_margin(path):
     c = load(path)
-    value = fg.set_margin(arr(c["t"]), arr(c["vdd"]), arr(c["pl3"]), arr(c["pl4"]), arr(c["pl5"]),
+    value = figures.set_margin(arr(c["t"]), arr(c["vdd"]), arr(c["pl3"]), arr(c["pl4"]), arr(c["pl5"]),
                           *c["window"])
+    if c["expect"]["value"] is None:
+        assert value is None
+    else:
+        assert value == pytest.approx(c["expect"]["value"], abs=1e-9)
+
+
+@pytest.mark.parametrize("path", by_kind("valid"))
+def test_valid_from(path):
+    c = load(path)
+    value = figures.valid_from(arr(c["t"]), arr(c["vdd"]), arr(c["out"]), *c["window"])
     if c["expect"]["value"] is None:
         assert value is None
     else:
@@ -116,37 +123,37 @@ def test_set_margin(path):
 
 def test_window_not_covered():
     t = np.linspace(0, 1e-3, 11)
-    with pytest.raises(fg.WindowError):
-        fg.release(t, t, t, 0, 2e-3)
+    with pytest.raises(figures.WindowError):
+        figures.release(t, t, t, 0, 2e-3)
 
 
 @pytest.mark.parametrize("path", by_kind("post"))
 def test_post(path, tmp_path):
-    """The whole post step on a run folder of raw files, as signoff runs it."""
+    """Post on a run folder of raw files, as signoff runs it."""
     c = load(path)
     for name, plots in c["files"].items():
         _write(tmp_path / name, plots)
     proc = subprocess.run([sys.executable, "-m", "pormeas.post", c["bench"], "--dir",
                            str(tmp_path), "--vdd", str(c["vdd"])],
                           cwd=ROOT, capture_output=True, text=True)
-    figs = {}
+    found = {}
     for line in proc.stdout.splitlines():
         if " = " in line:
             k, _, v = line.partition(" = ")
-            figs[k.strip()] = float(v)
+            found[k.strip()] = float(v)
     if c["expect"] == "error":
         assert proc.returncode != 0
-        assert figs == {}, "a failed measurement printed figures"
+        assert found == {}, "a failed measurement printed figures"
     else:
         assert proc.returncode == 0, proc.stderr
         for k, v in c["expect"].items():
-            assert figs[k] == pytest.approx(v, abs=c["tolerance"]), k
+            assert found[k] == pytest.approx(v, abs=c["tolerance"]), k
         for k in c.get("absent", []):
-            assert k not in figs, k
+            assert k not in found, k
 
 
 def test_post_real_truncation(tmp_path):
-    """A raw file cut short mid-record stops post with no figure."""
+    """A raw file cut short mid-record stops post."""
     c = load(os.path.join(ROOT, "tests", "cases", "post_brownout_good.json"))
     for name, plots in c["files"].items():
         _write(tmp_path / name, plots, truncate_short=13)

@@ -1,37 +1,6 @@
 #!/usr/bin/env python3
-"""Measure two of the kit's layout rules on a written GDS, as figures.
-
-    gds_rules.py FILE.gds [CELL]
-
-lu_b_max_um: the largest distance from any point of an N+ area outside a
-well to the nearest substrate tie (kit rule LU.b, "Max. space from any
-portion of N+Activ inside PWell to an pSD-PWell tie", 20 um). Derived layers
-as the kit's deck (libs.tech/klayout/tech/drc/ihp-sg13g2.drc) derives them:
-    pwell  = not NWell, not PWell.block
-    N+     = Activ not (pSD or nSD.block), in pwell
-    tie    = Activ and pSD, in pwell
-The figure is the smallest d (to 0.005 um) for which every N+ area lies
-within the ties grown by a disc of radius d (a 64-gon drawn inside the
-circle, so the figure errs long by at most 0.12 %).
-
-mN_wide_space_um: the smallest space from any Metal N shape to a wide part
-of Metal N facing it over a parallel run of more than the rule's run
-(M1.e: 0.22 um beside lines wider than 0.3 um, run above 1 um; Mn.e for
-Metal2 to Metal5: 0.24 um beside lines wider than 0.39 um, run above 1 um).
-mN_wide10_space_um: the same beside lines wider than 10 um over a run above
-10 um (M1.f, Mn.f: 0.6 um). "Wide part" is built as the kit's deck builds it
-(beol/5_16_metal1.drc, 5_17_metaln.drc): the metal shrunk by half the width
-limit and grown back. Spaces are searched up to SEARCH_UM.
-
-Sources: layer numbers from the kit's KLayout layer properties
-(libs.tech/klayout/tech/sg13g2.lyp); rule values from the JSON files that
-the kit's DRC deck reads (python/sg13g2_pycell_lib/sg13g2_tech_mod.json
-overridden by tech/drc/rule_decks/sg13g2_tech_default.json, as the deck's
-get_drc_values merges them).
-
-Exit status: 0 every rule met, 1 a rule not met, 2 the GDS (or the kit's
-files) cannot be read or the cell is not there.
-"""
+"""Layout rule figures."""
+import argparse
 import json
 import math
 import os
@@ -43,104 +12,119 @@ import klayout.db as db
 SEARCH_UM = 5.0
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
+# Wide-line rules: figure prefix, layer, rule key in the kit's JSON
+WIDE_RULES = [(f"m{n}", f"Metal{n}", "M1" if n == 1 else "Mn", rule)
+              for n in range(1, 6) for rule in ("e", "f")] + [("tm2", "TopMetal2", "TM2", "bR")]
+TAGS = {"e": "wide", "f": "wide10", "bR": "wide"}
 
-def fail(msg):
-    print(f"gds_rules: {msg}", file=sys.stderr)
+
+def fail(message):
+    print(f"gds_rules: {message}", file=sys.stderr)
     sys.exit(2)
 
 
 def kit_layers():
-    """Layer name ("Activ.drawing") -> (layer, datatype), from sg13g2.lyp."""
-    out = {}
-    for p in ET.parse(os.path.join(KIT, "tech", "sg13g2.lyp")).getroot().iter("properties"):
-        name, src = p.findtext("name"), p.findtext("source")
-        if name and src and "/" in src:
-            ln, dt = src.split("@")[0].split("/")
-            out[name] = (int(ln), int(dt))
-    return out
+    """Layer name to (layer, datatype), from sg13g2.lyp."""
+    layers = {}
+    for entry in ET.parse(os.path.join(KIT, "tech", "sg13g2.lyp")).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source and "/" in source:
+            layer, datatype = source.split("@")[0].split("/")
+            layers[name] = (int(layer), int(datatype))
+    return layers
 
 
 def kit_rules():
-    """Rule values as the kit's DRC deck merges them (default file wins)."""
+    """Rule values merged as the kit's DRC deck merges them."""
     rules = {}
-    for f in (os.path.join(KIT, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
-              os.path.join(KIT, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
-        with open(f) as fh:
-            rules.update(json.load(fh)["drc_rules"])
+    for path in (os.path.join(KIT, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
+                 os.path.join(KIT, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
+        with open(path) as handle:
+            rules.update(json.load(handle)["drc_rules"])
     return rules
 
 
 def lu_b_max(nplus, ties, dbu):
-    """Largest distance (um) from a point of nplus to ties; None if no N+."""
+    """Largest distance in um from N+ to a tie; None without N+."""
     if nplus.is_empty():
         return None
     if ties.is_empty():
         return math.inf
+
+    # Grow the ties by a 64-gon inside a circle of radius d
     def covered(d_um):
         r = d_um / dbu
         disc = db.Polygon([db.Point(round(r * math.cos(2 * math.pi * k / 64)),
                                     round(r * math.sin(2 * math.pi * k / 64))) for k in range(64)])
         return (nplus - ties.minkowski_sum(disc)).is_empty()
+
+    # Bisect to 5 nm
     box = (nplus + ties).bbox()
-    lo, hi = 0.0, (box.width() + box.height()) * dbu
+    low, high = 0.0, (box.width() + box.height()) * dbu
     if covered(0.0):
         return 0.0
-    while hi - lo > 0.005:
-        mid = (lo + hi) / 2
-        lo, hi = (lo, mid) if covered(mid) else (mid, hi)
-    return hi
+    while high - low > 0.005:
+        middle = (low + high) / 2
+        low, high = (low, middle) if covered(middle) else (middle, high)
+    return high
 
 
-def wide_space(metal, width_um, run_um, dbu):
-    """(has a wide part, smallest facing space in um or None) beside lines
-    wider than width_um over a parallel run of more than run_um."""
+def wide_space(metal, width_um, run_um, search_um, dbu):
+    """Whether a wide part exists, and the smallest facing space in um."""
     half = round(width_um / 2 / dbu)
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return False, None
-    # Not shielded: the wide part lies on its own metal, whose coincident
-    # edges shield the pair when both lines are wide (the kit's deck, whose
-    # sep is shielded, reported nothing for two 2 um Metal1 lines 0.21 um
-    # apart; it did report a 0.2 um line 0.2 um beside a 2 um one).
-    pairs = metal.separation_check(wide, round(SEARCH_UM / dbu), False, db.Region.Euclidian,
+
+    # Check unshielded. The wide part lies on its own metal, and the kit's
+    # shielded check reported nothing for two wide lines 0.21 um apart.
+    pairs = metal.separation_check(wide, round(search_um / dbu), False, db.Region.Euclidian,
                                    None, round(run_um / dbu) + 1, None, False)
-    dists = [ep.distance() for ep in pairs.each()]
-    return True, (min(dists) * dbu if dists else None)
+    spaces = [pair.distance() for pair in pairs.each()]
+    return True, (min(spaces) * dbu if spaces else None)
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        description="Measure LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2 "
+                    "on a GDS. Exit 0 if every rule is met, 1 if one is not, 2 if the GDS or the "
+                    "kit's files cannot be read.")
+    parser.add_argument("gds")
+    parser.add_argument("cell", nargs="?")
+    args = parser.parse_args(argv[1:])
+
+    # Read the kit and the layout
     try:
         layers, rules = kit_layers(), kit_rules()
-    except (OSError, ValueError, KeyError, ET.ParseError) as e:
-        fail(f"cannot read the kit's layer or rule files under {KIT}: {e}")
-    ly = db.Layout()
+    except (OSError, ValueError, KeyError, ET.ParseError) as error:
+        fail(f"cannot read the kit's layer or rule files under {KIT}: {error}")
+    layout = db.Layout()
     try:
-        ly.read(argv[1])
-    except Exception as e:  # klayout raises RuntimeError for any unreadable stream
-        fail(f"cannot read {argv[1]}: {e}")
-    if len(argv) == 3:
-        if not ly.has_cell(argv[2]):
-            fail(f"{argv[1]} has no cell {argv[2]}")
-        top = ly.cell(argv[2])
+        layout.read(args.gds)
+    except Exception as error:  # klayout raises RuntimeError for any unreadable stream
+        fail(f"cannot read {args.gds}: {error}")
+    if args.cell is not None:
+        if not layout.has_cell(args.cell):
+            fail(f"{args.gds} has no cell {args.cell}")
+        top = layout.cell(args.cell)
     else:
-        tops = list(ly.each_top_cell())
+        tops = list(layout.each_top_cell())
         if len(tops) != 1:
-            fail(f"{argv[1]} has {len(tops)} top cells; name one")
-        top = ly.cell(tops[0])
-    dbu = ly.dbu
+            fail(f"{args.gds} has {len(tops)} top cells; name one")
+        top = layout.cell(tops[0])
+    dbu = layout.dbu
 
     def region(name):
-        return db.Region(top.begin_shapes_rec(ly.layer(*layers[name]))).merged()
+        return db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
 
-    # LU.b
+    # Derive N+ and ties as the kit's deck does
     chip = db.Region(top.bbox()).sized(1)
     pwell = chip - region("NWell.drawing") - region("PWell.block")
     activ, psd = region("Activ.drawing"), region("pSD.drawing")
     nplus = (activ - psd - region("nSD.block")) & pwell
     ties = activ & psd & pwell
+
+    # Measure LU.b
     lu_limit = float(rules["LU_b"])
     lu = lu_b_max(nplus, ties, dbu)
     verdicts = []
@@ -151,23 +135,23 @@ def main(argv):
         print(f"lu_b_max_um = {lu:.2f}" if lu != math.inf else "lu_b_max_um = inf (no substrate tie)")
         verdicts.append(("LU.b", lu <= lu_limit, f"max {lu_limit:g} um"))
 
-    # M1.e, M1.f, Mn.e, Mn.f
-    for n in range(1, 6):
-        key = "M1" if n == 1 else "Mn"
-        metal = region(f"Metal{n}.drawing")
-        for tag, rule in (("wide", "e"), ("wide10", "f")):
-            limit = float(rules[f"{key}_{rule}"])
-            width, run = float(rules[f"{key}_{rule}_w"]), float(rules[f"{key}_{rule}_cr"])
-            has, space = wide_space(metal, width, run, dbu)
-            name = f"M{n}.{rule}"
-            if not has:
-                print(f"m{n}_{tag}_space_um: no line wider than {width:g} um on Metal{n}")
-            elif space is None:
-                print(f"m{n}_{tag}_space_um = none within {SEARCH_UM:g} (no neighbour over a run above {run:g} um)")
-            else:
-                print(f"m{n}_{tag}_space_um = {space:.3f}")
-            verdicts.append((name, space is None or space >= limit - 1e-9, f"min {limit:g} um"))
+    # Measure wide-line spacing
+    for prefix, layer, key, rule in WIDE_RULES:
+        limit = float(rules[f"{key}_{rule}"])
+        width, run = float(rules[f"{key}_{rule}_w"]), float(rules[f"{key}_{rule}_cr"])
+        search = max(SEARCH_UM, 2 * limit)
+        has_wide, space = wide_space(region(f"{layer}.drawing"), width, run, search, dbu)
+        figure = f"{prefix}_{TAGS[rule]}_space_um"
+        if not has_wide:
+            print(f"{figure}: no line wider than {width:g} um on {layer}")
+        elif space is None:
+            print(f"{figure} = none within {search:g} (no neighbour over a run above {run:g} um)")
+        else:
+            print(f"{figure} = {space:.3f}")
+        verdicts.append((f"{prefix.upper()}.{rule}", space is None or space >= limit - 1e-9,
+                         f"min {limit:g} um"))
 
+    # Report
     bad = 0
     for name, ok, limit in verdicts:
         print(f"{name}: {'met' if ok else 'not met'} ({limit})")

@@ -1,13 +1,4 @@
-"""Generator of the measurement test cases in this folder.
-
-    python3 tests/cases/make_cases.py      (from the project's root)
-
-Writes one JSON file a case. Each holds sampled waveforms with known
-answers, or the plots of a raw file to be written and read (tests/rawwrite.py
-turns them into ngspice binary raw files at test time: raw waveforms are
-never committed). The expected values follow from how each waveform is
-built here, not from running pormeas.
-"""
+"""Measurement test cases."""
 import json
 import os
 import sys
@@ -40,7 +31,7 @@ def ramp(n=1201, tr=1e-3, v=1.2):
 
 
 def cross(va, vb, oa, ob):
-    """VDD where g = por_out_b - VDD/2, linear between two samples, is zero."""
+    """VDD where por_out_b - VDD/2 crosses zero between two samples."""
     ga, gb = oa - va / 2, ob - vb / 2
     return va + (-ga / (gb - ga)) * (vb - va)
 
@@ -51,57 +42,52 @@ def gated(vdd, on):
 
 
 def release_cases():
-    # Ramp in 1 mV steps; por_out_b switches from 0 to VDD between two samples
-    # (0.819 and 0.820 V), so the crossing lies between them where the linear
-    # g = por_out_b - VDD/2 is zero.
+    # Release between the samples at 0.819 and 0.820 V
     t, v = ramp()
     k = 820                                       # first sample with por_out_b = VDD
     out = gated(v, np.arange(len(t)) >= k)
     save("release_clean", dict(kind="release", about="clean release between 0.819 and 0.820 V",
                                t=lst(t), vdd=lst(v), out=lst(out), window=[0, 1e-3],
                                expect=dict(value=cross(v[k - 1], v[k], 0, v[k]), reasserts=0)))
-    # False release first (0.50 to 0.60 V), then the real one at 0.82 V: the
-    # first rising crossing is followed by a fall, so there is no value.
+    # False release at 0.50 V, real one at 0.82 V
     i = np.arange(len(t))
     out = gated(v, ((i >= 500) & (i < 600)) | (i >= 820))
     save("release_false_then_real", dict(kind="release",
          about="a false release at 0.50 V, a drop at 0.60 V, then the real release at 0.82 V",
          t=lst(t), vdd=lst(v), out=lst(out), window=[0, 1e-3],
          expect=dict(value=None, reasserts=1)))
-    # Real release, then a drop: no value.
+    # Release, then a drop
     out = gated(v, (i >= 820) & (i < 1000))
     save("release_then_drop", dict(kind="release", about="released at 0.82 V, drops at 1.0 V",
          t=lst(t), vdd=lst(v), out=lst(out), window=[0, 1e-3],
          expect=dict(value=None, reasserts=1)))
-    # A glitch below the 0.4 V floor does not count; the release at 0.82 V does.
+    # Glitch below the 0.4 V floor
     out = gated(v, ((i >= 200) & (i < 300)) | (i >= 820))
     save("release_glitch_below_floor", dict(kind="release",
          about="por_out_b high from 0.20 to 0.30 V (below the 0.4 V floor), released at 0.82 V",
          t=lst(t), vdd=lst(v), out=lst(out), window=[0, 1e-3],
          expect=dict(value=cross(v[819], v[820], 0, v[820]), reasserts=0)))
-    # R8: por_out_b high throughout, with a 5 mV VDD dip at 1.0 V: never
-    # asserted, reported at the 0.4 V floor, whatever the dip does.
+    # Never asserted, with a 5 mV dip (R8)
     vd = v.copy()
     vd[(i > 1000) & (i < 1010)] -= 0.005
     save("release_never_asserted_dip", dict(kind="release",
          about="por_out_b = VDD throughout; a 5 mV VDD dip at 1.0 V",
          t=lst(t), vdd=lst(vd), out=lst(vd), window=[0, 1e-3],
          expect=dict(value=0.4, reasserts=0)))
-    # R8: a clean release at 0.82 V and then a 5 mV dip with por_out_b high: the
-    # dip splits nothing, the figure stays 0.82 V.
+    # Release, then a 5 mV dip (R8)
     out = gated(vd, i >= 820)
     save("release_then_dip", dict(kind="release",
          about="released at 0.82 V; a 5 mV VDD dip at 1.0 V with por_out_b high",
          t=lst(t), vdd=lst(vd), out=lst(out), window=[0, 1e-3],
          expect=dict(value=cross(v[819], v[820], 0, v[820]), reasserts=0)))
-    # Never released: no value.
+    # Never released
     save("release_never", dict(kind="release", about="por_out_b stays at 0",
          t=lst(t), vdd=lst(v), out=lst(0 * v), window=[0, 1e-3],
          expect=dict(value=None, reasserts=0)))
 
 
 def assertion_cases():
-    # 1.2 V held 10 us, a fall to 0.1 V in 1 us (1.1 mV steps), 10 us at 0.1 V.
+    # Fall from 1.2 V to 0.1 V in 1 us
     t = np.concatenate((np.linspace(0, 10e-6, 11)[:-1], np.linspace(10e-6, 11e-6, 1001),
                         np.linspace(11e-6, 21e-6, 101)[1:]))
     v = np.interp(t, [0, 10e-6, 11e-6, 21e-6], [1.2, 1.2, 0.1, 0.1])
@@ -173,7 +159,7 @@ def raw_cases():
 
 
 def schedule_wave(run, vdd, per_segment=150):
-    """Sample times and VDD on a run's schedule."""
+    """Times and VDD on a run's schedule."""
     pts = run.points(vdd)
     ts = [np.linspace(a[0], b[0], per_segment)[:-1] for a, b in zip(pts[:-1], pts[1:])]
     t = np.concatenate(ts + [[pts[-1][0]]])
@@ -181,7 +167,7 @@ def schedule_wave(run, vdd, per_segment=150):
 
 
 def fall_plot(run, vdd, v_assert, v_rearm, end=None):
-    """A good block on a fall bench: releases at v_rearm on each ramp, asserts at v_assert."""
+    """Waveforms of a good block on a fall bench."""
     t, v = schedule_wave(run, vdd)
     end = run.stop if end is None else end
     keep = t <= end
@@ -190,7 +176,7 @@ def fall_plot(run, vdd, v_assert, v_rearm, end=None):
     up = (t < t_fall) & (v >= v_rearm)
     down = (t >= t_fall) & (t < t_rec)
     released = up | (down & (v >= v_assert)) | ((t >= t_rec) & (v >= v_rearm))
-    # once released on the first ramp, stay released to the fall
+    # Hold released from the first release to the fall
     first = np.argmax(up)
     released[first:] |= (t < t_fall)[first:]
     return {"time": lst(t), "v(vdd)": lst(v), "v(por_out_b)": lst(gated(v, released)),
@@ -208,8 +194,7 @@ def post_cases():
     r1 = runs["1us"]
     short = dict(files)
     short[r1.raw] = [fall_plot(r1, 1.2, 0.45, 0.82, end=r1.stop - 15e-6)]
-    # ngspice drops the t = 0 point of a uic transient; the 1 us lead at 0 V
-    # keeps every window covered all the same
+    # Drop the t = 0 sample, as ngspice does on a uic transient
     late = dict(files)
     late[r1.raw] = [dict(fall_plot(r1, 1.2, 0.45, 0.82))]
     for k in late[r1.raw][0]:
@@ -231,7 +216,7 @@ def post_cases():
 
 
 def recovery_cases():
-    # Unequal releases on the two recoveries, so a swap of the runs shows
+    # Use unequal releases, so a swap of the runs shows
     runs = BENCHES["recovery_slow"]
     files = {runs["1ms"].raw: [fall_plot(runs["1ms"], 1.2, 0.40, 0.80)],
              runs["25ms"].raw: [fall_plot(runs["25ms"], 1.2, 0.40, 0.86)]}
@@ -240,7 +225,7 @@ def recovery_cases():
          expect={"rearm_1ms": 0.80, "rearm_25ms": 0.86, "assert_1ms": 0.40, "assert_25ms": 0.40,
                  "reasserts": 0}, tolerance=0.005))
 
-    # Drop por_out_b for a while after the 25 ms recovery's release
+    # Drop por_out_b after the 25 ms recovery's release
     r = runs["25ms"]
     dip = fall_plot(r, 1.2, 0.40, 0.86)
     t, v = np.array(dip["time"]), np.array(dip["v(vdd)"])
@@ -279,15 +264,13 @@ def diagnostic_cases():
                                         "pl3 rises at 700 ns (pl4 0.65 V); a dip of pl5 below the floor",
                                         t=lst(t), vdd=lst(v), pl3=lst(pl3), pl4=lst(pl4), pl5=lst(pl5),
                                         window=[0.0, 1e-6], expect={"value": 0.20}))
-    # The same set at 25 ns steps: each crossing lies in a step of a quarter
-    # of the 100 ns between them, which still counts as resolved.
+    # Same set at 25 ns steps, still resolved
     k = slice(None, None, 25)
     save("set_margin_unresolved", dict(kind="margin", about="the same set at 25 ns steps: a step a "
                                        "quarter of the interval still resolves it",
                                        t=lst(t[k]), vdd=lst(v[k]), pl3=lst(pl3[k]), pl4=lst(pl4[k]),
                                        pl5=lst(pl5[k]), window=[0.0, 1e-6], expect={"value": 0.20}))
-    # The same set seen at 200 ns steps, as when the integrator steps over
-    # the whole trip: both crossings inside one step, no value.
+    # Same set at 200 ns steps, stepped over
     k = slice(None, None, 200)
     save("set_margin_stepped_over", dict(kind="margin", about="the same set at 200 ns steps: both "
                                          "crossings in one step, no value",
@@ -295,7 +278,62 @@ def diagnostic_cases():
                                          pl5=lst(pl5[k]), window=[0.0, 1e-6], expect={"value": None}))
 
 
+def valid_wave(v, top, bottom, release):
+    """por_out_b at VDD v: 0.5 VDD up to top, a straight fall to 0 at bottom,
+    0 up to release, then VDD."""
+    fall = 0.5 * top * (bottom - v) / (bottom - top)
+    out = np.where(v <= top, 0.5 * v, np.where(v <= bottom, fall, 0.0))
+    return np.where(v >= release, v, out)
+
+
+def valid_cases():
+    # 1 mV steps with the fall's ends on samples, so linear interpolation is
+    # exact: 0.5 * 0.25 * (0.35 - v) / 0.1 = 0.2 v at v = 0.4375 / 1.45 V.
+    t, v = ramp()
+    i = np.arange(len(t))
+    out = valid_wave(v, 0.25, 0.35, 0.82)
+    save("valid_clean", dict(kind="valid", about="por_out_b falls through 0.2 VDD at 0.3017 V, "
+                             "released at 0.82 V", t=lst(t), vdd=lst(v), out=lst(out),
+                             window=[0, 1e-3], expect=dict(value=0.4375 / 1.45)))
+    # A bump back to 0.3 VDD from 0.45 to 0.50 V: the figure is where it
+    # stays below, between the samples at 0.499 and 0.500 V.
+    bump = np.where((i >= 450) & (i < 500), 0.3 * v, out)
+    ga, gb = 0.1 * v[499], -0.2 * v[500]
+    save("valid_after_bump", dict(kind="valid", about="below 0.2 VDD from 0.30 V, a bump to 0.3 VDD "
+                                  "from 0.45 to 0.50 V", t=lst(t), vdd=lst(v), out=lst(bump),
+                                  window=[0, 1e-3],
+                                  expect=dict(value=v[499] + ga / (ga - gb) * (v[500] - v[499]))))
+    save("valid_from_start", dict(kind="valid", about="por_out_b at 0 until released at 0.82 V",
+                                  t=lst(t), vdd=lst(v), out=lst(gated(v, i >= 820)),
+                                  window=[0, 1e-3], expect=dict(value=0.0)))
+    save("valid_never_below", dict(kind="valid", about="por_out_b at 0.3 VDD until released at 0.82 V",
+                                   t=lst(t), vdd=lst(v), out=lst(np.where(i >= 820, v, 0.3 * v)),
+                                   window=[0, 1e-3], expect=dict(value=None)))
+    save("valid_never_released", dict(kind="valid", about="below 0.2 VDD from 0.30 V, never released",
+                                      t=lst(t), vdd=lst(v), out=lst(valid_wave(v, 0.25, 0.35, 2.0)),
+                                      window=[0, 1e-3], expect=dict(value=None)))
+
+    # Use unequal figures on the two ramps, so a swap shows
+    runs = BENCHES["ramps"]
+    files = {}
+    for key, top, bottom, release in (("10us", 0.25, 0.35, 0.82), ("25ms", 0.15, 0.25, 0.80)):
+        tw, vw = schedule_wave(runs[key], 1.2, per_segment=2001)
+        files[runs[key].raw] = [{"time": lst(tw), "v(vdd)": lst(vw),
+                                 "v(por_out_b)": lst(valid_wave(vw, top, bottom, release))}]
+    save("post_ramps_good", dict(kind="post", bench="ramps", vdd=1.2, files=files,
+         about="valid from 0.3017 V and released at 0.82 V on the 10 us ramp, valid from "
+         "0.1974 V and released at 0.80 V on the 25 ms ramp",
+         expect={"vrel_10us": 0.82, "vrel_25ms": 0.80, "vvalid_10us": 0.4375 / 1.45,
+                 "vvalid_25ms": 0.1875 / 0.95}, tolerance=0.002))
+    short = dict(files)
+    r = runs["25ms"]
+    short[r.raw] = [{k: x[:len(x) // 2] for k, x in files[r.raw][0].items()}]
+    save("post_ramps_short", dict(kind="post", bench="ramps", vdd=1.2, files=short,
+         about="the 25 ms ramp's raw file ends halfway through the ramp", expect="error"))
+
+
 if __name__ == "__main__":
+    # Replace every case
     for old in os.listdir(HERE):
         if old.endswith(".json"):
             os.remove(os.path.join(HERE, old))
@@ -307,4 +345,5 @@ if __name__ == "__main__":
     post_cases()
     recovery_cases()
     diagnostic_cases()
-    print("cases written to %s" % HERE)
+    valid_cases()
+    print("make_cases: %d cases written to %s" % (len([n for n in os.listdir(HERE) if n.endswith(".json")]), HERE))
