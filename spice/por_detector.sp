@@ -1,9 +1,10 @@
-* por_detector: ratio-set threshold detector
+* por_detector threshold detector
 .subckt por_detector vdd vss det_en det_out
 
-* MR: replica PMOS diode, 8 fingers of 4/0.7 um in weak inversion, so its Vsg
-* falls with temperature against the rising MN-MD term (drift under 0.6 mV/K);
-* 0.7 um long for a higher |Vt| than a long device, with area for the M1 ratio
+* MR replica diode, eight 4/0.7 um fingers
+* MR runs in weak inversion, so its Vsg falls with temperature against the
+* rising MN-MD term and the drift stays under 0.6 mV/K. The 0.7 um length gives
+* a higher |Vt| than a long device and enough area for the M1 ratio.
 xmr1 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmr2 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmr3 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
@@ -13,12 +14,13 @@ xmr6 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmr7 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmr8 rep rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 
-* M1: two MR fingers (1:4), gates the divider off with det_en high
+* M1 mirror, two MR fingers (1:4), off with det_en high
 xm1a d1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xm1b d1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 
-* RR: 22 rhigh units of 0.5 x 5 um, rep to det_en; the unit of R2, so the
-* release rests on RR/R2 and not on rhigh's sheet value
+* RR, 22 units of 0.5 x 5 um to det_en
+* RR and R2 share one unit, so the release rests on their ratio and not on the
+* sheet resistance of rhigh.
 xrr1 rep rr1 vss rhigh w=0.5u l=5u b=0
 xrr2 rr1 rr2 vss rhigh w=0.5u l=5u b=0
 xrr3 rr2 rr3 vss rhigh w=0.5u l=5u b=0
@@ -42,11 +44,12 @@ xrr20 rr19 rr20 vss rhigh w=0.5u l=5u b=0
 xrr21 rr20 rr21 vss rhigh w=0.5u l=5u b=0
 xrr22 rr21 det_en vss rhigh w=0.5u l=5u b=0
 
-* MH: shorts RR's last unit once det_out rises (I1 up 5 %, d1 lifted), so the
-* trip is one decisive edge; off before it
+* MH hysteresis, across RR's last unit
+* MH is off until det_out rises. Shorting the unit then raises I1 by 5 % and
+* lifts d1, which makes the trip one decisive edge.
 xmh rr21 det_out det_en vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* R2: 28 units like RR's, d1 down to MD
+* R2, 28 units from d1 to MD
 xr2_1 d1 r2_1 vss rhigh w=0.5u l=5u b=0
 xr2_2 r2_1 r2_2 vss rhigh w=0.5u l=5u b=0
 xr2_3 r2_2 r2_3 vss rhigh w=0.5u l=5u b=0
@@ -76,9 +79,10 @@ xr2_26 r2_25 r2_26 vss rhigh w=0.5u l=5u b=0
 xr2_27 r2_26 r2_27 vss rhigh w=0.5u l=5u b=0
 xr2_28 r2_27 md vss rhigh w=0.5u l=5u b=0
 
-* MD: NMOS diode, 64 fingers like MN's (N = 32, 128 with MP's 4:1 current):
-* INV1 trips where I1 R2 = Vgs(MN) - Vgs(MD). 0.13 um for the least leakage;
-* at 1 um the 25 ms ramp released at 0.40 V
+* MD diode, 64 fingers of MN's size
+* INV1 trips where I1 R2 = Vgs(MN) - Vgs(MD), with an area ratio N of 32 (128
+* with MP's 4:1 current). MD is 0.13 um long for the least leakage, because at
+* 1 um the 25 ms ramp released at 0.40 V.
 xmd1 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmd2 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmd3 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -144,10 +148,10 @@ xmd62 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmd63 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmd64 md md vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* INV1: MN two fingers for area against MD's offset, MP eight MR fingers
-* (four times I1); the 0.15/10 um keeper holds o1 up below MP's threshold
+* INV1, MN two fingers against MD's offset
 xmna o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmnb o1 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* MP, eight MR fingers at four times I1
 xmp1 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmp2 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmp3 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
@@ -156,27 +160,32 @@ xmp5 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmp6 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmp7 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
 xmp8 o1 rep vdd vdd sg13_lv_pmos w=4u l=0.7u ng=1
+* MK keeper, 0.15/10 um, holds o1 up below MP's threshold
 xmk o1 det_out vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
-* CD: 10 fF, vdd to o1: drags o1 up with fast ramps at low VDD
+* CD drags o1 up on fast ramps at low VDD, 10 fF
 xcd vdd o1 cap_cmim w=2.6u l=2.6u
 
-* INV2 with the hold pair, a NOR of o1 and det_en: with det_en high
-* HOLDN pulls det_out low and HOLDP opens the pull-up, so no DC path. MN can
-* out-leak the keeper below 0.4 V at fast, hot corners once MP is off, and
-* det_out must not follow o1 then (false release after a brown-out).
-* INV2's PMOS long (2 pA/um off) so it cannot out-leak the NMOS at 0.1 V
-* HOLDP twice INV2's PMOS width, short, so the pull-up is still INV2's
+* INV2 and the hold pair, a NOR of o1 and det_en
+* With det_en high, HOLDN pulls det_out low and HOLDP opens the pull-up,
+* leaving no DC path. det_out must not follow o1 below 0.4 V, where MN can
+* out-leak the keeper at fast, hot corners once MP is off, to avoid a false
+* release after a brown-out.
+* HOLDP is short and twice as wide as INV2's PMOS, so the pull-up is still
+* INV2's. INV2's PMOS is 1 um long (2 pA/um off) to avoid out-leaking the NMOS
+* at 0.1 V.
 xholdp i2s det_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi2p det_out o1 i2s vdd sg13_lv_pmos w=0.3u l=1u ng=1
-* INV2's NMOS as in the first cut; HOLDN short for the least off current
+* INV2 NMOS, first-cut size
+* HOLDN short for the least off current
 xi2n det_out o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xholdn det_out det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* CO: 13.5 fF, holds det_out low on the n-wells' coupling below 0.35 V
+* CO, 13.5 fF, holds det_out low against n-well coupling below 0.35 V
 xco det_out vss cap_cmim w=3u l=3u
 
-* CF: 13.5 fF, det_out to d1: kicks d1 up as det_out rises, so o1's fall
-* cannot pull it back below the trip; decays in ns, no DC effect
+* CF kicks d1 up, 13.5 fF
+* As det_out rises, CF lifts d1 so that the fall of o1 cannot pull it back
+* below the trip. The kick decays in nanoseconds and has no DC effect.
 xcf det_out d1 cap_cmim w=3u l=3u
 .ends por_detector
