@@ -1,28 +1,33 @@
-* brownout: 1 us and 1 ms falls to 0.10 V, each with its recovery
-* VDD from 0 V to vdd in 10 us, 2 ms held, a fall to 0.10 V in 1 us, 10 us
-* held, a 10 us recovery ramp to vdd, 20 us held; again with a 1 ms fall. One
-* raw file each. Figures: assert_1us, rearm_1us, assert_1ms, rearm_1ms and
-* diagnostics (pormeas.post brownout). Schedule mirrored in
-* pormeas/schedules.py.
+* brownout testbench
 .include ../spice/perrail_reset.sp
 .include harness.inc
+
+* Fall to 0.10 V in 1 us after 2 ms at vdd
+* Mirror any schedule change in pormeas/schedules.py.
 .param tu=10u th=2m tf=1u tb=10u trc=10u te=20u vbot=0.10
 .param t1={1u+tu} t2={t1+th} t3={t2+tf} t4={t3+tb} t5={t4+trc} t6={t5+te}
 vs src 0 pwl(0 0 1u 0 {t1} {vdd} {t2} {vdd} {t3} {vbot} {t4} {vbot} {t5} {vdd} {t6} {vdd})
-* Time grids: breakpoints that hold the time step to about 25 ns on the first
-* ramp, tf/500 on the fall and 10 ns from the bottom to the end, so that
-* crossings are read to a few mV. They drive only their own resistors.
+
+* Hold the step with breakpoint grids
+* The grids hold the step to about 25 ns on the first ramp, tf/500 on the fall
+* and 10 ns from the bottom to the end, to read crossings to a few mV. They
+* drive only their own resistors.
 vgrid0 g0 0 pulse(0 1 1u 1n 1n 20n 100n 100)
 rgrid0 g0 0 1meg
 vgrid1 g1 0 pulse(0 1 {t2} 1n 1n {tf/1000} {tf/250} 250)
 rgrid1 g1 0 1meg
 vgrid2 g2 0 pulse(0 1 {t3} 1n 1n 8n 40n {floor((t6-t3)/40n)})
 rgrid2 g2 0 1meg
+
 .control
 set num_threads=1
+
+* Run the 1 us fall
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
 tran 1u 2.052m 0 10u uic
 write brownout_1us.raw v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
+
+* Run the 1 ms fall
 alterparam tf=1m
 reset
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)

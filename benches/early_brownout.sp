@@ -1,23 +1,24 @@
-* early_brownout: a 1 us fall 20 us after power-up
-* VDD from 0 V to vdd in 10 us, 20 us held (release comes during the ramp, so
-* the fall starts more than 20 us after it), a fall to 0.10 V in 1 us, 10 us
-* held, a 10 us recovery ramp to vdd, 20 us held. Figures: assert, rearm and
-* diagnostics (pormeas.post early_brownout). Schedule mirrored in
-* pormeas/schedules.py.
+* early_brownout testbench
 .include ../spice/perrail_reset.sp
 .include harness.inc
+
+* Fall to 0.10 V in 1 us, 20 us after the ramp
+* Mirror any schedule change in pormeas/schedules.py.
 .param tu=10u th=20u tf=1u tb=10u trc=10u te=20u vbot=0.10
 .param t1={1u+tu} t2={t1+th} t3={t2+tf} t4={t3+tb} t5={t4+trc} t6={t5+te}
 vs src 0 pwl(0 0 1u 0 {t1} {vdd} {t2} {vdd} {t3} {vbot} {t4} {vbot} {t5} {vdd} {t6} {vdd})
-* Time grids: breakpoints that hold the time step to about 25 ns on the first
-* ramp, tf/500 on the fall and 10 ns from the bottom to the end, so that
-* crossings are read to a few mV. They drive only their own resistors.
+
+* Hold the step with breakpoint grids
+* The grids hold the step to about 25 ns on the first ramp, tf/500 on the fall
+* and 10 ns from the bottom to the end, to read crossings to a few mV. They
+* drive only their own resistors.
 vgrid0 g0 0 pulse(0 1 1u 1n 1n 20n 100n 100)
 rgrid0 g0 0 1meg
 vgrid1 g1 0 pulse(0 1 {t2} 1n 1n {tf/1000} {tf/250} 250)
 rgrid1 g1 0 1meg
 vgrid2 g2 0 pulse(0 1 {t3} 1n 1n 8n 40n {floor((t6-t3)/40n)})
 rgrid2 g2 0 1meg
+
 .control
 set num_threads=1
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)

@@ -1,6 +1,9 @@
-* recovery_slow: slow recoveries after a brown-out
+* recovery_slow testbench
 .include ../spice/perrail_reset.sp
 .include harness.inc
+
+* Fall to 0.10 V in 1 us, recover in 1 ms
+* Mirror any schedule change in pormeas/schedules.py.
 .param tu=10u th=2m tf=1u tb=10u trc=1m te=20u vbot=0.10
 .param t1={1u+tu} t2={t1+th} t3={t2+tf} t4={t3+tb} t5={t4+trc} t6={t5+te}
 vs src 0 pwl(0 0 1u 0 {t1} {vdd} {t2} {vdd} {t3} {vbot} {t4} {vbot} {t5} {vdd} {t6} {vdd})
@@ -16,12 +19,12 @@ rgrid2 g2 0 1meg
 .control
 set num_threads=1
 
-* 1 ms recovery
+* Run the 1 ms recovery
 save v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
 tran 1u 3.042m 0 200n uic
 write recovery_slow_1ms.raw v(vdd) v(por_out_b) v(xdut.bo) v(xdut.cap_vdd)
 
-* 25 ms recovery
+* Run the 25 ms recovery
 alterparam trc=25m
 alterparam te=1m
 reset
