@@ -1,8 +1,8 @@
-# magic_common: Magic idioms shared by the block scripts (sourced; units um).
-# Not a generator: every device comes from the kit's own generator
-# procedures (sg13g2::<device>_draw); these only place, paint and label.
-# draw a kit device from its generator into a cell of its own (left loaded);
-# PORT(g,name) keeps each port label's point in that cell
+# Magic helpers for the block scripts
+
+# Draw a kit device into its own cell
+# The cell is left loaded, and PORT(g,name) keeps the point of each port label
+# in it. Units are um throughout.
 proc dev {type args} {
   global PORT
   set p [sg13g2::${type}_check [dict merge [sg13g2::${type}_defaults] $args]]
@@ -20,23 +20,27 @@ proc dev {type args} {
   }
   return $g
 }
-# place cell g with its origin at (x, y); orient 0, 90, 180, 270, h, v ...
+
+# Place cell g with its origin at (x, y)
 proc place {g inst x y {orient 0}} {
   select clear
   box values 0 0 0 0
   getcell $g $orient child 0 0 parent ${x}um ${y}um
   identify $inst
 }
-# a port of device cell g placed unrotated at (x, y), as {x y}
+
+# Locate a port of an unrotated device
 proc term {g name x y} {
   global PORT
   lassign $PORT($g,$name) px py
   return [list [expr {$px + $x}] [expr {$py + $y}]]
 }
+
+# Paint a rectangle
 proc r {layer x1 y1 x2 y2} {box values ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer}
-# a via stack centred on (x, y) from metal lo up to metal hi (1..6),
-# each cut area 0.4 um (0.9 um for TopVia1), metal pads 0.1 um larger
-# (TopMetal1 1.7 um: TM1.a)
+# Stack vias from metal lo to metal hi
+# Each cut is 0.4 um square (0.9 um for TopVia1) with pads 0.1 um larger,
+# except the TopMetal1 pad of 1.7 um (TM1.a).
 proc via {x y lo hi} {
   for {set k $lo} {$k < $hi} {incr k} {
     set h [expr {$k == 5 ? 0.45 : 0.2}]
@@ -47,18 +51,22 @@ proc via {x y lo hi} {
     r via$k [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
   }
 }
-# a port label on metal, in this cell
+
+# Label a port on metal
 proc pin {name layer x1 y1 x2 y2} {
   box values ${x1}um ${y1}um ${x2}um ${y2}um
   label $name c $layer
   port make
 }
-# start a new, empty cell (load alone would read an old build/mag/CELL.mag)
+
+# Start an empty cell
+# Delete the old build/mag/CELL.mag first, since load alone would read it.
 proc start {cell} {
   file delete -force build/mag/$cell.mag
   load $cell
 }
-# save this cell and its subcells to build/mag, its GDS to build/gds
+
+# Check the cell, save it and write its GDS
 proc finish {cell} {
   select top cell
   drc check

@@ -1,7 +1,7 @@
-# por_detector layout: ratio-set threshold detector
+# por_detector layout
 source layout/magic_common.tcl
 
-# devices, from the kit's generators
+# Draw the devices
 set gn  [dev sg13_lv_nmos w 4 l 0.13 nf 68 botc 0 viagate 0]
 set gp  [dev sg13_lv_pmos w 4 l 0.7 nf 20 topc 0 viagate 0]
 set gr  [dev rhigh w 0.5 l 5 bar 0 guard 0]
@@ -16,23 +16,19 @@ set gc3 [dev cap_cmim w 3 l 3]
 
 start por_detector
 set W 41.5; set H 31
+
+# Paint with expressions and small cuts
 proc rx {layer args} {r $layer {*}[lmap v $args {uplevel 1 [list expr $v]}]}
-# a small Via1 or Via2 cut with 0.05 um metal beyond it
 proc cut {k x1 y1 x2 y2} {
   r metal$k [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
   r metal[expr {$k+1}] [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
   r via$k $x1 $y1 $x2 $y2
 }
 
-# arrangement (design review R26)
-#   resistor row: RR and R2 units interleaved, common centroid, dummy each end
-#   NMOS row: 64 MD fingers, MN's two in the middle, dummy each end
-#   PMOS row: finger pairs MR MP MR MP M1 MP MR MP MR, dummy each end
-#   NMOS row at the bottom, PMOS row at the top, resistors between them
-#   (MN 19 um from the block's n-wells)
-
-# NMOS row: strip i at sn(i), finger i between strips i and i+1; strips
-# 0, odd and 68 vss, 34 o1, the other even ones md
+# Place the NMOS row, MN centred among MD's fingers, dummy each end
+# The NMOS row is at the bottom, 19 um from the block's n-wells (R26). Strip i
+# is at sn(i) and finger i lies between strips i and i+1. Strips 0, 68 and
+# the odd ones are vss, strip 34 is o1 and the other even ones are md.
 set xn 19.2; set yn 3.3
 place $gn xmn $xn $yn
 proc sn {i} {global xn; expr {$xn - 17.34 + 0.51 * $i}}
@@ -46,7 +42,8 @@ for {set i 0} {$i <= 68} {incr i} {
     rx metal2 {$x-0.1} {$yn+1.8} {$x+0.1} {$yn+2.85}
   }
 }
-# md: gates and drains on a Metal2 bus over the row, MN's gates left out
+
+# Bus the MD gates and drains
 rx metal2 {[sn 2]-0.1} {$yn+2.45} 37.0 {$yn+2.85}
 rx metal1 {[gn 1]-0.13} {$yn+2.045} {[gn 32]+0.13} {$yn+2.265}
 rx metal1 {[gn 35]-0.13} {$yn+2.045} {[gn 66]+0.13} {$yn+2.265}
@@ -54,20 +51,24 @@ foreach i {8 24 43 59} {
   rx metal1 {[gn $i]-0.13} {$yn+2.045} {[gn $i]+0.13} {$yn+2.95}
   cut 1 [expr {[gn $i]-0.1}] [expr {$yn+2.55}] [expr {[gn $i]+0.1}] [expr {$yn+2.75}]
 }
-# dummy gates to their outer vss strip
+
+# Tie the dummy gates to vss
 rx metal1 {[sn 0]-0.15} {$yn+1.8} {[sn 0]+0.15} {$yn+2.205}
 rx metal1 {[sn 0]-0.15} {$yn+2.045} {[gn 0]+0.13} {$yn+2.205}
 rx metal1 {[sn 68]-0.15} {$yn+1.8} {[sn 68]+0.15} {$yn+2.205}
 rx metal1 {[gn 67]-0.13} {$yn+2.045} {[sn 68]+0.15} {$yn+2.205}
-# MN: gates up to the d1 tap line, drain o1 up on Metal3
+
+# Wire the MN gates and drain
 rx metal1 {[gn 33]-0.15} {$yn+2.045} {[gn 34]+0.13} {$yn+2.265}
 rx metal1 {[gn 33]-0.15} {$yn+2.045} {[gn 33]+0.15} 6.85
 r via2 [expr {$xn-0.1}] 3.0 [expr {$xn+0.1}] 3.2
 rx metal3 {$xn-0.1} 2.95 {$xn+0.1} 3.3
 rx metal3 {$xn-0.2} 3.3 {$xn+0.2} 24.3
 
-# resistor row: unit k at ux(k), k = 1 .. 50 in the order below (R for RR,
-# 2 for R2, each string in chain order from left), dummies at 0 and 51
+# Place the resistor row, RR and R2 interleaved, dummy each end
+# The row lies between the MOS rows as one common centroid. Unit k is at
+# ux(k). Units 1 to 50 follow the order string (R for RR, 2 for R2, each in
+# chain order from the left), and the dummies are 0 and 51.
 set yc 11.8
 proc ux {k} {expr {1.8 + 0.7 * $k}}
 set order [split 2R2R2R2R22R2R2R22R2R2R2R22R2R2R2R22R2R2R22R2R2R2R2 ""]
@@ -82,12 +83,14 @@ for {set k 0} {$k < 52} {incr k} {
     set n xrdum$k
   }
   place $gr $n [ux $k] $yc
-  # head Metal2 stubs grown past 0.144 um2 (M2.d)
+  # Grow the head stubs past 0.144 um2 (M2.d)
   rx metal2 {[ux $k]-0.18} {$yc+2.555} {[ux $k]+0.18} {$yc+3.0}
   rx metal2 {[ux $k]-0.18} {$yc-3.0} {[ux $k]+0.18} {$yc-2.555}
 }
-# U link between the heads of units ka, kb: jogs of half width hw from the
-# head edge yh to the track edge yt, track 0.28 um wide on the head side
+
+# Link two unit heads with a U
+# The jogs of half width hw run from the head edge yh to the track edge yt,
+# and the 0.28 um track lies on the head side of yt.
 proc ulink {layer ka kb hw yh yt} {
   set s [expr {$yt > $yh ? -0.28 : 0.28}]
   foreach k [list $ka $kb] {
@@ -95,14 +98,15 @@ proc ulink {layer ka kb hw yh yt} {
   }
   r $layer [expr {[ux $ka]-$hw}] [expr {min($yt,$yt+$s)}] [expr {[ux $kb]+$hw}] [expr {max($yt,$yt+$s)}]
 }
-# RR on outer Metal2 tracks: rep at its first unit's top, then bottom, top ...
+
+# Chain RR on the outer Metal2 tracks
 foreach {a b} $rr {ulink metal2 $a $b 0.18 [expr {$yc-2.555}] [expr {$yc-4.28}]}
 foreach {a b} [lrange $rr 1 end-1] {ulink metal2 $a $b 0.18 [expr {$yc+2.555}] [expr {$yc+4.28}]}
-# R2 on inner Metal1 tracks: d1 at its first unit's bottom, md at its last's
+# Chain R2 on the inner Metal1 tracks
 foreach {a b} $r2 {ulink metal1 $a $b 0.14 [expr {$yc+2.7}] [expr {$yc+3.68}]}
 foreach {a b} [lrange $r2 1 end-1] {ulink metal1 $a $b 0.14 [expr {$yc-2.7}] [expr {$yc-3.68}]}
 
-# vss: left strap with a ptap bar, right strap, dummy heads tied to them
+# Strap vss on both sides, with the dummies
 r metal1 0 0 1 [expr {$yc+3.5}]
 box values 0.35um 1.2um 0.65um [expr {$yc+3}]um
 sg13g2::subconn_draw
@@ -116,19 +120,21 @@ rx metal1 {[ux 51]-0.15} 0.9 {[ux 51]+0.15} {$yc-2.7}
 rx metal1 {[ux 51]-0.15} {$yc+2.7} {[ux 51]+0.15} {$yc+4.7}
 rx metal1 {[ux 51]-0.15} {$yc+4.4} 41.1 {$yc+4.7}
 
-# d1 to INV1: R2's first unit down to a Metal1 line to MN's gates, and
-# from it up on Metal4 to CF
+# Run d1 to INV1 and CF
 set x [ux [lindex $r2 0]]
 rx metal1 {$x-0.15} 6.55 {$x+0.15} {$yc-2.7}
 rx metal1 2.35 6.55 {[gn 33]+0.15} 6.85
 via 16.5 6.7 1 4
-# md: R2's last unit down to the md bus
+
+# Run R2's last unit to the md bus
 set x [ux [lindex $r2 end]]
 rx metal1 {$x-0.15} 5.7 {$x+0.15} {$yc-2.7}
 cut 1 [expr {$x-0.1}] 5.85 [expr {$x+0.1}] 6.05
 
-# PMOS row: strip i at sp(i); vdd at 0, odd and 20, rep at 2 6 14 18, o1 at
-# 4 8 12 16, d1 at 10
+# Place the PMOS row, MR, M1 and MP interleaved, dummy each end
+# The PMOS row is at the top, its finger pairs in the order MR MP MR MP M1 MP
+# MR MP MR. Strip i is at sp(i), with vdd at 0, 20 and the odd strips, rep at
+# 2, 6, 14 and 18, o1 at 4, 8, 12 and 16, and d1 at 10.
 set xp 12.6; set yp 27.0
 place $gp xmp $xp $yp
 proc sp {i} {global xp; expr {$xp - 10.8 + 1.08 * $i}}
@@ -148,31 +154,35 @@ for {set i 0} {$i <= 20} {incr i} {
     r via1 [expr {$x-0.1}] [expr {$yp-2.45}] [expr {$x+0.1}] [expr {$yp-2.25}]
   }
 }
-# rep: gates and the MR drains, from RR's first unit on Metal2
+
+# Run rep to the gates and MR drains
 rx metal1 3.0 {$yp-2.5} {[gp 18]+0.29} {$yp-2.045}
 set x [ux [lindex $rr 0]]
 rx metal2 {$x-0.18} {$yc+2.555} {$x+0.18} {$yp-2.2}
 cut 1 [expr {$x-0.1}] [expr {$yp-2.45}] [expr {$x+0.1}] [expr {$yp-2.25}]
-# dummy gates to their outer vdd strip
+
+# Tie the dummy gates to vdd
 rx metal1 {[sp 0]-0.15} {$yp-2.205} {[gp 0]+0.29} {$yp-2.045}
 rx metal1 {[sp 0]-0.15} {$yp-2.205} {[sp 0]+0.15} {$yp-1.8}
 rx metal1 {[gp 19]-0.29} {$yp-2.205} {[sp 20]+0.15} {$yp-2.045}
 rx metal1 {[sp 20]-0.15} {$yp-2.205} {[sp 20]+0.15} {$yp-1.8}
-# o1 bus on Metal3 under the row
+
+# Bus o1 on Metal3
 rx metal3 {[sp 4]-0.2} {$yp-3.1} 30.0 {$yp-2.7}
-# d1: M1's drains to R2's first unit, on Metal4
+
+# Run the M1 drains to d1 on Metal4
 set x [ux [lindex $r2 0]]
 via $x [expr {$yc-2.74}] 2 4
 rx metal4 {$x-0.3} {$yc-2.74} {$x+0.3} {$yp-3.9}
 rx metal4 {$x-0.3} {$yp-4.2} [sp 10] {$yp-3.6}
 via [sp 10] [expr {$yp-3.9}] 2 4
-# n-well up to the ties under the vdd rail
+
+# Draw the n-well and its ties
 rx nwell {$xp-11.26} {$yp+2.0} {$xp+11.26} 30.9
 rx nsc {$xp-10.5} 30.42 40.3 30.58
 rx nsd {$xp-10.57} 30.35 40.37 30.65
 
-# MH right of the row, gate to the left: drain on the rr21 link, source
-# on det_en, gate up to det_out's Metal3 riser
+# Place MH right of the resistor row
 place $gmh xmh 39.3 $yc 270
 set x [ux [lindex $rr end-1]]
 rx metal2 {$x-0.18} {$yc-4.28} 39.865 {$yc-4.0}
@@ -185,7 +195,7 @@ rx metal1 38.3 {$yc-0.13} 38.755 {$yc+0.13}
 rx metal1 38.3 {$yc-0.13} 38.6 {$yc+1.9}
 via 38.45 [expr {$yc+1.6}] 1 3
 
-# det_en and det_out risers on Metal3, from the pads at the bottom edge
+# Raise det_en and det_out on Metal3
 via 40.6 [expr {$yc+4.14}] 2 3
 r metal2 39.8 1.5 40.8 2.5
 via 40.3 2.0 2 3
@@ -194,23 +204,27 @@ r metal2 38.175 1.5 39.175 2.5
 via 38.675 2.0 2 3
 r metal3 38.475 1.7 38.875 25.0
 
-# INV2 and the hold pair right of the PMOS row, in its n-well
+# Place INV2 and the hold pair in the PMOS well
 place $ghp xholdp 25.8 28.9
 place $gip xi2p 27.7 28.9
 place $gmk xmk 34.6 29.0
 place $gin xi2n 30.2 26.4
 place $ghn xholdn 31.8 26.4
 r nwell 23.8 28.2 40.7 30.9
-# vdd: HOLDP and the keeper up to the rail
+
+# Tie HOLDP and the keeper to vdd
 r metal1 25.395 28.9 25.695 30.2
 r metal1 39.67 29.0 39.97 30.2
-# i2s
+
+# Join i2s
 r metal1 25.9 28.9 27.16 29.1
-# vss: INV2's and HOLDN's sources down to a line to the right strap
+
+# Tie the INV2 and HOLDN sources to vss
 r metal1 29.9 22.35 41.5 22.95
 r metal1 30.305 22.35 30.605 26.3
 r metal1 31.905 22.35 32.205 26.3
-# det_out: drains on a Metal2 line, the keeper's gate, the Metal3 riser
+
+# Join det_out to the keeper gate and riser
 r metal2 29.745 24.7 29.945 26.3
 r metal2 31.445 24.7 31.645 26.3
 r metal2 28.29 24.7 28.49 29.0
@@ -220,7 +234,8 @@ r metal1 33.0 24.6 33.26 28.9
 cut 1 33.03 24.7 33.23 24.9
 r metal3 33.0 24.6 38.875 25.0
 r via2 33.03 24.7 33.23 24.9
-# o1: from its Metal3 bus to INV2's gates and the keeper's drain
+
+# Run o1 to INV2 and the keeper
 via 29.13 24.1 1 3
 r metal1 29.0 24.1 29.26 28.15
 r metal1 27.55 27.9 30.33 28.15
@@ -230,15 +245,17 @@ r metal1 29.0 27.9 29.58 28.15
 r metal2 29.28 27.95 29.48 29.1
 r metal1 29.23 29.0 29.53 29.5
 cut 1 29.28 27.93 29.48 28.13
-# det_en: to both hold gates on Metal3
+
+# Run det_en to both hold gates
 r metal3 25.5 27.3 40.8 27.7
 via 25.8 27.5 1 3
 r metal1 25.65 27.5 25.95 28.5
 via 31.8 27.5 1 3
 r metal1 31.65 26.7 31.95 27.5
 
-# caps: CD (top plate to vdd, bottom to the o1 bus), CO and CF (top plates
-# on one TopMetal1 plate to det_out; CO's bottom to vss, CF's to the tap)
+# Place CD, CO and CF
+# CD has its top plate on vdd and its bottom on the o1 bus. CO and CF share
+# one TopMetal1 plate on det_out, with CO's bottom on vss and CF's on d1.
 place $gcd xcd 26.6 20.0
 place $gc3 xco 31.0 20.0
 place $gc3 xcf 37.1 20.0
@@ -256,13 +273,13 @@ r metal4 16.2 6.7 16.8 17.65
 r metal5 36.8 17.05 37.4 17.9
 via 37.1 17.35 4 5
 
-# rails, with the substrate tie under vss
+# Draw the rails and the substrate tie
 r metal1 0 0 $W 1
 r metal1 0 [expr {$H-1}] $W $H
 box values 0.5um 0.42um [expr {$W-0.5}]um 0.58um
 sg13g2::subconn_draw
 
-# ports (in the subcircuit's order) and the inner nets' labels
+# Add the ports and inner labels
 pin vdd metal1 0 [expr {$H-1}] $W $H
 pin vss metal1 0 0 $W 1
 pin det_en metal2 39.8 1.5 40.8 2.5

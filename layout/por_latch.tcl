@@ -1,9 +1,9 @@
-# por_latch layout: pulse latch (spice/por_latch.sp).
-# One NMOS row over vss, one PMOS row under vdd, Metal2 tracks between them;
-# M9 in its own cap_vdd n-well at the right; the four cmim over the rows.
+# por_latch layout
 source layout/magic_common.tcl
 
-# devices, one generator cell each (gates: NMOS contact on top, PMOS below)
+# Draw the devices
+# NMOS gates are contacted on top and PMOS gates below, facing the Metal2
+# tracks between the rows.
 set N {sg13_lv_nmos nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
 set P {sg13_lv_pmos nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0}
 foreach {i t w l} {
@@ -18,10 +18,12 @@ foreach {i t w l} {
 set G(m9) [dev sg13_lv_pmos nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 w 0.15 l 10]
 foreach {i s} {c2 4 c0 2 c6 3 c7 3} {set G($i) [dev cap_cmim w $s l $s]}
 
-# cell 39.3 x 10.4 um: rows, jogs, tracks (y of centres), wells
+# Set the rows, jogs and tracks
 set W 39.3; set H 10.4
 set yN 2.4; set yP 6.6; set yL 1.3; set yU 7.5
 array set T {1 3.35 2 3.9 3 4.45 4 5.0 5 6.0}
+
+# Draw wires, Via1 cuts and tracks
 proc vl {x y1 y2} {r metal1 [expr {$x-0.13}] [expr {min($y1,$y2)}] [expr {$x+0.13}] [expr {max($y1,$y2)}]}
 proc hl {y x1 x2} {r metal1 [expr {min($x1,$x2)-0.13}] $y [expr {max($x1,$x2)+0.13}] [expr {$y+0.26}]}
 proc v1 {x y} {
@@ -30,9 +32,11 @@ proc v1 {x y} {
   r via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 proc trk {y x1 x2} {r metal2 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]}
-# terminal t of instance i: {x y}
+
+# Locate terminal t of instance i
 proc at {i t} {global G X Y; return [term $G($i) $t $X($i) $Y($i)]}
-# source or drain to its rail; to a feedthrough at xf over a jog
+
+# Run a source or drain to its rail or to a feedthrough
 proc torail {i t} {
   global H
   lassign [at $i $t] x y
@@ -46,7 +50,10 @@ proc toft {i t xf} {
 proc gate {i y2} {lassign [at $i G] x y; vl $x $y $y2}
 
 start por_latch
-# placement: columns c1..c11 (x), feedthroughs f (x) between them
+
+# Place the columns
+# Each column holds one device of each row, with feedthroughs between the
+# columns. M9 is placed on its own at the right.
 array set C {1 1.2 2 4.2 3 6.735 4 8.77 5 10.53 6 12.47 7 14.73 8 18.23 9 20.795 10 22.425 11 24.025}
 array set F {1 2.45 2 5.95 3 7.52 5 11.5 7 16.48 8 19.98 9 21.61 10 23.24 11 24.81}
 foreach {i c} {m2 1 m7 1 m3p 2 m3 2 m3ip 3 m3in 3 m5ip 4 m5in 4 m4ip 5 m4in 5 m8 6
@@ -57,7 +64,7 @@ foreach {i c} {m2 1 m7 1 m3p 2 m3 2 m3ip 3 m3in 3 m5ip 4 m5in 4 m4ip 5 m4in 5 m8
 }
 set X(m9) 32.25; set Y(m9) $yP; place $G(m9) xm9 $X(m9) $Y(m9)
 
-# rails, substrate tie under vss, n-well tie under vdd
+# Draw the rails and their ties
 r metal1 0 0 $W 1
 r metal1 0 [expr {$H-1}] $W $H
 box values 0.4um 0.42um [expr {$W-0.4}]um 0.58um
@@ -66,23 +73,26 @@ r nwell 0.29 5.985 24.75 10.29
 r nsc 0.6 9.82 24.3 9.98
 r nsd 0.53 9.75 24.37 10.05
 
-# sources to the rails (left column D, right column S of each generator cell)
+# Tie the sources to the rails
+# The generator names the left column D and the right column S.
 foreach {i t} {m7 D m3ip D m3in D m5ip S m5in S m4ip D m4in D m8 S m6ip D m6in D
                m7ip D m7in D m8ip D m8in D m9ip D m9in D m10ip D m10in D m3p S} {torail $i $t}
-# feedthroughs: pl4 (f1), vdd (f2), pl5 (f3), latch_out (f5), chain outputs
+
+# Route the feedthroughs
 foreach {i t f} {m2 S 1 m7 S 1 m3p D 1 m3 D 1 m3 S 2 m3ip S 3 m3in S 3 m5ip D 3 m5in D 3
                  m4ip S 5 m4in S 5 m8 D 5 m6ip S 7 m6in S 7 m7ip S 8 m7in S 8
                  m8ip S 9 m8in S 9 m9ip S 10 m9in S 10 m10ip S 11 m10in S 11} {toft $i $t $F($f)}
 foreach f {1 3 5 7 8 9 10} {vl $F($f) $yL [expr {$yU+0.26}]}
 vl $F(2) $yL [expr {$H-0.5}]
 vl $F(11) $yL 8.85
-# inverter gates N to P; chain inputs from the previous output
+
+# Join the inverter gates
 foreach {n p} {m3in m3ip m5in m5ip m4in m4ip m6in m6ip m7in m7ip m8in m8ip m9in m9ip m10in m10ip} {
   gate $n [lindex [at $p G] 1]
 }
 foreach {f c} {7 8 8 9 9 10 10 11} {hl 4.045 $F($f) $C($c)}
 
-# Metal2 tracks: bo (T1), latch_out (T2), pl4 (T3), pl5 (T4), pl3 (T5)
+# Route bo, latch_out, pl4, pl5 and pl3 on tracks
 gate m7 $T(1); gate m8 $T(1); gate m3 $T(2); gate m3p $T(4); gate m2 $T(5)
 trk $T(1) 1.07 39.2
 foreach x [list $C(1) $C(6)] {v1 $x $T(1)}
@@ -97,7 +107,8 @@ foreach x [list $C(2) $F(3) $C(5) $C(7) $x9d] {v1 $x $T(4)}
 trk $T(5) 1.07 21.76
 foreach x [list $C(1) $F(9)] {v1 $x $T(5)}
 
-# M9: gate to vdd, source and its own n-well (ntap) to cap_vdd
+# Tie the M9 gate to vdd, its source and n-well to cap_vdd
+# M9 needs a well apart from the PMOS row, since its n-well must be on cap_vdd.
 lassign [at m9 G] x y
 r metal1 [expr {$x-0.5}] $y [expr {$x+0.5}] [expr {$H-0.5}]
 lassign [at m9 S] x y
@@ -107,8 +118,8 @@ r nsc 38.12 6.37 38.48 6.53
 r nsd 38.05 6.3 38.55 6.6
 v1 38.75 6.45
 
-# capacitors (cmim over the rows) and their stacks down to Metal1/Metal2;
-# every Via4 0.9 um or more from a MIM (Magic's MIM.i)
+# Place the capacitors over the rows
+# Every Via4 must stay 0.9 um or more from a MIM, as Magic's MIM.i demands.
 place $G(c2) xc2 4.7 7.6
 via 0.9 $T(3) 2 6
 r metal6 0.05 3.6 4.0 5.3
@@ -133,7 +144,7 @@ r metal5 25.35 4.7 26.3 5.3
 via 27.9 9.4 1 6
 r metal6 27.05 5.4 28.75 10.25
 
-# ports (in the schematic's order), pads, internal labels
+# Add the ports, pads and inner labels
 proc pad {name x1 y1 x2 y2} {r metal2 $x1 $y1 $x2 $y2; pin $name metal2 $x1 $y1 $x2 $y2}
 pin vdd metal1 0 [expr {$H-1}] $W $H
 pin vss metal1 0 0 $W 1
