@@ -1,30 +1,16 @@
 # perrail_reset
 
 perrail_reset is a power-on reset and brown-out detector hard block for the
-always-on domain of a power-management chip, in IHP SG13G2 (sg13_lv MOS,
-rhigh resistors, cap_cmim capacitors, 1.2 V rail, 1.08 to 1.32 V, 0 to
-70 C). por_out_b is low (reset) while the rail rises and is released once
-VDD passes a release threshold of 0.65 to 1.02 V, without trim. After
-release the block draws only leakage: a pulse latch turns the threshold
-detector off, and a capacitor-stored brown-out detector watches the rail
-and returns the latch, and por_out_b, to reset when the rail falls well
-below the level stored on C1. The requirement is "perrail_reset
-specification"; the plan is "perrail_reset architecture".
-
-Status: fourth stage. The release is set by ratios of like devices, so
-every crossing of MOS, passive, temperature and supply corners releases
-within 0.7650 to 0.8929 V (make crossings, extracted). The whole block is
-drawn in Magic by the scripts in `layout/`, passes DRC and LVS cell by
-cell, and every row runs on its extracted netlist. A Python model
-(`pormodel`) gives the release threshold, the brown-out level and a
-jitter estimate from simulations of each leaf alone, and agrees with the
-transistors within 5.31 mV at every corner (bench model, extracted,
-sign-off run). The
-datasheet is [doc/datasheet.md](doc/datasheet.md). What is short of the
-plan (mismatch against its 40 mV budget, the brown-out budgets, the 25 ms
-stretch fall) is on `signoff/pending`.
-
-## Block diagram
+always-on domain of a power-management chip. It is built in IHP SG13G2 with
+sg13_lv MOS, rhigh resistors and cap_cmim capacitors, for a 1.2 V rail
+(1.08 to 1.32 V, 0 to 70 C). While the rail rises, por_out_b is held low
+(reset). It is released once VDD passes a release threshold of 0.65 to
+1.02 V, without trim. After release the block draws only leakage, because a
+pulse latch turns the threshold detector off. A brown-out detector that
+stores the rail on the capacitor C1 then watches the rail, and it returns
+the latch and por_out_b to reset when the rail falls well below the stored
+level. The requirement is the "perrail_reset specification" and the plan is
+the "perrail_reset architecture".
 
 ```
  vdd ──┬──────────────────────┬──────────────────────────┬──────────────────┐
@@ -44,40 +30,21 @@ stretch fall) is on `signoff/pending`.
       CV: 200 fF cap_cmim from vdd to vss in the top (the rail's own capacitance)
 ```
 
-Power-up: C0 and CB hold the latch and the output in reset while the rail
-rises. det_en is low, so the detector is live. The replica MR and RR set a
-current (VDD - Vsg(MR))/RR that M1 mirrors into R2 over the NMOS diode MD,
-and INV1 (MN against MP, a further mirror) trips when I1 R2 equals the
-difference of MN's and MD's gate voltages. The release is therefore set by
-ratios of like devices (rhigh units, NMOS fingers, PMOS fingers), not by
-rhigh's sheet value. When d1 crosses INV1's trip, det_out rises (CF and MH
-make it one edge), M2 passes it to pl4, the latch sets, and only then does
-the delay chain close M2 (pl3) and, two gates later, raise det_en, which
-turns MR, M1 and MP off. From then on the detector carries no current, its
-hold pair keeps det_out low, and por_out_b is released. C1 charges through
-M4 toward VDD - |Vtp|. When the rail falls well below cap_vdd, M5 raises bo
-against M6; M7, M8 and M9 return the latch to reset, and MB pulls
-por_out_b low at once. The next rise releases at the normal threshold.
-
-Ports of the hard block: `perrail_reset vdd vss por_out_b`
-(`spice/perrail_reset.sp`). Load por_out_b with standard-cell inputs (the
-benches use four sg13g2_inv_4).
-
 ## Results
 
-Every figure in this table is from one whole sign-off run: CI's run
-(`.ci/run` on a clean clone of commit cc5ad62, empty HOME, 22 minutes on
-8 cores), at the five corners of signoff/perrail_reset.toml (tt, ss and ff
-of "perrail_reset specification", section 2, and the crossings
-fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08). Every bench ran on the
-**extracted** netlist of the whole drawn top (Magic, capacitance only).
-The column "netlist simulated" is read from each run's cells.spice,
-because signoff's own table calls every figure of this configuration "on
-the schematic" (a `tool:` row on the pending list). The table is printed
-by `tools/results_table.py` from that run's spec/values.csv and
-spec/table.md. "worst" is the value nearest a limit and where it was
-found. Rows marked stretch gate nothing. release_mismatch is the 100
-fixed-seed samples at tt.
+CI's run of `.ci/run` on a clean clone of commit cc5ad62, with an empty
+HOME, took 22 minutes on 8 cores and gave every figure in this table, at
+the five corners of "perrail_reset specification", section 2 (tt, ss, ff
+and the crossings fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08).
+
+Every bench ran on the **extracted** netlist of the whole drawn top (Magic,
+capacitance only). signoff's own table calls every figure of this
+configuration "on the schematic", which is a `tool:` row on the pending
+list. The column "netlist simulated" is therefore read from each run's
+cells.spice. `tools/results_table.py` prints the table from that run's
+spec/values.csv and spec/table.md. The column "worst" gives the value
+nearest a limit and where it was found. Rows marked stretch gate nothing.
+release_mismatch is the 100 fixed-seed samples at tt.
 
 | row | limit | value at tt | worst (where) | netlist simulated | status (signoff) |
 |---|---|---|---|---|---|
@@ -103,52 +70,95 @@ fixed-seed samples at tt.
 | early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8377 | 0.7744 (ff_rwcs_cold_1v08) | extracted | met on the schematic (stretch) |
 | brownout_1us_108 (stretch) | at least 0.1 V | 0.2454 | 0.1 (ss vdd=1.08) | extracted | met on the schematic (stretch) |
 
-Verdicts of that run: signoff/perrail_reset.toml (kind models, every row)
-ends **SIGNOFF PASS**, with all 16 binding rows met (the specification's
-13 and the project's stress_recovery, recovery_slow_1ms and
-recovery_slow_25ms) and the planted faults bo_tied_low and
-divider_tap_misplaced caught. signoff/perrail_reset_layout.toml (kind
-analog, the drawn block) ends **SIGNOFF PASS**, with DRC and LVS of all
-five cells, release_1ms_drawn 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V
-(ff) on the extracted top, and the planted fault cap_vdd_well_on_vdd
-caught by LVS. The stretch row brownout_25ms is not met at ff and the two
-crossing corners. What is short of the plan, with its figure, is on
-`signoff/pending`.
+The verdicts of the same run are:
+
+| configuration | kind | what it holds | verdict |
+|---|---|---|---|
+| signoff/perrail_reset.toml | models | every row. All 16 binding rows are met (the specification's 13 and the project's stress_recovery, recovery_slow_1ms and recovery_slow_25ms). The planted faults bo_tied_low and divider_tap_misplaced are caught. | **SIGNOFF PASS** |
+| signoff/perrail_reset_layout.toml | analog | the drawn block. DRC and LVS of all five cells pass. release_1ms_drawn is 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V (ff) on the extracted top. LVS catches the planted fault cap_vdd_well_on_vdd. | **SIGNOFF PASS** |
+
+The stretch row brownout_25ms is not met at ff and the two crossing
+corners. Every item that falls short of the plan is on `signoff/pending`
+with its figure. These are mismatch against its 40 mV budget, the
+brown-out budgets and the 25 ms stretch fall. The
+[datasheet](doc/datasheet.md) gives every figure with its run.
+
+## How it works
+
+The block is in its fourth stage. While the rail rises, C0 and CB hold the
+latch and the output in reset. det_en is low, so the detector is live. The
+replica MR and RR set a current (VDD - Vsg(MR))/RR, which M1 mirrors into R2
+over the NMOS diode MD. INV1 (MN against MP, a further mirror) trips when
+I1 R2 equals the difference of MN's and MD's gate voltages. The release is
+therefore set by ratios of like devices (rhigh units, NMOS fingers, PMOS
+fingers) and not by rhigh's sheet value. Every crossing of MOS, passive,
+temperature and supply corners releases within 0.7650 to 0.8929 V (make
+crossings, extracted).
+
+When d1 crosses INV1's trip, det_out rises, and CF and MH make it one edge.
+M2 passes it to pl4 and the latch sets. Only then does the delay chain close
+M2 (pl3), and two gates later it raises det_en, which turns MR, M1 and MP
+off. From then on the detector carries no current, its hold pair keeps
+det_out low, and por_out_b is released.
+
+C1 charges through M4 toward VDD - |Vtp|. When the rail falls well below
+cap_vdd, M5 raises bo against M6. M7, M8 and M9 then return the latch to
+reset, and MB pulls por_out_b low at once. The next rise releases at the
+normal threshold.
+
+The hard block's subcircuit is `perrail_reset` in `spice/perrail_reset.sp`.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | the monitored rail, also the block's supply |
+| vss | ground | ground and substrate |
+| por_out_b | output | reset, active low |
+
+Load por_out_b with standard-cell inputs. The benches use four
+sg13g2_inv_4. The leaf blocks and their ports are listed in the datasheet
+("How it works").
+
+The whole block is drawn in Magic by the scripts in `layout/`. It passes DRC
+and LVS cell by cell, and every row runs on its extracted netlist.
 
 ## The model
 
-`pormodel` (numpy, scipy) computes, at one corner, from simulations of the
-leaves alone on the netlist that signoff gives (the extracted leaves in the
-sign-off), the release threshold as the root of d1(VDD) = Vtrip1(VDD) plus
-the detector's lag times the ramp rate. d1 comes from the divider ratio
-(R2 over MD against M1's on-resistance (VDD - d1)/I1, with I1 set by the
-replica MR and RR) and Vtrip1 is INV1's trip (MN's gate voltage at MP's
-current). The model also gives the brown-out level against fall time from
-C1's droop and the level at which M5 lifts bo past the buffer's reset
-level, and a jitter estimate from .noise at d1 (2.2 to 2.5 mV rms). The
-command bench `model` prints model_vrel, the whole block's transistor vrel
-on the same netlist, and error_mv, 1.72 to 5.31 mV over the five corners
-(sign-off run, extracted; model_agreement allows 30 mV). `make
-model-sweeps` runs the model from 10 us to 25 ms at every corner with the
-transistor points and every crossing's ramps beside it
-(doc/model_sweeps.csv, doc/model_points.csv, doc/model_corners.csv,
-doc/model_early.csv, plots in the datasheet). The model's brown-out level
-reads high on fast falls, since it takes bo at its DC level (design
-notes).
+`pormodel` (numpy, scipy) computes the block's figures at one corner from
+simulations of the leaves alone. It uses the netlist that signoff gives,
+which in the sign-off is the extracted leaves. The release threshold is the
+root of d1(VDD) = Vtrip1(VDD), plus the detector's lag times the ramp rate.
+d1 comes from the divider ratio, which is R2 over MD against M1's
+on-resistance (VDD - d1)/I1, with I1 set by the replica MR and RR. Vtrip1 is
+INV1's trip (MN's gate voltage at MP's current). The model also gives the
+brown-out level against fall time, from C1's droop and the level at which M5
+lifts bo past the buffer's reset level. A jitter estimate comes from .noise
+at d1 (2.2 to 2.5 mV rms).
+
+The command bench `model` prints model_vrel, the whole block's transistor
+vrel on the same netlist, and error_mv. error_mv is 1.72 to 5.31 mV over the
+five corners (sign-off run, extracted), against the 30 mV that
+model_agreement allows. `make model-sweeps` runs the model from 10 us to
+25 ms at every corner, with the transistor points and every crossing's
+ramps beside it. It writes doc/model_sweeps.csv, doc/model_points.csv,
+doc/model_corners.csv and doc/model_early.csv, and the datasheet shows the
+plots. Note that the model's brown-out level reads high on fast falls,
+because it takes bo at its DC level (design notes).
 
 ## Mismatch at the corners (outside CI)
 
 `make mismatch-corners` runs ramp_1ms with 100 fixed-seed samples at ss, ff
-and the two crossing corners, on the extracted netlist of the drawn top,
-and `tools/mismatch_corners.py` summarises each corner (3 sigma here is
-three population standard deviations; signoff's row uses the sample
-standard deviation, 68.2 mV at tt). "clean releases" counts samples with a
-release figure and no re-assertion. The set margin (pl4 when pl3 closes
-M2, less INV3's trip) and det_out's 10 % to 90 % edge are printed only
-where the simulator resolved the crossings. The tt row is the sign-off
-run's samples, the ff row a run of `signoff sim ... ramp_1ms --corner ff
---samples 100`, and the other three `make mismatch-corners`, all with the
-bench's first-order gear.
+and the two crossing corners, on the extracted netlist of the drawn top.
+`tools/mismatch_corners.py` then summarises each corner. The tt row is the
+sign-off run's samples, and the ff row is a run of `signoff sim ... ramp_1ms
+--corner ff --samples 100`. The other three rows come from `make
+mismatch-corners`. All ran with the bench's first-order gear.
+
+In this table, 3 sigma is three population standard deviations. signoff's
+row uses the sample standard deviation, which is 68.2 mV at tt. "clean
+releases" counts the samples with a release figure and no re-assertion. The
+set margin is pl4 when pl3 closes M2, less INV3's trip. The set margin and
+det_out's 10 % to 90 % edge are printed only where the simulator resolved
+the crossings.
 
 | corner | samples | clean releases | failed samples | mean (V) | 3 sigma (mV) | mean -+ 3 sigma (V) | lowest | highest | least set margin (mV) | slowest edge (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -161,119 +171,151 @@ bench's first-order gear.
 Every sample at every corner releases once and runs to the end, with both
 diagnostics printed. Every corner's mean +- 3 sigma lies within 0.69 to
 0.98 V. The plan's 3 sigma of 40 mV is not met (66.3 to 71.0 mV). A third
-attempt, source degeneration of the mirror, met it at tt on the schematic
-and is recorded in the design notes for the next stage. With second-order
-gear four samples had stopped with ngspice "timestep too small ... node
-vdd" at the onset of the trip. The bench now runs first-order gear
+attempt, source degeneration of the mirror, met it at tt on the schematic.
+It is recorded in the design notes for the next stage. With second-order
+gear, four samples had stopped with ngspice "timestep too small ... node
+vdd" at the onset of the trip, so the bench now runs first-order gear
 (design notes, "Timestep too small at the trip's onset").
 
 ## Corner crossings (outside CI)
 
 The release depends on the MOS corner, rhigh's corner and temperature
 together. `make crossings` (`tools/crossings.py`) runs ramps, stress and
-recovery_slow at every crossing of tt, ss, ff, sf and fs MOS with typ, bcs
-and wcs passives, 0 and 70 C and 1.08 and 1.32 V, on the extracted top,
-and writes doc/crossings.csv (one line a crossing and figure) and
-doc/crossings.png. stress runs at 1.32 V and 70 C and recovery_slow at
-1.2 V whatever the crossing says, so each runs once a MOS and passive
-pair (and temperature).
+recovery_slow on the extracted top at every crossing of tt, ss, ff, sf and
+fs MOS with typ, bcs and wcs passives, 0 and 70 C, and 1.08 and 1.32 V. It
+writes doc/crossings.csv (one line a crossing and figure) and
+doc/crossings.png. stress always runs at 1.32 V and 70 C, and recovery_slow
+at 1.2 V, whatever the crossing says. Each of them therefore runs once a MOS
+and passive pair (and temperature).
 
-Every release of the sweep lies within 0.7650 to 0.8929 V, inside the
-plan's 0.73 to 0.94 V target and the moonshot's 0.76 to 0.91 V. The
-highest is the 10 us ramp at fs with bcs passives, 70 C, 1.32 V, and the
-lowest the 1 ms slow recovery at ff with wcs passives, 0 C (the 25 ms ramp
-there gives 0.7659 V). Those two crossings are the sign-off's own corners
-fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 (recovery_slow runs at 1.2 V at
-either). The largest ramp shift is 21.7 mV (ss, wcs, 0 C, 1.32 V).
+Every release of the sweep lies within 0.7650 to 0.8929 V. That is inside
+the plan's target of 0.73 to 0.94 V and the moonshot's 0.76 to 0.91 V. The
+highest is the 10 us ramp at fs with bcs passives, 70 C and 1.32 V. The
+lowest is the 1 ms slow recovery at ff with wcs passives and 0 C, where the
+25 ms ramp gives 0.7659 V. These two crossings are the sign-off's own
+corners fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08, since recovery_slow runs at
+1.2 V at either. The largest ramp shift is 21.7 mV (ss, wcs, 0 C, 1.32 V).
 
 ![release at every crossing](doc/crossings.png)
+
+*Release at every crossing. make crossings: benches ramps, stress and
+recovery_slow at every crossing, extracted top.*
 
 ## Layout
 
 ![the drawn block](doc/layout.png)
 
-`doc/layout.png`: build/gds/perrail_reset.gds as `make gds` writes it,
-drawn by `tools/layout_png.py` (KLayout, the kit's layer colours). Core
-142.9 x 86.9 um, 12,375 um2 (budget 15,000 um2, aspect 1.64, budget 2:1);
-C1's 3 x 3 array of 26.7 um cap_cmim units is most of it, the detector
-(top left), the latch and the buffer with CV sit in a column on its left.
-Cell areas (signoff, pex): por_bod 8,246.8 um2, por_detector 1,286.5,
-por_latch 408.7, por_buffer 279.8. The detector (doc/detector_layout.png)
-draws its three ratios for matching: RR's 22 and R2's 28 units of one
-0.5 x 5 um size interleaved symmetrically in one row with a dummy at each
-end, MN's two fingers in the middle of one row of 68 identical fingers
-with MD's 64 and end dummies, and MR, M1 and MP interleaved about the
-centre of one PMOS row with end dummies.
+*The drawn block. build/gds/perrail_reset.gds as `make gds` writes it, drawn
+by `tools/layout_png.py` (KLayout, the kit's layer colours).*
 
-![the drawn detector](doc/detector_layout.png) Each cell is drawn
-by its own Magic script in `layout/` from the kit's device generators;
-`layout/magic_common.tcl` holds the few Magic idioms they share.
+The core is 142.9 x 86.9 um, or 12,375 um2, against a budget of
+15,000 um2. Its aspect is 1.64 (budget 2:1). C1's 3 x 3 array of 26.7 um
+cap_cmim units is most of it. The detector (top left), the latch, and the
+buffer with CV are placed in a column on its left. Each cell is drawn by its
+own Magic script in `layout/` from the kit's device generators, and
+`layout/magic_common.tcl` holds the few Magic idioms that they share.
 
-The layout's own rule figures, `make gds-rules` (`tools/gds_rules.py`,
-on the GDS of each cell; run in CI): largest distance from an N+ area
-outside a well to a substrate tie 6.16 um on the top (LU.b, 20 um);
-smallest spacing beside a wide line 0.300 um on Metal1 (M1.e 0.22 um),
-1.755 um on Metal2 (Mn.e 0.24 um), 0.600 um on Metal5 beside lines wider
-than 10 um (Mn.f 0.6 um: C1's plates); no Metal1 to Metal4 line wider than
-10 um. Every rule met. The kit's DRC deck does not check the spacing
-between two wide lines, which is why the script measures it.
+| cell | area (signoff, pex) |
+|---|---|
+| por_bod | 8,246.8 um2 |
+| por_detector | 1,286.5 um2 |
+| por_latch | 408.7 um2 |
+| por_buffer | 279.8 um2 |
+
+The detector draws its three ratios for matching. RR's 22 and R2's 28 units
+of one 0.5 x 5 um size are interleaved symmetrically in one row, with a
+dummy at each end. MN's two fingers sit in the middle of one row of 68
+identical fingers, with MD's 64 and end dummies. MR, M1 and MP are
+interleaved about the centre of one PMOS row, with end dummies.
+
+![the drawn detector](doc/detector_layout.png)
+
+*The drawn detector. The cell por_detector from `make gds`, drawn by
+`tools/layout_png.py`.*
+
+`make gds-rules` (`tools/gds_rules.py`) measures the layout's own rule
+figures on the GDS of each cell, and CI runs it. The kit's DRC deck does not
+check the spacing between two wide lines, which is why the script measures
+it. Every rule is met.
+
+| rule | figure | measured | rule value |
+|---|---|---|---|
+| LU.b | largest distance from an N+ area outside a well to a substrate tie, top | 6.16 um | 20 um |
+| M1.e | smallest spacing beside a wide line, Metal1 | 0.300 um | 0.22 um |
+| Mn.e | smallest spacing beside a wide line, Metal2 | 1.755 um | 0.24 um |
+| Mn.f | smallest spacing beside lines wider than 10 um, Metal5 (C1's plates) | 0.600 um | 0.6 um |
+
+No Metal1 to Metal4 line is wider than 10 um.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff
-help`). The project does not write, wrap or test its checks. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. There are two
-configurations. `signoff/perrail_reset.toml` (kind models) holds every row
-of the specification and the project's own rows at five corners: tt, ss
-and ff from the locked limits, and the two crossings fs_rbcs_hot_1v32 and
-ff_rwcs_cold_1v08 that `make crossings` shows as the release's highest
-and lowest. `signoff/perrail_reset_layout.toml` (kind analog) holds DRC,
-LVS, the drawn block's release row and the layout fault. Both end
-**SIGNOFF PASS** in CI's last run ("Results"). The locked limits are `signoff/perrail_reset.limits.toml`
-and `signoff/perrail_reset_layout.limits.toml` (`signoff lock` compares
-them with the locked copies). What is short of the plan stays on
+help`). The project does not write, wrap or test its checks. The last line
+that signoff prints is the verdict, and only **SIGNOFF PASS** is signed off.
+There are two configurations.
+
+- `signoff/perrail_reset.toml` (kind models) holds every row of the
+  specification and the project's own rows. It runs at the five corners of
+  its locked limits (tt, ss and ff, and the two crossings fs_rbcs_hot_1v32
+  and ff_rwcs_cold_1v08 that `make crossings` shows as the release's highest
+  and lowest).
+- `signoff/perrail_reset_layout.toml` (kind analog) holds DRC, LVS, the
+  drawn block's release row and the layout fault.
+
+Both end **SIGNOFF PASS** in CI's last run ("Results"). The locked limits are
+`signoff/perrail_reset.limits.toml` and
+`signoff/perrail_reset_layout.limits.toml`, and `signoff lock` compares them
+with the locked copies. What is short of the plan stays on
 `signoff/pending`, which CI prints.
 
 ## Use
 
-Two commands do all the set-up and work on a fresh machine:
+On a fresh machine, two commands do all the set-up and the work. Run the
+tests with
 
     make test       # installs the pinned Python packages and runs the tests (pytest)
+
+and the whole sign-off with
+
     make signoff    # signoff lock, make gds, both whole sign-offs, then the pending list
 
-and, while designing:
+While you design, you can use the other targets.
 
-    make gds                          # the layout: layout/*.tcl to build/gds/*.gds
-    make gds-rules                    # the layout's own rule figures
-    make sim BENCH=brownout CORNER=tt # one bench at one corner, on the extracted top
-    make mismatch-corners             # 100 samples at ss, ff and the two crossing corners (outside CI)
-    make crossings                    # ramps, stress, recovery_slow at every crossing (outside CI)
-    make model-sweeps                 # the model from 10 us to 25 ms at every corner, with
-                                      # transistor points, to doc/model_*.csv and plots
-    make idle-sweep                   # idle current, five corners, 0 to 70 C (doc/)
-    make datasheet-data               # the datasheet's CSV and plots from the last make signoff
+| target | what it does |
+|---|---|
+| `make sim BENCH=ramps CORNER=tt` | one bench at one corner, on the extracted top (runs make gds). SAMPLES=0 runs only the nominal of a mismatch bench. |
+| `make cases` | regenerates tests/cases/*.json from make_cases.py |
+| `make gds` | the layout. Each block's Magic script (layout/*.tcl) writes build/gds/CELL.gds, and the rhigh layers are added. |
+| `make gds-rules` | the layout's own rule figures (LU.b, wide-line spacing) on every GDS. It fails on a rule not met or a GDS not read. |
+| `make mismatch-corners` | 100 mismatch samples of ramp_1ms at ss, ff and the two crossing corners (outside CI), one summary row a corner |
+| `make model-sweeps` | the model's sweeps of ramp and fall times (10 us to 25 ms) at every corner, with transistor points beside them, to doc/model_*.csv and their plots (outside CI) |
+| `make idle-sweep` | idle current at the five sign-off corners, 0 to 70 C, to doc/idle_vs_temp.csv and its plot (outside CI) |
+| `make crossings` | ramps, stress and recovery_slow at every crossing of MOS, passive, temperature and supply corners (outside CI), to doc/crossings.csv and doc/crossings.png |
+| `make datasheet-data` | the release at the corners and the tt mismatch samples from the last whole sign-off run (make signoff), to doc/*.csv and the datasheet's plots |
 
-CI (`.ci/run`) checks the tools, installs KLayout's Python module if the
-kit's Python lacks it, then runs `make test`, `make gds`, `make gds-rules`
-and `make signoff`; SIGNOFF FAIL or ERROR, a rule not met or a GDS not
-written fails it. The tools it needs are on the machine: ngspice 45 with
-the kit's OSDI models, Magic, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, `signoff`, Python 3.11 and make. The last CI run took 22
-minutes on 8 cores.
+For example, you can run the brown-out bench at tt with `make sim
+BENCH=brownout CORNER=tt`.
+
+CI (`.ci/run`) checks the tools and installs KLayout's Python module if the
+kit's Python lacks it. It then runs `make test`, `make gds`, `make gds-rules`
+and `make signoff`. SIGNOFF FAIL or ERROR, a rule not met or a GDS not
+written fails it. The tools it needs are on the machine: ngspice 45 with the
+kit's OSDI models, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
+`signoff`, Python 3.11 and make. The last CI run took 22 minutes on 8 cores.
 
 ## CPU time
 
-CPU seconds of one run of each bench on the extracted top (one ngspice
-thread a run, this machine), against the plan's budget ("perrail_reset
-architecture", section 3). The first column was measured on the third
-stage's circuit and not again. The second gives what was measured on
-this stage's circuit, at the corner named, while other runs shared the
-machine.
+The table gives the CPU seconds of one run of each bench on the extracted
+top, with one ngspice thread a run on this machine, against the plan's
+budget ("perrail_reset architecture", section 3). The first column was
+measured on the third stage's circuit and not again. The second gives what
+was measured on this stage's circuit, at the corner named, while other runs
+shared the machine.
 
 | bench | CPU s, third stage (tt) | CPU s, this stage | budget |
 |---|---|---|---|
 | ramps | 14.5 | 12 (sf_rbcs_hot_1v32 crossing, schematic, first cut) | 180 |
-| ramp_1ms | 5.5 (one sample) | 24 (one sample, 50 ns step cap, second-order gear); 35 to 43 (first-order gear, four samples at once) | 15 a sample |
+| ramp_1ms | 5.5 (one sample) | 24 (one sample, 50 ns step cap, second-order gear), 35 to 43 (first-order gear, four samples at once) | 15 a sample |
 | brownout | 78.9 | not measured | 90 |
 | brownout_slow | 24.1 | not measured | 120 |
 | stress | 24.6 | not measured | 60 |
@@ -284,38 +326,39 @@ machine.
 | recovery_slow | | 39 (tt, schematic, first cut) | 60 |
 | model | 28.4 | 51 to 61 (five corners, schematic, about 11 runs at once) | 60 |
 
-ramp_1ms is over its budget since its step is capped at 50 ns and it runs
-first-order gear (design notes), and the model bench, which runs the same
-ramp, is at its budget. Both are on the pending list. The whole CI run took 22 minutes on 8 cores,
-17.5 of them for the main configuration's rows and 3.6 for its two
+ramp_1ms is over its budget, because its step is capped at 50 ns and it runs
+first-order gear (design notes). The model bench, which runs the same ramp,
+is at its budget. Both are on the pending list. Of the 22 minutes of the
+whole CI run, 17.5 went to the main configuration's rows and 3.6 to its two
 planted faults.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project.
+
+| patch | the slip | must fail |
+|---|---|---|
+| `tests/faults/bo_tied_low.patch` | bo tied to vss at the latch and the buffer, in the schematic and the top's layout script alike (design review R3, R16) | brownout_1us |
+| `tests/faults/divider_tap_misplaced.patch` | INV1's gates and CF taken 8 of R2's 28 units below d1, in the detector's schematic and layout script alike. The release rises to 1.0324 V at tt, and the model's release at 1 ms moves from 0.830 to 1.0326 V at tt, still a root below 1.32 V. | release_10us |
+| `tests/faults/cap_vdd_well_on_vdd.patch` | the n-well of M4 and M5 tied to vdd in por_bod's layout script | LVS of por_bod |
+
+Two faults of the first plan are dropped, because the design tolerates both
+and no row can catch them (design review R15). They are the brown-out
+detector's well on vdd in the schematic, and C2 removed. The detector's hold
+pair removed (both gates on vss) is dropped for the same reason, since the
+block released at the normal threshold with it at every hot crossing
+(design review R24).
 
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `spice/` | the hand-written blocks, one subcircuit a file: `por_detector.sp`, `por_latch.sp`, `por_bod.sp`, `por_buffer.sp`, and the top `perrail_reset.sp` (with CV) |
-| `layout/` | one hand-written Magic Tcl script a cell (`por_*.tcl`, `perrail_reset.tcl` places and wires the four and CV) and `magic_common.tcl` (the Magic idioms they share) |
+| `layout/` | one hand-written Magic Tcl script a cell (`por_*.tcl`, and `perrail_reset.tcl`, which places and wires the four and CV), and `magic_common.tcl` (the Magic idioms they share) |
 | `benches/` | plain ngspice decks, one a bench, and `harness.inc` (source, 10 ohm, the load of four sg13g2_inv_4 on their own supply, the integrator's options) |
 | `pormeas/` | the measurement module: raw-file reader, the figures of the specification, section 4, the release diagnostics, the benches' schedules, and `post` |
 | `pormodel/` | the model: `model.py` (the equations), `characterise.py` (the leaf simulations that give its parameters), `bench.py` (the command bench `model`), `sweeps.py` (`make model-sweeps`) |
-| `tests/` | pytest tests; `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`); `tests/faults/` the planted faults |
+| `tests/` | pytest tests. `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`), and `tests/faults/` the planted faults. |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | `datasheet.md`; `design-notes.md` (each design failure, cause, fix; the corner crossings; the model); `design_review.rst` (the review table, R1 to R28); the datasheet's CSV files (each opens with the run that made it) and PNG plots, `layout.png` |
-| `tools/` | `crossings.py` (make crossings), `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
-
-Planted faults, each a patch that signoff applies to a copy:
-`tests/faults/bo_tied_low.patch` (bo tied to vss at the latch and the
-buffer, in the schematic and the top's layout script alike, design review
-R3, R16) must make brownout_1us fail;
-`tests/faults/divider_tap_misplaced.patch` (INV1's gates and CF taken 8
-of R2's 28 units below d1, in the detector's schematic and layout script
-alike; the release rises to 1.0324 V at tt, and the model's release at
-1 ms moves from 0.830 to 1.0326 V at tt, still a root below 1.32 V) must
-make release_10us fail; `tests/faults/cap_vdd_well_on_vdd.patch` (the n-well of M4 and M5
-tied to vdd in por_bod's layout script) must make LVS of por_bod fail. The
-two faults of the first plan, the brown-out detector's well on vdd in the
-schematic and C2 removed, are dropped: the design tolerates both, so no row
-can catch them (design review R15). The detector's hold pair removed
-(both gates on vss) is dropped for the same reason: the block released at
-the normal threshold with it at every hot crossing (design review R24).
+| `doc/` | the datasheet, the design notes (each design failure with its cause and fix, the corner crossings, the model), the design review table (R1 to R28), and the datasheet's CSV files (each opens with the run that made it) and PNG plots, including `layout.png` |
+| `tools/` | `crossings.py` (make crossings), `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), and `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
