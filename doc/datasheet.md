@@ -1,51 +1,54 @@
 # perrail_reset datasheet
 
-Power-on reset and brown-out detector with no steady-state current, for the
-always-on domain of a power-management chip. IHP SG13G2, sg13_lv MOS,
-rhigh resistors, cap_cmim capacitors; 1.2 V rail. Hard block, drawn in
-Magic and signed off on its extracted netlist.
+perrail_reset is a power-on reset and brown-out detector with no
+steady-state current, for the always-on domain of a power-management chip.
+It is a hard block in IHP SG13G2 (sg13_lv MOS, rhigh resistors, cap_cmim
+capacitors) for a 1.2 V rail. It is drawn in Magic and signed off on its
+extracted netlist.
 
-This is a user guide. Every figure names its source: **model** (the Python
-model, `pormodel`), **schematic** (the hand-written netlists in `spice/`) or
-**extracted layout** (the Magic-extracted netlist of the drawn block), and
-the run that made it. "Sign-off run" means one whole
+Every figure in this datasheet names its source and the run that made it.
+The source is **model** (the Python model, `pormodel`), **schematic** (the
+hand-written netlists in `spice/`) or **extracted layout** (the
+Magic-extracted netlist of the drawn block). "Sign-off run" means one whole
 `signoff run signoff/perrail_reset.toml` as `make signoff` runs it, on the
-extracted layout at the five corners below (README, "Results").
+extracted layout at the five corners of section 3 (README, "Results").
 
-## 1. What it does
+## 1. Overview
 
-- While the rail rises from 0 V, `por_out_b` is low (reset). It is released
-  once VDD passes the release threshold, 0.65 to 1.02 V at every corner and
-  ramp time from 10 us to 25 ms, without trim (benches ramps and model at
-  the five corners and every crossing, extracted, sign-off run and make
-  crossings; the model's sweep between; section 6).
-- After release the threshold detector is switched off: the block draws
-  leakage only (3.49 nA at tt, 1.2 V, 27 C: bench idle, extracted, sign-off
-  run; section 8).
-- A capacitor C1 (9.69 pF at tt: the model bench's C1 run, extracted leaf)
-  stores the rail. When the rail falls well below
-  the stored level, `por_out_b` goes low again (brown-out), and the next
-  rise releases at the normal threshold.
-- Short disturbances on a settled rail (a 200 mV, 20 ns droop; 100 mV
-  peak-to-peak ripple at 250 MHz) leave `por_out_b` above 0.8 of VDD
-  (benches droop and ripple at five corners, extracted, sign-off run:
-  0.995 of VDD at the least).
+While the rail rises from 0 V, `por_out_b` is low (reset). It is released
+once VDD passes the release threshold, which is 0.65 to 1.02 V at every
+corner and ramp time from 10 us to 25 ms, without trim. This is checked by
+the benches ramps and model at the five corners and at every crossing, on
+the extracted layout (sign-off run and make crossings), with the model's
+sweep between (sections 6 and 9).
+
+After release the threshold detector is switched off, and the block draws
+leakage only. That is 3.49 nA at tt, 1.2 V and 27 C (bench idle, extracted,
+sign-off run, section 8).
+
+A capacitor C1 stores the rail. It is 9.69 pF at tt (the model bench's C1
+run, extracted leaf). When the rail falls well below the stored level,
+`por_out_b` goes low again (brown-out), and the next rise releases at the
+normal threshold.
+
+Short disturbances on a settled rail leave `por_out_b` above 0.8 of VDD.
+These are a 200 mV droop of 20 ns and 100 mV peak-to-peak ripple at
+250 MHz. The least ratio is 0.995 of VDD (benches droop and ripple at the
+five corners, extracted, sign-off run).
 
 ## 2. Pins
 
-| pin | direction | function |
-|---|---|---|
-| vdd | supply | the monitored rail, also the block's supply |
-| vss | ground | ground and substrate |
-| por_out_b | output | reset, active low: low = reset, high (at VDD) = released; drives standard-cell inputs (verified with four sg13g2_inv_4, about 45 fF) |
+| pin | direction | function | label in the top cell |
+|---|---|---|---|
+| vdd | supply | the monitored rail, also the block's supply | Metal1 strap (at 45, 30 um) |
+| vss | ground | ground and substrate | Metal1 strap along the left edge (x 0.5 to 1.5 um) |
+| por_out_b | output | reset, active low. Low is reset, and high (at VDD) is released. It drives standard-cell inputs (verified with four sg13g2_inv_4, about 45 fF). | Metal3 near the bottom edge (11.2 to 12.2, 1.5 to 2.5 um) |
 
-Subcircuit: `perrail_reset vdd vss por_out_b` (`spice/perrail_reset.sp`);
-layout cell `perrail_reset` (`make gds` writes `build/gds/perrail_reset.gds`),
-pins labelled in the top cell: vdd on a Metal1 strap (at 45, 30 um), vss
-on the Metal1 strap along the left edge (x 0.5 to 1.5 um), por_out_b on
-Metal3 near the bottom edge (11.2 to 12.2, 1.5 to 2.5 um); origin at the
-lower left of the 142.9 x 86.9 um core. No LEF is made yet (the plan's
-fourth stage).
+The subcircuit is `perrail_reset vdd vss por_out_b` in
+`spice/perrail_reset.sp`. The layout cell is `perrail_reset`, and `make gds`
+writes it to `build/gds/perrail_reset.gds`. Pin coordinates are given from
+the origin at the lower left of the 142.9 x 86.9 um core. No LEF is made
+yet (the plan's fourth stage).
 
 ## 3. Operating conditions
 
@@ -53,11 +56,13 @@ fourth stage).
 |---|---|
 | VDD, settled | 1.08 to 1.32 V |
 | temperature | 0 to 70 C |
-| power-up ramp, 0 V to VDD | 10 us to 25 ms (linear); verified at 10 us, 1 ms and 25 ms |
+| power-up ramp, 0 V to VDD | 10 us to 25 ms (linear), verified at 10 us, 1 ms and 25 ms |
 | source resistance | 10 ohm (every bench) |
 | load on por_out_b | standard-cell inputs, about 45 fF verified |
 
-Corners of every figure (signoff/perrail_reset.toml):
+Every figure is given at the corners below. They are the five corners of
+"perrail_reset specification", section 2, which the locked limits hold and
+signoff/perrail_reset.toml includes.
 
 | corner | MOS | VDD | temp | rhigh, cap_cmim |
 |---|---|---|---|---|
@@ -69,10 +74,9 @@ Corners of every figure (signoff/perrail_reset.toml):
 
 The last two are the crossings of MOS, passive, temperature and supply
 corners at which `make crossings` puts the release highest and lowest
-(section 6). Every other crossing releases between them.
-
-A row's own conditions (for example the falls from 1.2 V, the stress at
-1.32 V and 70 C) override VDD or temperature at every corner.
+(section 9). Every other crossing releases between them. Note that a row's
+own conditions override VDD or temperature at every corner (for example the
+falls from 1.2 V, or the stress at 1.32 V and 70 C).
 
 ## 4. How it works
 
@@ -92,75 +96,90 @@ A row's own conditions (for example the falls from 1.2 V, the stress at
                              └───────────────────┘      CV: 200 fF, vdd to vss
 ```
 
-**Power-up.** C0 drags the latch's pl5 up with the rail and INV4 is skewed
-low, so latch_out starts low; CB holds the buffer's b2 up, so por_out_b is
-low below 0.4 V where the latch has not yet decided. C6 and C7 hold the
-delay chain in its reset state, so M2 is open and det_en low (M1 on).
+The top contains four leaf blocks and CV, each in its own file under
+`spice/`.
 
-**Release.** While det_en is low, the PMOS diode MR and the rhigh string
-RR (22 units) from vdd to det_en carry I_R = (VDD - Vsg(MR))/RR. M1, two
-fingers beside MR's eight, mirrors a quarter of it into R2 (28 units of
-the same 0.5 x 5 um unit) over MD, an NMOS diode of 64 fingers. INV1 is
-MN (two fingers like MD's) against MP (eight fingers like MR's), so MN
-carries four times I1 at a 32 times smaller width. INV1 trips when d1 =
-Vgs(MD) + I1 R2 reaches MN's gate voltage at MP's current, that is, when
-I1 R2 equals the difference of two like NMOS gate voltages. The release
-is then
+| block | ports | job |
+|---|---|---|
+| por_detector | vdd vss det_en det_out | raises det_out once d1 passes INV1's trip, and is off and held at "not tripped" while det_en is high |
+| por_latch | vdd vss det_out bo cap_vdd latch_out det_en | catches det_out's rising edge and holds it with no static current, turns the detector off only after M2 has closed, and returns to reset on bo |
+| por_bod | vdd vss cap_vdd bo | stores the rail on C1 and raises bo when VDD falls below cap_vdd - \|Vtp5\| |
+| por_buffer | vdd vss latch_out bo por_out_b | drives por_out_b from latch_out, and MB pulls por_out_b low as soon as bo rises |
+| perrail_reset | vdd vss por_out_b | the hard block's top, with CV (the rail's own capacitance) |
+
+**Power-up.** C0 drags the latch's pl5 up with the rail, and INV4 is skewed
+low, so latch_out starts low. CB holds the buffer's b2 up, so por_out_b is
+low below 0.4 V, where the latch has not yet decided. C6 and C7 hold the
+delay chain in its reset state, so M2 is open and det_en is low (M1 on).
+
+**Release.** While det_en is low, the PMOS diode MR and the rhigh string RR
+(22 units) from vdd to det_en carry I_R = (VDD - Vsg(MR))/RR. M1, two
+fingers beside MR's eight, mirrors a quarter of it into R2 over MD. R2 is
+28 units of the same 0.5 x 5 um unit, and MD is an NMOS diode of 64
+fingers. INV1 is MN (two fingers like MD's) against MP (eight fingers like
+MR's), so MN carries four times I1 at a 32 times smaller width. INV1 trips
+when d1 = Vgs(MD) + I1 R2 reaches MN's gate voltage at MP's current. That is
+the point where I1 R2 equals the difference of two like NMOS gate voltages.
+The release is then
 
     VDD_rel = Vsg(MR) + (RR / R2) x dVgs(MN, MD) / (I1 / I_R)
 
-a PMOS Vsg that falls with temperature plus a ratio of like rhigh units
-times a gate-voltage difference that rises with it. Ratios of like
-devices set it, so rhigh's sheet value moves it by 17 mV from bcs to wcs
-(detector alone, DC, tt). The first cut was a plain string instead: M1,
-a long and weak PMOS, fed R1 over R2, so d1 = k VDD R / (R + Rds1) and
-the release rode on M1's on-resistance against rhigh's absolute value,
-which moved it 222 mV from bcs to wcs. This
-is the specification's detector in a new form: RR over R2 is the rhigh
-divider, M1 still gates it (det_en high turns MR, M1 and MP off), INV1 is
-still the skewed inverter whose trip sets the release, and INV2 follows.
-The release is still the root of d1(VDD) = Vtrip1(VDD) (design review
-R1), with a slope difference of 0.31 to 0.33 at every crossing. CF and MH
-make the trip one clean edge on det_out. M2 passes it to pl4, INV3 pulls
-pl5 low and INV4/INV5 latch. INV6 and INV7 are slow in the set direction
-only, so M2 stays open some 15 ns while det_out drives pl4 to the rail;
-then pl3 closes M2 and, two gates later, det_en turns the detector off.
-From then on it carries no current, and its hold pair (a NOR of o1 and
-det_en in INV2's place) keeps det_out low until det_en falls again
+The first term is a PMOS Vsg that falls with temperature. The second is a
+ratio of like rhigh units times a gate-voltage difference that rises with
+temperature. Because ratios of like devices set the release, rhigh's sheet
+value moves it by 17 mV from bcs to wcs (detector alone, DC, tt).
+
+The first cut was a plain string instead. M1, a long and weak PMOS, fed R1
+over R2, so d1 = k VDD R / (R + Rds1). Its release rode on M1's
+on-resistance against rhigh's absolute value, which moved it 222 mV from
+bcs to wcs. The present detector is the specification's detector in a new
+form. RR over R2 is the rhigh divider, and M1 still gates it (det_en high
+turns MR, M1 and MP off). INV1 is still the skewed inverter whose trip sets
+the release, and INV2 follows. The release is still the root of d1(VDD) =
+Vtrip1(VDD) (design review R1), with a slope difference of 0.31 to 0.33 at
+every crossing.
+
+CF and MH make the trip one clean edge on det_out. M2 passes it to pl4,
+INV3 pulls pl5 low, and INV4/INV5 latch. INV6 and INV7 are slow in the set
+direction only, so M2 stays open some 15 ns while det_out drives pl4 to the
+rail. Then pl3 closes M2, and two gates later det_en turns the detector off.
+From then on the detector carries no current. Its hold pair (a NOR of o1
+and det_en in INV2's place) keeps det_out low until det_en falls again
 (design review R24).
 
-**Brown-out.** C1 charges through the diode M4 toward VDD - |Vtp|. Its
-n-wells (M4, M5, and the latch's M9) sit on cap_vdd, so C1 cannot empty into
-a falling rail. When VDD falls about |Vtp5| below cap_vdd, the sense PMOS
-M5 lifts bo against the pull-down M6 (twelve short NMOS in series, gates on
-VDD, dying with the rail). bo pulls pl4 (M7) and latch_out (M8) low, M9
-lifts pl5 from C1, and the buffer's MB pulls por_out_b low at once (at a
-0.1 to 0.4 V rail the inverter chain alone would take microseconds to
-milliseconds; design notes, "The 1 us fall did not assert"). With the latch reset, det_en is low and the detector is
-armed for the next rise.
+**Brown-out.** C1 charges through the diode M4 toward VDD - |Vtp|. The
+n-wells of M4, M5 and the latch's M9 are tied to cap_vdd, so C1 cannot
+empty into a falling rail. When VDD falls about |Vtp5| below cap_vdd, the
+sense PMOS M5 lifts bo against the pull-down M6. M6 is twelve short NMOS in
+series with their gates on VDD, so it dies with the rail. bo pulls pl4 (M7)
+and latch_out (M8) low, M9 lifts pl5 from C1, and the buffer's MB pulls
+por_out_b low at once. MB is there because at a 0.1 to 0.4 V rail the
+inverter chain alone would take microseconds to milliseconds (design notes,
+"The 1 us fall did not assert"). With the latch reset, det_en is low and
+the detector is armed for the next rise.
 
-**Where the current goes after release.** Leakage of the off devices; the
-keepers M3 and M3P hold pl4 at the rail so INV3 does not conduct (R2).
+**Current after release.** Only the off devices leak. The keepers M3 and
+M3P hold pl4 at the rail, so INV3 does not conduct (R2).
 
-The block has **no amplifier, no self-biased block and no logic**: every
+The block has **no amplifier, no self-biased block and no logic**. Every
 stage is an inverter, a pass device, a diode or a passive part, and nothing
-biases itself. So no stability (loop gain, phase margin) or start-up
-analysis applies, and no logic flow (synthesis, timing) applies; the
-release and the brown-out are checked by transient benches on the rising
-and falling rail instead.
+biases itself. No stability (loop gain, phase margin) or start-up analysis
+applies, and no logic flow (synthesis, timing) applies. Transient benches
+on the rising and falling rail check the release and the brown-out instead.
 
 ## 5. Characteristics
 
-Every row of the specification and the project's own rows, from one sign-off
-run (CI's, `make signoff`; `tools/results_table.py --datasheet` prints this
-table from its spec/values.csv). "worst" is the value nearest its limit and
-where it was found; stretch rows gate nothing. The status column is
-signoff's own words, which call every figure of this configuration "on the
-schematic" although each run simulated the extracted layout (each run's
-cells.spice is the Magic-extracted top; a `tool:` row on the pending list);
-the source column is read from those files. release_mismatch is the 100
-fixed-seed samples at tt; model_agreement compares the model with the
-transistors of the extracted layout at each corner (section 6).
+The table holds every row of the specification and the project's own rows,
+from one sign-off run (CI's, `make signoff`). `tools/results_table.py
+--datasheet` prints it from that run's spec/values.csv. The column "worst"
+is the value nearest its limit and where it was found, and stretch rows gate
+nothing. The status column is signoff's own words. They call every figure
+of this configuration "on the schematic", although each run simulated the
+extracted layout, because each run's cells.spice is the Magic-extracted top
+(a `tool:` row on the pending list). The source column is read from those
+files. release_mismatch is the 100 fixed-seed samples at tt.
+model_agreement compares the model with the transistors of the extracted
+layout at each corner (section 9).
 
 | row | limit | value at tt | worst (where) | source | status (signoff) |
 |---|---|---|---|---|---|
@@ -186,16 +205,21 @@ transistors of the extracted layout at each corner (section 6).
 | early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8377 | 0.7744 (ff_rwcs_cold_1v08) | extracted layout | met on the schematic (stretch) |
 | brownout_1us_108 (stretch) | at least 0.1 V | 0.2454 | 0.1 (ss vdd=1.08) | extracted layout | met on the schematic (stretch) |
 
-The verdict of both configurations is **SIGNOFF PASS** (CI's run of
-commit cc5ad62, README, "Results"). All 16 binding rows are met. The
-stretch row brownout_25ms is not met at ff and the two crossing corners
-(section 9). The drawn block's own configuration (DRC, LVS,
-release_1ms_drawn at tt, ss and ff) also ends **SIGNOFF PASS**.
+Both configurations end **SIGNOFF PASS** in CI's run of commit cc5ad62
+(README, "Results"). All 16 binding rows are met. The stretch row
+brownout_25ms is not met at ff and the two crossing corners (section 10).
+The drawn block's own configuration (DRC, LVS, and release_1ms_drawn at tt,
+ss and ff) also ends **SIGNOFF PASS**.
 
-## 6. Release threshold
+## 6. Power-up and release threshold
 
-**At the corners** (sign-off run, extracted layout; doc/release_corners.csv,
-the 1 ms figures are the model bench's own transistor ramp):
+**Power-up.** por_out_b is held low from the bottom of the ramp. CB keeps
+it low while the latch cannot yet decide, and the latch releases it at the
+threshold below.
+
+**At the corners.** The table gives the release at each corner (sign-off
+run, extracted layout, doc/release_corners.csv). The 1 ms figures are the
+model bench's own transistor ramp.
 
 | corner | 10 us ramp | 1 ms ramp | 25 ms ramp | model, 1 ms |
 |---|---|---|---|---|
@@ -205,80 +229,37 @@ the 1 ms figures are the model bench's own transistor ramp):
 | fs_rbcs_hot_1v32 | 0.8929 V | 0.8863 V | 0.8882 V | 0.8916 V |
 | ff_rwcs_cold_1v08 | 0.7754 V | 0.7647 V | 0.7659 V | 0.7670 V |
 
-The three locked corners release within 0.81 to 0.84 V, and the two
-crossing corners are the extremes of every crossing. Each stays more than
-110 mV inside 0.65 to 1.02 V.
-
-**At every crossing** (make crossings, extracted layout;
-doc/crossings.csv). Every crossing of tt, ss, ff, sf and fs MOS with typ,
-bcs and wcs passives, 0 and 70 C and 1.08 and 1.32 V releases within
-0.7650 to 0.8929 V on the 10 us and 25 ms ramps, after the stress fall
-(1.32 V, 70 C) and on the 1 ms and 25 ms recoveries of recovery_slow
-(1.2 V). The highest is fs MOS with bcs passives at 70 C, the lowest ff
-MOS with wcs passives at 0 C. rhigh's corner alone moves the release
-17 mV at tt, and temperature moves it +0.23 to +0.54 mV/K at any MOS and
-passive corner (detector alone, DC, schematic).
-
-![release at every crossing](crossings.png)
-
-**Mismatch.** 100 fixed-seed samples at tt, 1 ms ramp (sign-off run,
-extracted; doc/mismatch_tt.csv): every sample releases once, with a mean of
-0.8252 V and 3 sigma of 68.2 mV (0.7570 to 0.8934 V). At the other corners (make
-mismatch-corners, outside CI, extracted) 3 sigma is 66.3 to 71.0 mV, and
-mean +- 3 sigma stays within 0.69 to 0.98 V (README, "Mismatch at the
-corners"). The release's gain on the offset between MN and MD, and on the
-mirror's offset between MR and M1, is about 3, which is why the spread is
-larger than the first cut's 21.5 mV.
+The three locked corners tt, ss and ff release within 0.81 to 0.84 V, and
+the two crossing corners are the extremes of every crossing. Each stays more
+than 110 mV inside 0.65 to 1.02 V.
 
 ![release at the corners and mismatch](release_corners.png)
 
-**Against ramp time: the model.** The release is the root of d1(VDD) =
-Vtrip1(VDD) plus the detector's lag times the ramp rate
-(`pormodel/model.py`). d1 = VDD R_low / (R_low + Rds1), where R_low is R2
-over MD and Rds1 = (VDD - d1)/I1 is M1's on-resistance as the replica sets
-it (I1 = (I1/I_R) (VDD - det_en - Vsg(MR))/RR). Vtrip1 is MN's gate voltage
-where its current equals MP's. Every parameter comes from a leaf simulated
-alone at the corner, on the extracted leaves (`pormodel/characterise.py`),
-and nothing is fitted to the block's ramp. det_en is not at 0 V while the
-detector is live: the replica's current holds it 5.5 to 10.9 mV up
-through the latch's INV10, and that adds to the release one for one. At
-the static root (make model-sweeps, doc/model_corners.csv, run while
-ramp_1ms still used second-order gear; the sign-off run's errors with
-first-order gear are 1.72 to 5.31 mV):
+*Left, the release at the five corners on the 10 us, 1 ms and 25 ms ramps.
+Right, the 100 fixed-seed mismatch samples of ramp_1ms at tt (section 9).
+Sign-off run, benches ramps, model and ramp_1ms, extracted layout
+(doc/release_corners.csv, doc/mismatch_tt.csv).*
 
-| corner | V0 | Vsg(MR) | I_R | I1/I_R | RR | R2 | Rds1 | Vgs(MD) | Vtrip1 | det_en | slope difference | lag | model at 1 ms | transistors | error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8303 V | 0.316 V | 1.39 uA | 0.253 | 363 kohm | 462 kohm | 1396 kohm | 0.174 V | 0.337 V | 7.9 mV | 0.318 | 61 ns | 0.8304 V | 0.8279 V | 2.51 mV |
-| ss | 0.8219 V | 0.370 V | 0.92 uA | 0.251 | 481 kohm | 612 kohm | 1774 kohm | 0.270 V | 0.411 V | 7.2 mV | 0.315 | 136 ns | 0.8220 V | 0.8203 V | 1.74 mV |
-| ff | 0.8164 V | 0.250 V | 2.24 uA | 0.256 | 248 kohm | 316 kohm | 967 kohm | 0.080 V | 0.262 V | 10.9 mV | 0.317 | 3 ns | 0.8164 V | 0.8119 V | 4.51 mV |
-| fs_rbcs_hot_1v32 | 0.8916 V | 0.323 V | 2.25 uA | 0.255 | 248 kohm | 316 kohm | 1048 kohm | 0.108 V | 0.289 V | 9.8 mV | 0.317 | 3 ns | 0.8916 V | 0.8862 V | 5.44 mV |
-| ff_rwcs_cold_1v08 | 0.7670 V | 0.278 V | 1.01 uA | 0.254 | 481 kohm | 612 kohm | 1849 kohm | 0.139 V | 0.295 V | 5.5 mV | 0.320 | 75 ns | 0.7670 V | 0.7648 V | 2.26 mV |
-
-The model's curve from 10 us to 25 ms at every corner, with the transistor
-points of the extracted layout at 10 us, 1 ms and 25 ms and every
-crossing's ramps beside it (make model-sweeps; doc/model_sweeps.csv,
-doc/model_points.csv, doc/crossings.csv). The model is within 5.4 mV of
-every transistor point at the five corners. A faster ramp releases at most
-19 mV higher (ss, 10 us against 25 ms).
+**Against ramp time.** The plot gives the model's curve from 10 us to 25 ms
+at every corner. Beside it are the transistor points of the extracted layout
+at 10 us, 1 ms and 25 ms, and every crossing's ramps (make model-sweeps,
+doc/model_sweeps.csv, doc/model_points.csv, doc/crossings.csv). The model is
+within 5.4 mV of every transistor point at the five corners. A faster ramp
+releases at most 19 mV higher (ss, 10 us against 25 ms).
 
 ![release threshold against ramp time](release_vs_ramp.png)
 
-**Threshold jitter (an estimate).** The rms noise at d1 with VDD held at
-the release threshold, integrated from 1 kHz (the inverse of a 1 ms ramp,
-since slower noise is an offset within one ramp) to 10 GHz by .noise on
-the detector alone, divided by the slope difference. It is 2.2 to 2.5 mV
-rms at the five corners (noise at d1 0.70 to 0.81 mV rms; make
-model-sweeps, doc/model_corners.csv), about three times the first cut's,
-since the slope difference is lower. It leaves out INV1's own input
-noise, and it is an estimate, not a measured spread. The mismatch spread
-above is some 10 times larger.
+*Lines are the model, circles the transistors and dots every crossing. make
+model-sweeps (benches model, ramps, brownout and brownout_slow at the five
+corners) and make crossings, extracted layout.*
 
 ## 7. Brown-out detection
 
-**Assertion and recovery at the corners** (sign-off run, extracted
-layout, falls from 1.2 V after 2 ms held; doc/brownout_corners.csv). The
-assertion level is the VDD at which por_out_b falls below VDD/2; the
-recovery is the release threshold of the 10 us ramp that follows.
+**Assertion and recovery at the corners.** Each fall starts from 1.2 V
+after 2 ms held (sign-off run, extracted layout,
+doc/brownout_corners.csv). The assertion level is the VDD at which
+por_out_b falls below VDD/2. The recovery is the release threshold of the
+10 us ramp that follows.
 
 | corner | C1 before the fall | 1 us fall to 0.10 V | 1 ms fall to 0.10 V | recovery | 25 ms fall to 0.25 V (stretch) |
 |---|---|---|---|---|---|
@@ -288,25 +269,22 @@ recovery is the release threshold of the 10 us ramp that follows.
 | fs_rbcs_hot_1v32 | 0.947 V | 0.2841 V | 0.3122 V | 0.8914 V | does not assert |
 | ff_rwcs_cold_1v08 | 1.016 V | 0.3907 V | 0.3351 V | 0.7757 V | does not assert |
 
-From 1.08 V (the supply's low end, a project stretch row) a 1 us fall
-asserts at 0.10 V at ss, that is at the bottom of the fall, and at
-0.2454 V at tt. After 10 ms at 1.32 V and 70 C (stress) a 1 us fall
-asserts at 0.346 to 0.416 V at the five corners, and its recovery
-releases at 0.7894 to 0.8922 V (sign-off run). Over every MOS and passive
-crossing the stress fall asserts at 0.346 to 0.472 V and recovers at
-0.7894 to 0.8922 V (make crossings). The slow recoveries of
-recovery_slow, a 1 ms and a 25 ms ramp after a 1 us fall, release at
-0.7650 to 0.8882 V over every crossing (make crossings), with the
-detector held off by its hold pair until det_en falls.
+From 1.08 V, the supply's low end, a 1 us fall asserts at 0.10 V at ss,
+which is the bottom of the fall, and at 0.2454 V at tt (a project stretch
+row). After 10 ms at 1.32 V and 70 C (stress), a 1 us fall asserts at 0.346
+to 0.416 V at the five corners, and its recovery releases at 0.7894 to
+0.8922 V (sign-off run).
 
 **The band of falls that leave the block released.** A fall that stops
 above the assertion level and below the release threshold does not reset
-the block: por_out_b stays high while VDD sits in that band, and when the
-rail comes back no new release edge follows. Logic powered from the same
-rail must tolerate VDD in this band without a reset. At each corner (the
-slow-fall level is the 1 ms fall's, which is near the static level; a fast
-fall that stops in the band may still assert during its hold; not
-simulated):
+the block. por_out_b stays high while VDD sits in that band, and no new
+release edge follows when the rail comes back. Logic powered from the same
+rail must tolerate VDD in this band without a reset. The table gives the
+band at each corner. The lower end is the assertion level of that fall, and
+the upper end is the release threshold of the 10 us ramp (sign-off run,
+extracted layout). The slow-fall level is the 1 ms fall's, which is near
+the static level. A fast fall that stops in the band may still assert
+during its hold, which was not simulated.
 
 | corner | band, slow falls (1 ms) | band, 1 us falls |
 |---|---|---|
@@ -316,50 +294,58 @@ simulated):
 | fs_rbcs_hot_1v32 | 0.31 to 0.89 V | 0.28 to 0.89 V |
 | ff_rwcs_cold_1v08 | 0.34 to 0.78 V | 0.39 to 0.78 V |
 
-(lower end: the assertion level of that fall; upper end: the release
-threshold of the 10 us ramp; sign-off run, extracted layout.)
+**How soon after power-up it can fire.** C1 charges through M4 after the
+rail has risen, so right after release it holds less than its full level
+(design review R9). The bench early_brownout applies a 1 us fall to 0.10 V
+that starts 20 us after the end of a 10 us ramp (sign-off run, extracted).
+Release comes about 7 us into the ramp, so the fall starts some 23 us after
+release. It finds C1 at 0.51 V (ss) to 0.89 V (ff) and asserts at every
+corner. The assertion is at 0.31 V (ff), 0.18 V (fs_rbcs_hot_1v32) and
+0.11 V (ff_rwcs_cold_1v08), and at tt and ss only at the bottom of the fall
+(0.10 V, during the hold).
 
-**Against fall time: the model.** C1 droops during the fall by the currents
-out of cap_vdd (por_bod with cap_vdd forced, and the latch's M9), and reset
-asserts where M5 has lifted bo to the level at which MB pulls por_out_b to
-VDD/2 (`pormodel/model.py`, brownout_level). For 1 ms falls the model is
-within 1.1 to 9.1 mV of the transistors at the five corners, and for the
-25 ms fall to 0.25 V within 2.5 mV (tt) and 1.3 mV (ss), where the
-transistors assert. It finds no assertion at ff, fs_rbcs_hot_1v32 and
-ff_rwcs_cold_1v08, and neither do the transistors. On faster falls it
-reads high, since it takes bo at its DC level while M5 (0.15/5 um)
-charges bo in hundreds of ns. On 1 us falls it is 67 to 276 mV high (ss:
-0.474 V against 0.1985 V). In the third stage the brownout deck with its
-fall time changed (tt and ss, extracted, run by hand) put the model 5 and
-35 mV high on 100 us falls and 32 and 109 mV high on 10 us falls. Read
-the curve below as the model's for falls of about 100 us and slower, and
-the transistor figures above for faster ones (make model-sweeps,
-doc/model_points.csv, curves in doc/model_sweeps.csv).
+The model gives C1 after the same ramp (por_bod alone, doc/model_early.csv).
+At tt it is 0.69 V after 20 us, 0.85 V after 100 us, 0.95 V after 1 ms and
+0.97 V after 2 ms. In the model, a 1 ms fall starting 20 us after the ramp
+already asserts at 0.38 V (tt) to 0.39 V (ss), against 0.39 and 0.46 V 2 ms
+after. From about 20 us after release, a fall to near 0 V is therefore
+caught at every corner. A slow fall is caught at nearly its full level from
+then on, and a fast fall in the first milliseconds is caught only when it
+goes low.
+
+**Against fall time.** In the model, C1 droops during the fall by the
+currents out of cap_vdd (por_bod with cap_vdd forced, and the latch's M9).
+Reset asserts where M5 has lifted bo to the level at which MB pulls
+por_out_b to VDD/2 (`pormodel/model.py`, brownout_level). For 1 ms falls
+the model is within 1.1 to 9.1 mV of the transistors at the five corners.
+For the 25 ms fall to 0.25 V it is within 2.5 mV (tt) and 1.3 mV (ss),
+where the transistors assert. It finds no assertion at ff,
+fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08, and neither do the transistors.
+
+On faster falls the model reads high, because it takes bo at its DC level
+while M5 (0.15/5 um) charges bo in hundreds of ns. On 1 us falls it is 67
+to 276 mV high (0.474 V against 0.1985 V at ss). In the third stage the
+brownout deck was run by hand with its fall time changed (tt and ss,
+extracted). It put the model 5 and 35 mV high on 100 us falls, and 32 and
+109 mV high on 10 us falls. Read the curve below as the model's for falls
+of about 100 us and slower, and use the transistor figures above for faster
+ones (make model-sweeps, doc/model_points.csv, curves in
+doc/model_sweeps.csv).
 
 ![brown-out level against fall time](brownout_vs_fall.png)
 
-**How soon after power-up it can fire.** C1 charges through M4 after the
-rail has risen, so right after release it holds less than its full level
-(design review R9). Bench early_brownout (sign-off run, extracted): a 1 us
-fall to 0.10 V that starts 20 us after the end of a 10 us ramp (release
-comes about 7 us into the ramp, so some 23 us after release) finds C1 at
-0.51 (ss) to 0.89 V (ff) and asserts at every corner, at 0.31 V (ff),
-0.18 V (fs_rbcs_hot_1v32), 0.11 V (ff_rwcs_cold_1v08), and at tt and ss only at the
-bottom of the fall (0.10 V, during the hold). The model's C1 after the
-same ramp (por_bod alone; doc/model_early.csv): at tt 0.69 V after 20 us,
-0.85 V after 100 us, 0.95 V after 1 ms, 0.97 V after 2 ms. A 1 ms fall
-starting 20 us after the ramp already asserts at 0.38 V (tt) to 0.39 V
-(ss) in the model, against 0.39 and 0.46 V 2 ms after. In short: from
-about 20 us after release a fall to near 0 V is caught at every corner; a
-slow fall is caught at nearly its full level from then on; a fast fall in
-the first milliseconds is caught only when it goes low.
+*Lines are the model, circles the transistors on the 1 us and 1 ms falls
+(bench brownout), and squares the 25 ms fall to 0.25 V (bench
+brownout_slow). The shaded fall times are where the model reads high. make
+model-sweeps at the five corners, extracted layout.*
 
-## 8. Steady-state current
+## 8. Current and disturbances after release
 
-The mean current into vdd over 1 ms, at least 4 ms after release, with
-the load's own supply kept apart (bench idle, extracted layout; make
-idle-sweep, doc/idle_vs_temp.csv). The limit is 20 nA at tt, 1.2 V, 27 C
-(3.494 nA) and the stretch limit 200 nA at ff, 1.32 V, 70 C (43.11 nA).
+**Current.** The idle figure is the mean current into vdd over 1 ms, at
+least 4 ms after release, with the load's own supply kept apart (bench
+idle, extracted layout, make idle-sweep, doc/idle_vs_temp.csv). The limit
+is 20 nA at tt, 1.2 V and 27 C, where the block draws 3.494 nA. The stretch
+limit is 200 nA at ff, 1.32 V and 70 C, where it draws 43.11 nA.
 
 | corner | 1.2 V: 0 / 27 / 50 / 70 C | 1.32 V: 0 / 27 / 50 / 70 C |
 |---|---|---|
@@ -369,86 +355,177 @@ idle-sweep, doc/idle_vs_temp.csv). The limit is 20 nA at tt, 1.2 V, 27 C
 | fs_rbcs_hot_1v32 | 3.46 / 4.95 / 8.24 / 14.6 nA | 4.63 / 6.39 / 10.1 / 16.9 nA |
 | ff_rwcs_cold_1v08 | 6.09 / 10.7 / 20.4 / 37.9 nA | 8.28 / 13.6 / 24.2 / 43.2 nA |
 
-The temperature sweep overrides each corner's own, so the two ff rows
-differ only in their passives.
+The temperature sweep overrides each corner's own temperature, so the two
+ff rows differ only in their passives. All of the current is leakage of the
+off devices (MR, M1, MP and INV1 are off once det_en is high). The bench
+adds a 100 Gohm shunt on each node, about 10 pA a node at 1.2 V, which can
+only raise the figure.
 
-All of it is leakage of the off devices (MR, M1, MP and INV1 are off once
-det_en is high) plus the bench's 100 Gohm shunt on each node (about 10 pA
-a node at 1.2 V, which can only raise the figure). While the rail rises,
-the detector draws the replica's current I_R, M1's quarter of it and MP's
-equal share, about 2.25 I_R at the release threshold. That is 3.1 uA at
-tt and 5.1 uA at ff and fs_rbcs_hot_1v32 (I_R from the model bench,
-doc/model_corners.csv), and nothing once released.
+While the rail rises, the detector draws the replica's current I_R, M1's
+quarter of it and MP's equal share. That is about 2.25 I_R at the release
+threshold, or 3.1 uA at tt and 5.1 uA at ff and fs_rbcs_hot_1v32 (I_R from
+the model bench, doc/model_corners.csv). It draws nothing once released.
 
 ![idle current against temperature](idle_vs_temp.png)
 
-## 9. Not met, and not built
+*Bench idle at the five corners, 1.2 V and 1.32 V, 0, 27, 50 and 70 C
+(make idle-sweep, extracted layout). The dashed line is the 20 nA limit and the
+dotted line the 200 nA stretch limit.*
 
-Everything below is on `signoff/pending` (which CI prints), with its best
+**Disturbances.** The benches droop and ripple hold the rail at 1.32 V for
+10 ms, so that C1 is at its highest, and then disturb it at 1.08 V. The
+lowest por_out_b / VDD is 0.9959 at tt through the droop and 0.9979 through
+the ripple. The worst over the five corners is 0.9951 (ss) and 0.9976
+(fs_rbcs_hot_1v32), against the limit of 0.8 (sign-off run, extracted
+layout).
+
+## 9. Corners, mismatch and the model
+
+**At every crossing.** `make crossings` runs every crossing of tt, ss, ff,
+sf and fs MOS with typ, bcs and wcs passives, 0 and 70 C, and 1.08 and
+1.32 V (extracted layout, doc/crossings.csv). Every crossing releases
+within 0.7650 to 0.8929 V. That holds on the 10 us and 25 ms ramps, after
+the stress fall (1.32 V, 70 C), and on the 1 ms and 25 ms recoveries of
+recovery_slow (1.2 V). The highest is fs MOS with bcs passives at 70 C, and
+the lowest ff MOS with wcs passives at 0 C.
+
+Over every MOS and passive crossing the stress fall asserts at 0.346 to
+0.472 V and recovers at 0.7894 to 0.8922 V. The slow recoveries of
+recovery_slow, a 1 ms and a 25 ms ramp after a 1 us fall, release at 0.7650
+to 0.8882 V over every crossing. The hold pair keeps the detector off until
+det_en falls.
+
+rhigh's corner alone moves the release 17 mV at tt. Temperature moves it
++0.23 to +0.54 mV/K at any MOS and passive corner (detector alone, DC,
+schematic).
+
+![release at every crossing](crossings.png)
+
+*Benches ramps, stress and recovery_slow at every crossing of MOS, passive,
+temperature and supply corners (make crossings, extracted layout). The grey
+band is the plan's target of 0.73 to 0.94 V.*
+
+**Mismatch.** ramp_1ms runs 100 fixed-seed samples at tt on a 1 ms ramp
+(sign-off run, extracted, doc/mismatch_tt.csv). Every sample releases once.
+The mean is 0.8252 V and 3 sigma is 68.2 mV (0.7570 to 0.8934 V). At the
+other corners 3 sigma is 66.3 to 71.0 mV, and mean +- 3 sigma stays within
+0.69 to 0.98 V (make mismatch-corners, outside CI, extracted, README,
+"Mismatch at the corners"). The release's gain on the offset between MN and
+MD, and on the mirror's offset between MR and M1, is about 3. That is why
+the spread is larger than the first cut's 21.5 mV.
+
+**The model of the release.** The release is the root of d1(VDD) =
+Vtrip1(VDD), plus the detector's lag times the ramp rate
+(`pormodel/model.py`). d1 = VDD R_low / (R_low + Rds1), where R_low is R2
+over MD. Rds1 = (VDD - d1)/I1 is M1's on-resistance as the replica sets it,
+with I1 = (I1/I_R) (VDD - det_en - Vsg(MR))/RR. Vtrip1 is MN's gate voltage
+where its current equals MP's. Every parameter comes from a leaf simulated
+alone at the corner, on the extracted leaves (`pormodel/characterise.py`),
+and nothing is fitted to the block's ramp.
+
+Note that det_en is not at 0 V while the detector is live. The replica's
+current holds it 5.5 to 10.9 mV up through the latch's INV10, and that adds
+to the release one for one.
+
+The table gives the model at the static root (make model-sweeps,
+doc/model_corners.csv). It was run while ramp_1ms still used second-order
+gear. The sign-off run's errors with first-order gear are 1.72 to 5.31 mV.
+
+| corner | V0 | Vsg(MR) | I_R | I1/I_R | RR | R2 | Rds1 | Vgs(MD) | Vtrip1 | det_en | slope difference | lag | model at 1 ms | transistors | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8303 V | 0.316 V | 1.39 uA | 0.253 | 363 kohm | 462 kohm | 1396 kohm | 0.174 V | 0.337 V | 7.9 mV | 0.318 | 61 ns | 0.8304 V | 0.8279 V | 2.51 mV |
+| ss | 0.8219 V | 0.370 V | 0.92 uA | 0.251 | 481 kohm | 612 kohm | 1774 kohm | 0.270 V | 0.411 V | 7.2 mV | 0.315 | 136 ns | 0.8220 V | 0.8203 V | 1.74 mV |
+| ff | 0.8164 V | 0.250 V | 2.24 uA | 0.256 | 248 kohm | 316 kohm | 967 kohm | 0.080 V | 0.262 V | 10.9 mV | 0.317 | 3 ns | 0.8164 V | 0.8119 V | 4.51 mV |
+| fs_rbcs_hot_1v32 | 0.8916 V | 0.323 V | 2.25 uA | 0.255 | 248 kohm | 316 kohm | 1048 kohm | 0.108 V | 0.289 V | 9.8 mV | 0.317 | 3 ns | 0.8916 V | 0.8862 V | 5.44 mV |
+| ff_rwcs_cold_1v08 | 0.7670 V | 0.278 V | 1.01 uA | 0.254 | 481 kohm | 612 kohm | 1849 kohm | 0.139 V | 0.295 V | 5.5 mV | 0.320 | 75 ns | 0.7670 V | 0.7648 V | 2.26 mV |
+
+**Threshold jitter (an estimate).** The jitter figure is the rms noise at
+d1 with VDD held at the release threshold, divided by the slope difference.
+The noise is integrated by .noise on the detector alone from 1 kHz to
+10 GHz. The lower end is the inverse of a 1 ms ramp, since slower noise is
+an offset within one ramp. The jitter is 2.2 to 2.5 mV rms at the five
+corners, from a noise at d1 of 0.70 to 0.81 mV rms (make model-sweeps,
+doc/model_corners.csv). That is about three times the first cut's, since
+the slope difference is lower. It leaves out INV1's own input noise, and it
+is an estimate, not a measured spread. The mismatch spread above is some 10
+times larger.
+
+## 10. Not met, and not built
+
+Every item below is on `signoff/pending`, which CI prints, with its best
 figure. Figures are on the extracted layout unless stated.
 
 - **Mismatch against the plan's budget.** 3 sigma of the release over 100
-  samples is 68.2 mV at tt and 66.3 to 71.0 mV at the other four
-  corners, against the plan's 40 mV. The specification's row is met, and
-  mean +- 3 sigma stays within 0.69 to 0.98 V at every corner. Three
-  attempts are recorded in the design notes. The third (source
-  degeneration of the mirror) met the budget at tt on the schematic and is
-  the next step, since it needs the detector redrawn.
+  samples is 68.2 mV at tt and 66.3 to 71.0 mV at the other four corners,
+  against the plan's 40 mV. The specification's row is met, and mean +- 3
+  sigma stays within 0.69 to 0.98 V at every corner. Three attempts are
+  recorded in the design notes. The third, source degeneration of the
+  mirror, met the budget at tt on the schematic. It is the next step, since
+  it needs the detector redrawn.
 - **The 25 ms fall (stretch)** does not assert at ff, fs_rbcs_hot_1v32 and
-  ff_rwcs_cold_1v08, because the M6 stack and M10 sink more than C1 can
-  give bo on so slow a fall (ff_rwcs_cold_1v08 is cold, but its fast MOS
-  leak enough).
-- **Plan targets that are not rows**, measured and missed: C1 loses 122 mV
-  over 1 ms at 1.08 V, ff, 70 C (target 50 mV). cap_vdd - |Vtp5| after
-  10 ms at 1.32 V is 0.907 V at ff (target 0.80 V), and the droop row
-  holds all the same, by the M6 stack. bo clears 0.67 to 2.99 us after
-  VDD passes cap_vdd - |Vtp5| on recovery (target 0.2 us). A 50 ns bo
-  pulse at full VDD resets the latch (target: no event under 100 ns).
-  These figures are from the first por_bod on the schematic (design notes).
+  ff_rwcs_cold_1v08. The M6 stack and M10 sink more than C1 can give bo on
+  so slow a fall. ff_rwcs_cold_1v08 is cold, but its fast MOS leak enough.
+- **Plan targets that are not rows** were measured and missed. These figures
+  are from the first por_bod on the schematic (design notes).
+  - C1 loses 122 mV over 1 ms at 1.08 V, ff, 70 C (target 50 mV).
+  - cap_vdd - |Vtp5| after 10 ms at 1.32 V is 0.907 V at ff (target
+    0.80 V). The droop row holds all the same, because of the M6 stack.
+  - On recovery, bo clears 0.67 to 2.99 us after VDD passes cap_vdd -
+    |Vtp5| (target 0.2 us).
+  - A 50 ns bo pulse at full VDD resets the latch (target: no event under
+    100 ns).
 - **A second rail** with pin-selected thresholds, named in the
   specification as later work, is not built.
 - **Sign-off tool's label** (`tool:`). signoff's table calls the main
-  configuration's figures "on the schematic", but they are on the
-  extracted layout (section 5).
+  configuration's figures "on the schematic", but they are on the extracted
+  layout (section 5).
 
-## 10. Layout
+## 11. Layout
 
 ![the drawn block](layout.png)
 
-Core 142.9 x 86.9 um, 12,375 um2 (signoff, pex). C1's 3 x 3 array of
-26.7 um cap_cmim units (por_bod, 8,246.8 um2) is most of it. The detector
-(1,286.5 um2), the latch (408.7 um2) and the buffer (279.8 um2) with CV
-sit in a column on its left. The detector draws its three ratios for
-matching. RR's and R2's units share one size and are interleaved
-symmetrically in one row with a dummy at each end. MN's two fingers sit
-in the middle of one row of 68 identical fingers with MD's 64 and end
-dummies. MR, M1 and MP are interleaved about the centre of one PMOS row,
-with end dummies.
+*The drawn block. `make gds`, then `tools/layout_png.py` on
+build/gds/perrail_reset.gds.*
+
+The core is 142.9 x 86.9 um, or 12,375 um2 (signoff, pex). C1's 3 x 3 array
+of 26.7 um cap_cmim units (por_bod, 8,246.8 um2) is most of it. The
+detector (1,286.5 um2), the latch (408.7 um2) and the buffer (279.8 um2)
+with CV are placed in a column on its left.
+
+The detector draws its three ratios for matching. RR's and R2's units share
+one size and are interleaved symmetrically in one row, with a dummy at each
+end. MN's two fingers sit in the middle of one row of 68 identical fingers,
+with MD's 64 and end dummies. MR, M1 and MP are interleaved about the
+centre of one PMOS row, with end dummies.
 
 ![the drawn detector](detector_layout.png)
- Each cell is drawn by its own Magic script in
-`layout/` from the kit's device generators; `make gds` writes the GDS.
-DRC and LVS of all five cells pass (perrail_reset_layout.toml, SIGNOFF
-PASS), and so do the layout's own rule figures (`make gds-rules`: the
-substrate ties within 6.16 um of every N+ area outside a well against
-LU.b's 20 um, and the spacing beside wide lines). Pins vdd, vss and
-por_out_b are labelled in the top cell. (doc/layout.png and
-doc/detector_layout.png: `make gds`, then `tools/layout_png.py`.)
 
-The layout has no wire resistance extracted (capacitance only), no n-well
-capacitance (the kit's extraction has none; CV, a drawn 200 fF cap_cmim,
-is the rail's capacitance), and no density or antenna checks.
+*The drawn detector. `make gds`, then `tools/layout_png.py` on the cell
+por_detector.*
 
-## 11. How each figure was made
+Each cell is drawn by its own Magic script in `layout/` from the kit's
+device generators, and `make gds` writes the GDS. DRC and LVS of all five
+cells pass (perrail_reset_layout.toml, SIGNOFF PASS). The layout's own rule
+figures pass as well (`make gds-rules`). The substrate ties lie within
+6.16 um of every N+ area outside a well, against LU.b's 20 um, and the
+spacing beside wide lines meets its rules (README, "Layout"). Pins vdd, vss
+and por_out_b are labelled in the top cell (section 2).
+
+The extraction has no wire resistance (capacitance only). It also has no
+n-well capacitance, because the kit's extraction has none, so CV, a drawn
+200 fF cap_cmim, is the rail's capacitance. No density or antenna checks
+are run.
+
+## 12. How each figure was made
 
 | figure | command | netlist |
 |---|---|---|
 | table of section 5 | `make signoff` (CI), then `python3 tools/results_table.py --datasheet` | extracted layout |
-| release and brown-out sweeps, model against transistors (doc/model_*.csv, doc/release_vs_ramp.png, doc/brownout_vs_fall.png) | `make model-sweeps` | model from leaf simulations of the extracted leaves; transistor points on the extracted top |
+| release and brown-out sweeps, model against transistors (doc/model_*.csv, doc/release_vs_ramp.png, doc/brownout_vs_fall.png) | `make model-sweeps` | model from leaf simulations of the extracted leaves, with transistor points on the extracted top |
 | release at the corners, mismatch histogram, falls at each corner (doc/release_corners.csv, doc/mismatch_tt.csv, doc/brownout_corners.csv, doc/release_corners.png) | `make signoff`, then `make datasheet-data` | extracted layout |
 | idle current against temperature (doc/idle_vs_temp.csv, doc/idle_vs_temp.png) | `make idle-sweep` | extracted layout |
 | every crossing (doc/crossings.csv, doc/crossings.png) | `make crossings` | extracted layout |
 | layout pictures (doc/layout.png, doc/detector_layout.png) | `make gds`, then `tools/layout_png.py` | layout |
 
-Each CSV opens with a comment line naming the run that made it; each plot
-carries it as a footnote.
+Each CSV opens with a comment line naming the run that made it, and each
+plot carries it as a footnote.
