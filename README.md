@@ -198,8 +198,8 @@ corners fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08, since recovery_slow runs at
 
 ![release at every crossing](doc/crossings.png)
 
-*Release at every crossing. make crossings: benches ramps, stress and
-recovery_slow at every crossing, extracted top.*
+*Release at every crossing. Benches ramps, stress and recovery_slow at
+every crossing (make crossings, extracted top).*
 
 ## Layout
 

@@ -470,9 +470,9 @@ figure. Figures are on the extracted layout unless stated.
   - C1 loses 122 mV over 1 ms at 1.08 V, ff, 70 C (target 50 mV).
   - cap_vdd - |Vtp5| after 10 ms at 1.32 V is 0.907 V at ff (target
     0.80 V). The droop row holds all the same, because of the M6 stack.
-  - On recovery, bo clears 0.67 to 2.99 us after VDD passes cap_vdd -
-    |Vtp5| (target 0.2 us).
-  - A 50 ns bo pulse at full VDD resets the latch (target: no event under
+  - On recovery, bo clears 0.67 to 2.99 us after VDD passes
+    cap_vdd - |Vtp5| (target 0.2 us).
+  - A 50 ns bo pulse at full VDD resets the latch (target no event under
     100 ns).
 - **A second rail** with pin-selected thresholds, named in the
   specification as later work, is not built.
