@@ -15,7 +15,8 @@ The severities are:
 
 "Sign-off run" is the whole run of both configurations that the README
 records ("Results"), on the extracted netlist of the drawn block. Every
-other run is named with its bench, corner and netlist.
+other run is named with its bench, corner and netlist. You can repeat a
+bench's run with ``make sim`` or ``signoff sim``.
 
 .. list-table::
    :header-rows: 1

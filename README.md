@@ -74,12 +74,12 @@ The verdicts of the same run are:
 
 | configuration | kind | what it holds | verdict |
 |---|---|---|---|
-| signoff/perrail_reset.toml | models | every row. All 16 binding rows are met (the specification's 13 and the project's stress_recovery, recovery_slow_1ms and recovery_slow_25ms). The planted faults bo_tied_low and divider_tap_misplaced are caught. | **SIGNOFF PASS** |
-| signoff/perrail_reset_layout.toml | analog | the drawn block. DRC and LVS of all five cells pass. release_1ms_drawn is 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V (ff) on the extracted top. LVS catches the planted fault cap_vdd_well_on_vdd. | **SIGNOFF PASS** |
+| signoff/perrail_reset.toml | models | Every row. All 16 binding rows are met (the specification's 13 and the project's stress_recovery, recovery_slow_1ms and recovery_slow_25ms). The planted faults bo_tied_low and divider_tap_misplaced are caught. | **SIGNOFF PASS** |
+| signoff/perrail_reset_layout.toml | analog | The drawn block. DRC and LVS of all five cells pass. release_1ms_drawn is 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V (ff) on the extracted top. LVS catches the planted fault cap_vdd_well_on_vdd. | **SIGNOFF PASS** |
 
 The stretch row brownout_25ms is not met at ff and the two crossing
 corners. Every item that falls short of the plan is on `signoff/pending`
-with its figure. These are mismatch against its 40 mV budget, the
+with its figure, among them mismatch against its 40 mV budget, the
 brown-out budgets and the 25 ms stretch fall. The
 [datasheet](doc/datasheet.md) gives every figure with its run.
 

@@ -229,7 +229,7 @@ model bench's own transistor ramp.
 | fs_rbcs_hot_1v32 | 0.8929 V | 0.8863 V | 0.8882 V | 0.8916 V |
 | ff_rwcs_cold_1v08 | 0.7754 V | 0.7647 V | 0.7659 V | 0.7670 V |
 
-The three locked corners tt, ss and ff release within 0.81 to 0.84 V, and
+The corners tt, ss and ff release within 0.81 to 0.84 V, and
 the two crossing corners are the extremes of every crossing. Each stays more
 than 110 mV inside 0.65 to 1.02 V.
 
@@ -278,8 +278,8 @@ to 0.416 V at the five corners, and its recovery releases at 0.7894 to
 **The band of falls that leave the block released.** A fall that stops
 above the assertion level and below the release threshold does not reset
 the block. por_out_b stays high while VDD sits in that band, and no new
-release edge follows when the rail comes back. Logic powered from the same
-rail must tolerate VDD in this band without a reset. The table gives the
+release edge follows when the rail comes back. Your logic on the same rail
+must therefore tolerate VDD in this band without a reset. The table gives the
 band at each corner. The lower end is the assertion level of that fall, and
 the upper end is the release threshold of the 10 us ramp (sign-off run,
 extracted layout). The slow-fall level is the 1 ms fall's, which is near
@@ -528,4 +528,5 @@ are run.
 | layout pictures (doc/layout.png, doc/detector_layout.png) | `make gds`, then `tools/layout_png.py` | layout |
 
 Each CSV opens with a comment line naming the run that made it, and each
-plot carries it as a footnote.
+plot carries it as a footnote. You can remake a figure with the command in
+its row.

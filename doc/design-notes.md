@@ -4,7 +4,8 @@ These notes keep each design failure met while the block was built, with
 its cause and its fix. Every figure names its run (bench or deck, corner,
 netlist), and the netlist is the schematic unless stated. A scratch deck ran
 in a scratch folder while the block was sized and is not kept. The decks
-that are kept are in `benches/`.
+that are kept are in `benches/`, and you can rerun any of them with
+`make sim`.
 
 ## Device facts measured first
 
