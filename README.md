@@ -244,8 +244,10 @@ it. Every rule is met.
 | M1.e | smallest spacing beside a wide line, Metal1 | 0.300 um | 0.22 um |
 | Mn.e | smallest spacing beside a wide line, Metal2 | 1.755 um | 0.24 um |
 | Mn.f | smallest spacing beside lines wider than 10 um, Metal5 (C1's plates) | 0.600 um | 0.6 um |
+| TM2.bR | smallest spacing beside lines wider than 5 um over a run above 50 um, TopMetal2 | no such line | 5 um |
 
-No Metal1 to Metal4 line is wider than 10 um.
+No Metal1 to Metal4 line is wider than 10 um, and no cell has a TopMetal2
+line wider than 5 um, so TM2.bR has nothing to measure.
 
 ## Sign-off
 

@@ -217,6 +217,22 @@ ss and ff) also ends **SIGNOFF PASS**.
 it low while the latch cannot yet decide, and the latch releases it at the
 threshold below.
 
+**Lowest supply for a valid reset.** Near the bottom of the ramp nothing
+drives por_out_b hard, and it follows a share of the rail. The table gives
+the lowest VDD from which por_out_b stays below 0.2 VDD until release
+(bench ramps, diagnostics vvalid_10us and vvalid_25ms, extracted layout,
+sign-off run). Below this level the reset is not valid, so logic that must
+see it asserted needs a rail of at least this level. The faster ramp sets
+the level at every corner.
+
+| corner | 10 us ramp | 25 ms ramp | lowest supply for a valid reset |
+|---|---|---|---|
+| tt | 0.3016 V | 0.0754 V | 0.30 V |
+| ss | 0.4397 V | 0.1165 V | 0.44 V |
+| ff | 0.1670 V | 0.0957 V | 0.17 V |
+| fs_rbcs_hot_1v32 | 0.2137 V | 0.0250 V | 0.21 V |
+| ff_rwcs_cold_1v08 | 0.2522 V | 0.0829 V | 0.25 V |
+
 **At the corners.** The table gives the release at each corner (sign-off
 run, extracted layout, doc/release_corners.csv). The 1 ms figures are the
 model bench's own transistor ramp.
@@ -508,7 +524,9 @@ device generators, and `make gds` writes the GDS. DRC and LVS of all five
 cells pass (perrail_reset_layout.toml, SIGNOFF PASS). The layout's own rule
 figures pass as well (`make gds-rules`). The substrate ties lie within
 6.16 um of every N+ area outside a well, against LU.b's 20 um, and the
-spacing beside wide lines meets its rules (README, "Layout"). Pins vdd, vss
+spacing beside wide lines meets its rules (README, "Layout"). No cell has
+a TopMetal2 line wider than 5 um, so the TopMetal2 rule (TM2.bR, 5 um beside
+such lines over a run above 50 um) has nothing to measure. Pins vdd, vss
 and por_out_b are labelled in the top cell (section 2).
 
 The extraction has no wire resistance (capacitance only). It also has no
