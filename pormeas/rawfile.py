@@ -1,11 +1,4 @@
-"""A short reader for ngspice binary raw files.
-
-ngspice writes, for each plot, an ASCII header ending in "Binary:\n" and then
-No. Points records of No. Variables little-endian doubles (real plots).
-Anything that does not read exactly so is an error: a cut-short file, a
-missing vector, a NaN, or a plot count other than the one asked for never
-gives a figure (design review R7).
-"""
+"""Raw file reader."""
 import numpy as np
 
 
@@ -13,71 +6,70 @@ class RawError(Exception):
     """The raw file cannot give a figure."""
 
 
-def _header(buf, pos):
-    """Parse one plot header from pos; return (fields, names, data start)."""
-    end = buf.find(b"Binary:\n", pos)
+def _header(content, start):
+    """One plot's header from start: (fields, names, offset of the data)."""
+    end = content.find(b"Binary:\n", start)
     if end < 0:
-        if buf.find(b"Values:", pos) >= 0:
+        if content.find(b"Values:", start) >= 0:
             raise RawError("ASCII raw file: only binary raw files are read")
-        raise RawError("no 'Binary:' line after byte %d: file cut short or not a raw file" % pos)
-    text = buf[pos:end].decode("ascii", errors="replace")
+        raise RawError("no 'Binary:' line after byte %d: file cut short or not a raw file" % start)
+    text = content[start:end].decode("ascii", errors="replace")
     fields, names = {}, []
-    in_vars = False
+    in_variables = False
     for line in text.splitlines():
-        if in_vars:
+        if in_variables:
             parts = line.split()
             if len(parts) >= 3 and parts[0].isdigit():
                 names.append(parts[1].lower())
                 continue
-            in_vars = False
+            in_variables = False
         if line.startswith("Variables:"):
-            in_vars = True
+            in_variables = True
             continue
         if ":" in line:
-            key, _, val = line.partition(":")
-            fields[key.strip()] = val.strip()
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
     return fields, names, end + len(b"Binary:\n")
 
 
 def read_plots(path):
-    """Return a list of plots, each a dict of vector name -> numpy array."""
+    """Every plot of a raw file, each a dict of vector name to array."""
     try:
         with open(path, "rb") as fh:
-            buf = fh.read()
+            content = fh.read()
     except OSError as exc:
         raise RawError("cannot read %s: %s" % (path, exc))
-    if not buf:
+    if not content:
         raise RawError("%s is empty" % path)
-    plots, pos = [], 0
-    while pos < len(buf):
-        fields, names, start = _header(buf, pos)
+
+    plots, offset = [], 0
+    while offset < len(content):
+        fields, names, start = _header(content, offset)
         try:
-            nvars = int(fields["No. Variables"])
-            npts = int(fields["No. Points"])
+            variables = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
         except (KeyError, ValueError):
             raise RawError("%s: header lacks No. Variables or No. Points" % path)
         flags = fields.get("Flags", "")
         if "complex" in flags:
             raise RawError("%s: complex plot; only real (transient) plots are read" % path)
-        if len(names) != nvars:
-            raise RawError("%s: %d variables declared, %d listed" % (path, nvars, len(names)))
-        nbytes = npts * nvars * 8
-        if start + nbytes > len(buf):
+        if len(names) != variables:
+            raise RawError("%s: %d variables declared, %d listed" % (path, variables, len(names)))
+
+        # Read the records as little-endian doubles
+        size = points * variables * 8
+        if start + size > len(content):
             raise RawError("%s: cut short: %d of %d data bytes present"
-                           % (path, len(buf) - start, nbytes))
-        data = np.frombuffer(buf, dtype="<f8", count=npts * nvars, offset=start)
-        data = data.reshape(npts, nvars)
+                           % (path, len(content) - start, size))
+        data = np.frombuffer(content, dtype="<f8", count=points * variables, offset=start)
+        data = data.reshape(points, variables)
         plots.append({name: data[:, i].copy() for i, name in enumerate(names)})
-        pos = start + nbytes
+        offset = start + size
     return plots
 
 
 def flat_name(name):
-    """The name of an inner net's vector in a flat extracted netlist.
-
-    Extraction flattens each block below the top instance: the probe
-    v(xdut.xlat.pl3) is written as v(xdut.xlat_pl3) (a net n of instance x1
-    becomes x1_n, "signoff help drawn")."""
+    """An inner net's vector as extraction names it: v(xdut.xlat.pl3) is v(xdut.xlat_pl3)."""
     inner = name[name.index("(") + 1:name.rindex(")")] if "(" in name else name
     head, dot, rest = inner.partition(".")
     if not dot:
@@ -87,18 +79,16 @@ def flat_name(name):
 
 
 def read_one(path, vectors):
-    """Read a raw file that must hold exactly one plot with these vectors.
-
-    Vector names are compared in lower case; an inner net missing under its
-    hierarchical name is looked up under its flat extracted name
-    (flat_name). Returns a dict name -> array, keyed by the names asked.
-    """
+    """The one plot of a raw file, keyed by the names asked; an inner net may be
+    found under its flat name."""
     plots = read_plots(path)
     if len(plots) != 1:
         raise RawError("%s: %d plots, expected 1" % (path, len(plots)))
     plot = plots[0]
     if "time" not in plot:
         raise RawError("%s: no time vector" % path)
+
+    # Pick the vectors
     out = {"time": plot["time"]}
     for name in vectors:
         key = flat = name.lower()
@@ -107,10 +97,12 @@ def read_one(path, vectors):
         if flat not in plot:
             raise RawError("%s: vector %s missing (has %s)" % (path, name, ", ".join(sorted(plot))))
         out[name] = plot[flat]
-    for name, vec in out.items():
-        if len(vec) < 2:
+
+    # Refuse short, non-finite or unordered data
+    for name, vector in out.items():
+        if len(vector) < 2:
             raise RawError("%s: vector %s has fewer than two points" % (path, name))
-        if not np.all(np.isfinite(vec)):
+        if not np.all(np.isfinite(vector)):
             raise RawError("%s: vector %s holds a NaN or an infinity" % (path, name))
     t = out["time"]
     if np.any(np.diff(t) < 0):

@@ -1,20 +1,13 @@
-"""The PWL schedules of the benches, mirrored from the decks in benches/.
-
-Each run of a bench is one analysis and one raw file. A schedule is a list
-of segments (duration in s, level at its end in V) from (0 s, 0 V); a level
-may name the corner's vdd. Every schedule opens with VDD held at 0 V for
-1 us (LEAD): ngspice drops the t = 0 point of a `uic` transient, so a window
-that began at 0 s would never be covered. The windows that the figures use are cut from
-these segments, never from the waveform. post checks the waveform against
-the schedule at every breakpoint (pormeas.post.check_schedule), so a deck
-and its mirror here cannot drift apart unseen.
-"""
-from dataclasses import dataclass, field
+"""Bench schedules."""
+from dataclasses import dataclass
 
 US, MS, NS = 1e-6, 1e-3, 1e-9
 V_BOTTOM = 0.10          # bottom of the brown-out falls
-HIGH_RAIL = 1.32         # the highest rail of the supply range (droop, ripple history)
-LEAD = (1 * US, 0.0)     # 1 us at 0 V before every schedule
+HIGH_RAIL = 1.32         # top of the supply range
+
+# Hold VDD at 0 V for 1 us before every schedule, because ngspice drops the
+# t = 0 point of a uic transient and a window from 0 s would never be covered
+LEAD = (1 * US, 0.0)
 
 
 @dataclass
@@ -22,7 +15,7 @@ class Run:
     raw: str                         # raw file the deck writes
     segments: list                   # [(duration, level or "vdd" or ("vdd", offset))]
     vectors: list                    # vectors the measurement needs
-    ripple: tuple = None             # (start, stop) of a 250 MHz ripple added to the PWL
+    ripple: tuple = None             # (start, stop) of the 250 MHz ripple
     tail: float = 0.0                # simulated time after the last segment
 
     def __post_init__(self):
@@ -30,15 +23,15 @@ class Run:
 
     def points(self, vdd):
         """Breakpoints [(t, v)] of the PWL at this vdd."""
-        t, pts = 0.0, [(0.0, 0.0)]
-        for dur, level in self.segments:
-            t += dur
-            pts.append((t, level_of(level, vdd)))
-        return pts
+        t, breakpoints = 0.0, [(0.0, 0.0)]
+        for duration, level in self.segments:
+            t += duration
+            breakpoints.append((t, level_of(level, vdd)))
+        return breakpoints
 
     def edge(self, k):
         """Time of breakpoint k (0 is t = 0)."""
-        return sum(d for d, _ in self.segments[:k])
+        return sum(duration for duration, _ in self.segments[:k])
 
     @property
     def stop(self):
@@ -53,14 +46,14 @@ def level_of(level, vdd):
     return float(level)
 
 
+# Vectors the measurements read
 BASIC = ["v(vdd)", "v(por_out_b)"]
 BOD = BASIC + ["v(xdut.bo)", "v(xdut.cap_vdd)"]
-# the release race (design review R12, R13): det_out's edge and the latch's set margin
 LATCH = BASIC + ["v(xdut.det_out)", "v(xdut.xlat.pl3)", "v(xdut.xlat.pl4)", "v(xdut.xlat.pl5)"]
 
 
 def _fall_run(raw, t_hold, t_fall, bottom, t_recover=10 * US, t_end=20 * US):
-    """Ramp 10 us to vdd, hold, fall to bottom, 10 us hold, recovery ramp, end hold.
+    """Ramp, hold, fall, 10 us at the bottom, recovery ramp, end hold.
 
     Breakpoints: 1 ramp start, 2 ramp end, 3 fall start, 4 bottom, 5 recovery start."""
     return Run(raw, [(10 * US, "vdd"), (t_hold, "vdd"), (t_fall, bottom),
@@ -68,13 +61,15 @@ def _fall_run(raw, t_hold, t_fall, bottom, t_recover=10 * US, t_end=20 * US):
 
 
 def _history(raw, tail_segments, ripple=None):
-    """Ramp 10 us to 1.32 V, 10 ms there, step to vdd in 10 us, 1 ms, then the disturbance."""
-    segs = [(10 * US, HIGH_RAIL), (10 * MS, HIGH_RAIL), (10 * US, "vdd"), (1 * MS, "vdd")]
-    return Run(raw, segs + tail_segments, BOD, ripple=ripple)
+    """10 ms at the high rail, then 1 ms at vdd before the disturbance."""
+    segments = [(10 * US, HIGH_RAIL), (10 * MS, HIGH_RAIL), (10 * US, "vdd"), (1 * MS, "vdd")]
+    return Run(raw, segments + tail_segments, BOD, ripple=ripple)
 
 
-_T_DIST = 1 * US + 10 * US + 10 * MS + 10 * US + 1 * MS   # disturbance start, droop and ripple
+T_DISTURBANCE = 1 * US + 10 * US + 10 * MS + 10 * US + 1 * MS
 
+# Keep each schedule equal to its deck's PWL source, because post checks the
+# waveform against it at every breakpoint
 BENCHES = {
     "ramps": {
         "10us": Run("ramps_10us.raw", [(10 * US, "vdd"), (20 * US, "vdd")], BASIC),
@@ -106,15 +101,14 @@ BENCHES = {
     },
     "ripple": {
         "ripple": _history("ripple.raw", [(2 * US, "vdd"), (300 * NS, "vdd")],
-                           ripple=(_T_DIST, _T_DIST + 2 * US)),
+                           ripple=(T_DISTURBANCE, T_DISTURBANCE + 2 * US)),
     },
     "idle": {
         "idle": Run("idle.raw", [(10 * US, "vdd"), (5.2 * MS, "vdd")], BASIC + ["i(vs)"]),
     },
 }
 
-# Window of the idle current: 1 ms, ending at the end of the schedule; it must
-# start at least 4 ms after release.
+# Idle window: the last 1 ms, at least 4 ms after release
 IDLE_WINDOW = (4.211 * MS, 5.211 * MS)
 IDLE_AFTER_RELEASE = 4 * MS
-DROOP_WINDOW = (_T_DIST, _T_DIST + 24 * NS)
+DROOP_WINDOW = (T_DISTURBANCE, T_DISTURBANCE + 24 * NS)

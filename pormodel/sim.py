@@ -1,11 +1,4 @@
-"""Run one ngspice deck of a block and read what it wrote.
-
-Every characterisation deck opens with the corner's header and the cells'
-netlist that signoff gives the command bench ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST), so the model sees the very netlist that the transistor
-benches simulate. A run that exits non-zero, prints an error, or leaves its
-raw file short or missing raises SimError, and the bench prints no figure.
-"""
+"""Characterisation runs."""
 import os
 import re
 import subprocess
@@ -24,7 +17,7 @@ class SimError(Exception):
 
 
 class Setup:
-    """Where and against what the decks run: header, netlist, run folder."""
+    """Header, netlist and run folder of the decks."""
 
     def __init__(self, header, netlist, folder, temp=27.0):
         self.temp = float(temp)
@@ -34,6 +27,7 @@ class Setup:
         os.makedirs(self.folder, exist_ok=True)
 
     def deck(self, title, body):
+        """A deck on the corner's header and the netlist that the transistor benches simulate."""
         return "\n".join(["* " + title,
                           '.include "%s"' % self.header,
                           '.include "%s"' % self.netlist,
@@ -41,31 +35,32 @@ class Setup:
 
 
 def run(setup, name, title, body):
-    """Write NAME.sp, run ngspice on it in the run folder, return its log text."""
+    """Run a deck body in the setup's folder; return the log text."""
     return run_deck(setup.folder, name, setup.deck(title, body))
 
 
 def run_deck(folder, name, deck):
-    """Write the whole deck text as FOLDER/NAME.sp, run ngspice on it there,
-    return its log text (NAME.log)."""
+    """Run FOLDER/NAME.sp in FOLDER; return the log text (NAME.log).
+
+    An exit status other than 0 or an error line in the log raises SimError."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, name + ".sp"), "w") as fh:
         fh.write(deck)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                              stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                 stdout=out, stderr=subprocess.STDOUT)
     with open(log) as fh:
         text = fh.read()
-    bad = [ln for ln in text.splitlines() if ERROR_LINE.match(ln)]
-    if proc.returncode != 0 or bad:
-        raise SimError("%s: ngspice exit %d%s (%s)" % (name, proc.returncode,
-                       ": " + bad[0].strip() if bad else "", log))
+    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
+    if process.returncode != 0 or errors:
+        raise SimError("%s: ngspice exit %d%s (%s)" % (name, process.returncode,
+                       ": " + errors[0].strip() if errors else "", log))
     return text
 
 
 def raw(setup, filename, plots=1):
-    """The plots of a raw file the deck wrote, as dicts name -> array."""
+    """The plots of a raw file that the deck wrote; a NaN raises SimError."""
     try:
         got = read_plots(os.path.join(setup.folder, filename))
     except RawError as exc:
@@ -80,7 +75,7 @@ def raw(setup, filename, plots=1):
 
 
 def printed(text, name):
-    """A value that the deck printed as 'name = value' in its log."""
+    """A value that the deck printed once as 'name = value'."""
     found = re.findall(r"^%s\s*=\s*([-+0-9.eE]+)\s*$" % re.escape(name), text, re.MULTILINE)
     if len(found) != 1:
         raise SimError("the log prints %s %d times, expected once" % (name, len(found)))

@@ -1,26 +1,4 @@
-"""Collect the model's sweeps and the transistor points beside them.
-
-    python3 -m pormodel.sweeps RUN_DIR DOC_DIR
-
-RUN_DIR is the --out folder of
-    signoff sim signoff/perrail_reset.toml model ramps brownout brownout_slow
-(`make model-sweeps`). At every corner it reads the model bench's
-model.json (parameters, the release threshold for ramps and the brown-out
-level for falls from 10 us to 25 ms) and the transistor figures that the
-other benches printed (post.log): vrel_10us and vrel_25ms (ramps), vrel at
-1 ms (the model bench's own ramp), assert_1us and assert_1ms (brownout at
-1.2 V), assert at 25 ms to 0.25 V (brownout_slow). It writes, each file
-opening with the run that made it:
-
-    DOC_DIR/model_sweeps.csv    corner, kind, time_s, model_v, note
-    DOC_DIR/model_points.csv    corner, kind, time_s, model_v, transistor_v, error_mv, source
-    DOC_DIR/model_corners.csv   the model's parameters and figures at each corner
-    DOC_DIR/model_early.csv     C1's level some time after the power-up ramp, and
-                                the model's assertion level of a 1 ms fall from there
-
-A value that the model or a bench could not give is left empty, with the
-reason in note or source; nothing is dropped.
-"""
+"""Model sweeps against the transistors."""
 import csv
 import glob
 import json
@@ -31,6 +9,7 @@ from pormeas.runs import netlist as netlist_of, printed
 
 RUN_CMD = ("make model-sweeps: signoff sim signoff/perrail_reset.toml model ramps brownout "
            "brownout_slow (every corner of the configuration)")
+USAGE = "usage: python3 -m pormodel.sweeps RUN_DIR DOC_DIR (RUN_DIR: the --out folder of make model-sweeps)"
 
 
 def run_folder(run_dir, bench, corner, vdd=None):
@@ -42,13 +21,13 @@ def run_folder(run_dir, bench, corner, vdd=None):
     return None
 
 
-def fmt(v, f="%.4f"):
-    return "" if v is None else f % v
+def fmt(value, form="%.4f"):
+    return "" if value is None else form % value
 
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__)
+        print(USAGE, file=sys.stderr)
         return 2
     run_dir, doc = argv[1], argv[2]
     corners = sorted(os.path.basename(p) for p in glob.glob(os.path.join(run_dir, "spec", "model", "*")))
@@ -57,67 +36,77 @@ def main(argv):
         return 2
     order = ["tt", "ss", "ff", "fs_rbcs_hot_1v32", "ff_rwcs_cold_1v08"]
     corners.sort(key=lambda c: order.index(c) if c in order else len(order))
+
     sweeps, points, params, early = [], [], [], []
     netlists = set()
-    for c in corners:
-        mdir = os.path.join(run_dir, "spec", "model", c)
-        path = os.path.join(mdir, "model.json")
+    for corner in corners:
+        folder = os.path.join(run_dir, "spec", "model", corner)
+        path = os.path.join(folder, "model.json")
         if not os.path.exists(path):
-            sweeps.append([c, "ramp", "", "", "model bench gave no model.json (see its command.log)"])
+            sweeps.append([corner, "ramp", "", "", "model bench gave no model.json (see its command.log)"])
+            print("pormodel.sweeps: %s gave no model.json" % corner, flush=True)
             continue
-        netlists.add(netlist_of(mdir))
+        netlists.add(netlist_of(folder))
         with open(path) as fh:
-            m = json.load(fh)
-        for t, v in m.get("ramp_sweep", []):
-            sweeps.append([c, "ramp", "%.4g" % t, fmt(v), "" if v is not None else "no release below 1.32 V"])
-        for t, vc, lvl in m.get("early", []):
-            early.append([c, "%.4g" % t, fmt(vc), fmt(lvl),
-                          "" if lvl is not None else "reset does not assert"])
-        for t, v in m.get("fall_sweep", []):
-            sweeps.append([c, "fall", "%.4g" % t, fmt(v), "" if v is not None else "reset does not assert"])
-        at = m.get("at_v0", {})
+            result = json.load(fh)
 
-        def part(name, scale=1.0, f="%.4f"):
-            return fmt(None if name not in at else at[name] * scale, f)
+        # Sweeps of the model
+        for t, v in result.get("ramp_sweep", []):
+            sweeps.append([corner, "ramp", "%.4g" % t, fmt(v), "" if v is not None else "no release below 1.32 V"])
+        for t, vc, level in result.get("early", []):
+            early.append([corner, "%.4g" % t, fmt(vc), fmt(level),
+                          "" if level is not None else "reset does not assert"])
+        for t, v in result.get("fall_sweep", []):
+            sweeps.append([corner, "fall", "%.4g" % t, fmt(v), "" if v is not None else "reset does not assert"])
 
-        params.append([c, fmt(m.get("v0")), fmt(m.get("t_det", 0) * 1e9, "%.1f"),
-                       fmt(m.get("slope_diff"), "%.3f"), part("det_en", 1e3, "%.2f"),
+        # Parameters and figures
+        at = result.get("at_v0", {})
+
+        def part(name, scale=1.0, form="%.4f"):
+            return fmt(None if name not in at else at[name] * scale, form)
+
+        params.append([corner, fmt(result.get("v0")), fmt(result.get("t_det", 0) * 1e9, "%.1f"),
+                       fmt(result.get("slope_diff"), "%.3f"), part("det_en", 1e3, "%.2f"),
                        part("vsg_mr"), part("i_rep", 1e6, "%.4f"), part("mirror"),
                        part("rr", 1e-3, "%.0f"), part("r2", 1e-3, "%.0f"),
                        part("rds1", 1e-3, "%.0f"), part("vgs_md"), part("vtrip1"),
                        part("fold", 1e3, "%.2f"),
-                       fmt(m.get("noise_d1", 0) * 1e3, "%.3f"), fmt(m.get("jitter", 0) * 1e3, "%.3f"),
-                       fmt(m.get("model_vrel")), fmt(m.get("vrel")),
-                       fmt(None if m.get("model_vrel") is None or m.get("vrel") is None
-                           else abs(m["model_vrel"] - m["vrel"]) * 1e3, "%.2f"),
-                       fmt(m.get("vc0")), fmt(m.get("c1", 0) * 1e12, "%.3f")])
+                       fmt(result.get("noise_d1", 0) * 1e3, "%.3f"), fmt(result.get("jitter", 0) * 1e3, "%.3f"),
+                       fmt(result.get("model_vrel")), fmt(result.get("vrel")),
+                       fmt(None if result.get("model_vrel") is None or result.get("vrel") is None
+                           else abs(result["model_vrel"] - result["vrel"]) * 1e3, "%.2f"),
+                       fmt(result.get("vc0")), fmt(result.get("c1", 0) * 1e12, "%.3f")])
 
+        # Transistor points beside the model
         def point(kind, t, model_v, bench, name, vdd_at=None):
-            f = run_folder(run_dir, bench, c, vdd_at)
-            if f is None or not os.path.exists(os.path.join(f, "post.log")):
-                tv, src = None, "%s.%s: no run" % (bench, name)
+            run = run_folder(run_dir, bench, corner, vdd_at)
+            if run is None or not os.path.exists(os.path.join(run, "post.log")):
+                transistor_v, source = None, "%s.%s: no run" % (bench, name)
             else:
-                netlists.add(netlist_of(f))
-                got = printed(os.path.join(f, "post.log")).get(name)
-                tv = None if got is None else float(got)
-                src = "%s.%s" % (bench, name) + ("" if tv is not None else ": no value")
-            err = None if tv is None or model_v is None else abs(model_v - tv) * 1e3
-            points.append([c, kind, "%.4g" % t, fmt(model_v), fmt(tv), fmt(err, "%.1f"), src])
+                netlists.add(netlist_of(run))
+                got = printed(os.path.join(run, "post.log")).get(name)
+                transistor_v = None if got is None else float(got)
+                source = "%s.%s" % (bench, name) + ("" if transistor_v is not None else ": no value")
+            error = None if transistor_v is None or model_v is None else abs(model_v - transistor_v) * 1e3
+            points.append([corner, kind, "%.4g" % t, fmt(model_v), fmt(transistor_v), fmt(error, "%.1f"),
+                           source])
 
-        v0, tdet = m.get("v0"), m.get("t_det", 0.0)
-        vdd = m.get("vdd")
+        v0, t_det = result.get("v0"), result.get("t_det", 0.0)
+        vdd = result.get("vdd")
         for t, name in ((10e-6, "vrel_10us"), (25e-3, "vrel_25ms")):
-            mv = None if v0 is None else v0 + tdet * vdd / t   # pormodel.model.release_threshold
-            point("ramp", t, mv, "ramps", name)
-        points.append([c, "ramp", "%.4g" % 1e-3, fmt(m.get("model_vrel")), fmt(m.get("vrel")),
-                       fmt(None if m.get("model_vrel") is None or m.get("vrel") is None
-                           else abs(m["model_vrel"] - m["vrel"]) * 1e3, "%.1f"),
+            model_v = None if v0 is None else v0 + t_det * vdd / t   # pormodel.model.release_threshold
+            point("ramp", t, model_v, "ramps", name)
+        points.append([corner, "ramp", "%.4g" % 1e-3, fmt(result.get("model_vrel")), fmt(result.get("vrel")),
+                       fmt(None if result.get("model_vrel") is None or result.get("vrel") is None
+                           else abs(result["model_vrel"] - result["vrel"]) * 1e3, "%.1f"),
                        "model.vrel (the model bench's own 1 ms ramp)"])
-        lv = m.get("assert_levels", {})
-        point("fall", 1e-6, lv.get("1us"), "brownout", "assert_1us", 1.2)
-        point("fall", 1e-3, lv.get("1ms"), "brownout", "assert_1ms", 1.2)
-        point("fall_to_0.25V", 25e-3, lv.get("25ms"), "brownout_slow", "assert", 1.2)
+        levels = result.get("assert_levels", {})
+        point("fall", 1e-6, levels.get("1us"), "brownout", "assert_1us", 1.2)
+        point("fall", 1e-3, levels.get("1ms"), "brownout", "assert_1ms", 1.2)
+        point("fall_to_0.25V", 25e-3, levels.get("25ms"), "brownout_slow", "assert", 1.2)
+        print("pormodel.sweeps: read %s" % corner, flush=True)
 
+    # Write the four tables
     head = "# %s; netlist: %s. Generated by pormodel.sweeps; do not edit.\n" % (
         RUN_CMD, " and ".join(sorted(netlists)) or "unknown")
     os.makedirs(doc, exist_ok=True)
@@ -134,9 +123,9 @@ def main(argv):
                                  "note"], early)):
         with open(os.path.join(doc, name), "w", newline="") as fh:
             fh.write(head)
-            w = csv.writer(fh)
-            w.writerow(cols)
-            w.writerows(rows)
+            writer = csv.writer(fh)
+            writer.writerow(cols)
+            writer.writerows(rows)
         print("wrote %s (%d rows)" % (os.path.join(doc, name), len(rows)))
     return 0
 

@@ -1,9 +1,9 @@
-"""The model's equations on parameters with known answers (pormodel.model)."""
+"""Model equations."""
 import numpy as np
 import pytest
 
 from pormodel import bench
-from pormodel import model as m
+from pormodel import model
 from pormodel.sim import SimError
 
 RR, R2, MIRROR = 300e3, 400e3, 0.25      # unequal, so that a swap shows
@@ -20,50 +20,50 @@ def ratio_detector(trip0=0.35, trip_slope=0.0, r_en=0.0, lam=0.0, fold=0.0, t_de
     i1 = MIRROR * i_rep[:, None] * (1 - lam * (d[None, :] - 0.3))
     leg_i = np.linspace(-1e-6, 4e-6, 51)
     en_i = np.linspace(-1e-6, 4e-6, 6)
-    return m.Detector(vdd=v, i_rep=i_rep, vsg_mr=np.full_like(v, VSG), d1_grid=d, i1=i1,
-                      leg_i=leg_i, vgs_md=np.full_like(leg_i, VGS_MD), r2=np.full_like(leg_i, R2),
-                      trip_vdd=v, trip=trip0 + trip_slope * v,
-                      en_vdd=v, en_i=en_i, en_v=np.tile(r_en * en_i, (len(v), 1)),
-                      fold_vdd=v, fold=np.full_like(v, fold), t_det=t_det)
+    return model.Detector(vdd=v, i_rep=i_rep, vsg_mr=np.full_like(v, VSG), d1_grid=d, i1=i1,
+                          leg_i=leg_i, vgs_md=np.full_like(leg_i, VGS_MD), r2=np.full_like(leg_i, R2),
+                          trip_vdd=v, trip=trip0 + trip_slope * v,
+                          en_vdd=v, en_i=en_i, en_v=np.tile(r_en * en_i, (len(v), 1)),
+                          fold_vdd=v, fold=np.full_like(v, fold), t_det=t_det)
 
 
 def test_release_is_the_ratio_root():
     # I1 R2 = trip - Vgs_MD: I_R = 0.15 V / (m R2) = 1.5 uA, V0 = Vsg + RR I_R
-    det = ratio_detector()
-    assert m.release_static(det) == pytest.approx(VSG + RR * 0.15 / (MIRROR * R2), abs=1e-5)
-    assert m.release_static(det) == pytest.approx(0.80, abs=1e-5)
+    detector = ratio_detector()
+    assert model.release_static(detector) == pytest.approx(VSG + RR * 0.15 / (MIRROR * R2), abs=1e-5)
+    assert model.release_static(detector) == pytest.approx(0.80, abs=1e-5)
 
 
 def test_no_release_when_d1_stays_below_the_trip():
-    # the trip at 0.8 V needs I_R of 6 uA: VDD 2.15 V
-    assert m.release_static(ratio_detector(trip0=0.8)) is None
+    # The trip at 0.8 V needs I_R of 6 uA: VDD 2.15 V
+    assert model.release_static(ratio_detector(trip0=0.8)) is None
 
 
 def test_det_en_level_adds_to_the_release():
     # I_R at the root is fixed by the trip, so det_en adds r_en I_R = 9 mV
-    det = ratio_detector(r_en=6e3)
-    assert float(m.det_en(det, 0.809)) == pytest.approx(6e3 * 1.5e-6, rel=1e-3)
-    assert m.release_static(det) == pytest.approx(VSG + (RR + 6e3) * 1.5e-6, abs=1e-5)
+    detector = ratio_detector(r_en=6e3)
+    assert float(model.det_en(detector, 0.809)) == pytest.approx(6e3 * 1.5e-6, rel=1e-3)
+    assert model.release_static(detector) == pytest.approx(VSG + (RR + 6e3) * 1.5e-6, abs=1e-5)
 
 
 def test_fold_raises_the_trip():
-    det = ratio_detector(fold=0.003)
-    assert m.release_static(det) == pytest.approx(VSG + RR * 0.153 / (MIRROR * R2), abs=1e-5)
+    detector = ratio_detector(fold=0.003)
+    assert model.release_static(detector) == pytest.approx(VSG + RR * 0.153 / (MIRROR * R2), abs=1e-5)
 
 
 def test_d1_takes_m1_current_at_its_own_drain():
     # d1 = Vgs_MD + R2 m I_R (1 - lam (d1 - 0.3)), solved for d1
     lam, v = 0.5, 1.0
-    det = ratio_detector(lam=lam)
+    detector = ratio_detector(lam=lam)
     k = R2 * MIRROR * (v - VSG) / RR
-    assert float(m.d1(det, v)) == pytest.approx((VGS_MD + k * (1 + 0.3 * lam)) / (1 + k * lam),
+    assert float(model.d1(detector, v)) == pytest.approx((VGS_MD + k * (1 + 0.3 * lam)) / (1 + k * lam),
                                                 abs=1e-6)
 
 
 def test_operating_point_reads_the_parts():
-    det = ratio_detector(r_en=6e3)
-    v0 = m.release_static(det)
-    point = m.operating_point(det, v0)
+    detector = ratio_detector(r_en=6e3)
+    v0 = model.release_static(detector)
+    point = model.operating_point(detector, v0)
     assert point["rr"] == pytest.approx(RR, rel=1e-4)
     assert point["r2"] == pytest.approx(R2, rel=1e-6)
     assert point["mirror"] == pytest.approx(MIRROR, rel=1e-6)
@@ -73,20 +73,20 @@ def test_operating_point_reads_the_parts():
 
 
 def test_ramp_term_is_delay_times_rate():
-    det = ratio_detector(t_det=100e-9)
-    v0 = m.release_static(det)
-    assert m.release_threshold(det, 10e-6, 1.2) == pytest.approx(v0 + 100e-9 * 1.2 / 10e-6)
-    assert m.release_threshold(det, 25e-3, 1.2) == pytest.approx(v0, abs=1e-5)
+    detector = ratio_detector(t_det=100e-9)
+    v0 = model.release_static(detector)
+    assert model.release_threshold(detector, 10e-6, 1.2) == pytest.approx(v0 + 100e-9 * 1.2 / 10e-6)
+    assert model.release_threshold(detector, 25e-3, 1.2) == pytest.approx(v0, abs=1e-5)
 
 
 def test_jitter_is_noise_over_slope_difference():
     # d1 rises R2 m / RR = 1/3 V/V against the trip's 0.05 V/V
-    det = ratio_detector(trip0=0.3, trip_slope=0.05)
-    det.noise_d1 = 1e-3
-    v0 = m.release_static(det)
+    detector = ratio_detector(trip0=0.3, trip_slope=0.05)
+    detector.noise_d1 = 1e-3
+    v0 = model.release_static(detector)
     assert v0 == pytest.approx((0.3 - VGS_MD + VSG / 3) / (1 / 3 - 0.05), abs=1e-5)
-    assert m.slope_difference(det, v0) == pytest.approx(1 / 3 - 0.05, abs=1e-6)
-    assert m.jitter(det, v0) == pytest.approx(1e-3 / (1 / 3 - 0.05), rel=1e-5)
+    assert model.slope_difference(detector, v0) == pytest.approx(1 / 3 - 0.05, abs=1e-6)
+    assert model.jitter(detector, v0) == pytest.approx(1e-3 / (1 / 3 - 0.05), rel=1e-5)
 
 
 def corner_env(monkeypatch, tmp_path):
@@ -101,7 +101,7 @@ def corner_env(monkeypatch, tmp_path):
 
 
 def test_failed_simulation_exits_without_a_figure(monkeypatch, tmp_path, capsys):
-    # the netlist holds no por_detector, so ngspice stops on the first deck
+    # The netlist holds no por_detector, so ngspice stops on the first deck
     corner_env(monkeypatch, tmp_path)
     assert bench.main() == 2
     out, err = capsys.readouterr()
@@ -111,11 +111,11 @@ def test_failed_simulation_exits_without_a_figure(monkeypatch, tmp_path, capsys)
 
 def test_failed_ramp_exits_without_a_figure(monkeypatch, tmp_path, capsys):
     corner_env(monkeypatch, tmp_path)
-    monkeypatch.setattr(bench, "characterise_detector", lambda s: (ratio_detector(), 0.8))
-    monkeypatch.setattr(bench, "characterise_brownout", lambda s: (None, None, None))
-    monkeypatch.setattr(bench.ch, "rhigh_noise", lambda s: (1.0, 1.0))
+    monkeypatch.setattr(bench, "characterise_detector", lambda setup: (ratio_detector(), 0.8))
+    monkeypatch.setattr(bench, "characterise_brownout", lambda setup: (None, None, None))
+    monkeypatch.setattr(bench.characterise, "rhigh_noise", lambda setup: (1.0, 1.0))
 
-    def no_ramp(s, vdd):
+    def no_ramp(setup, vdd):
         raise SimError("ramp_1ms: ngspice exit 1")
 
     monkeypatch.setattr(bench, "transistor_ramp", no_ramp)
@@ -129,23 +129,23 @@ def brownout(i_out=0.0, vc0=1.0):
     vdd = np.linspace(0, 1.2, 121)
     vc = np.linspace(0, 1.32, 133)
     bo = np.maximum(0.0, vc[None, :] - vdd[:, None] - 0.4)
-    return m.BrownOut(vdd=vdd, vc=vc, bo=bo, i_out=np.full_like(bo, i_out), c1=10e-12,
-                      vc0=vc0, reset_vdd=vdd, reset_bo=np.full_like(vdd, 0.1))
+    return model.BrownOut(vdd=vdd, vc=vc, bo=bo, i_out=np.full_like(bo, i_out), c1=10e-12,
+                          vc0=vc0, reset_vdd=vdd, reset_bo=np.full_like(vdd, 0.1))
 
 
 def test_brownout_without_droop_asserts_at_the_static_level():
-    b = brownout()
+    bod = brownout()
     # bo = 1.0 - V - 0.4 reaches 0.1 at V = 0.5
-    assert m.brownout_level(b, 1e-3) == pytest.approx(0.5, abs=2e-3)
+    assert model.brownout_level(bod, 1e-3) == pytest.approx(0.5, abs=2e-3)
 
 
 def test_droop_lowers_the_brownout_level():
-    b = brownout(i_out=1e-9)            # 1 nA out of 10 pF: 0.1 V/ms
-    slow = m.brownout_level(b, 1e-3)
+    bod = brownout(i_out=1e-9)            # 1 nA out of 10 pF: 0.1 V/ms
+    slow = model.brownout_level(bod, 1e-3)
     assert slow < 0.5 - 0.02
-    assert m.droop_at(b, 1e-3) == pytest.approx(1.0 - 0.1, abs=2e-3)
+    assert model.droop_at(bod, 1e-3) == pytest.approx(1.0 - 0.1, abs=2e-3)
 
 
 def test_no_assertion_when_c1_follows_the_rail():
-    b = brownout(i_out=20e-9)           # 2 V/ms: C1 empties before M5 can turn on
-    assert m.brownout_level(b, 1e-3) is None
+    bod = brownout(i_out=20e-9)           # 2 V/ms: C1 empties before M5 can turn on
+    assert model.brownout_level(bod, 1e-3) is None
