@@ -1,20 +1,5 @@
-"""The datasheet's data from sign-off runs, as CSV under doc/.
-
-    python3 tools/datasheet_data.py signoff [SPEC_DIR]
-        SPEC_DIR (default build/signoff/perrail_reset/spec) is the spec folder of
-        a whole `signoff run signoff/perrail_reset.toml`. Writes
-        doc/release_corners.csv (release at each corner: 10 us and 25 ms ramps
-        from the ramps bench, 1 ms from the model bench's transistor ramp) and
-        doc/mismatch_tt.csv (each ramp_1ms mismatch sample at tt) and
-        doc/brownout_corners.csv (assertion, recovery, the early and the stress
-        falls at each corner, with the release of the 10 us ramp).
-    python3 tools/datasheet_data.py idle [SPEC_DIR]
-        SPEC_DIR (default build/idle_sweep/spec) from `make idle-sweep`. Writes
-        doc/idle_vs_temp.csv.
-
-Every file opens with a comment naming the run and its netlist (read from
-each run's cells.spice). A figure a run did not print is left empty.
-"""
+"""Datasheet data from sign-off runs."""
+import argparse
 import csv
 import glob
 import os
@@ -25,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from pormeas.runs import netlist, printed  # noqa: E402
 
 ORDER = ["tt", "ss", "ff", "fs_rbcs_hot_1v32", "ff_rwcs_cold_1v08"]
+DEFAULT_SPEC = {"signoff": "build/signoff/perrail_reset/spec", "idle": "build/idle_sweep/spec"}
 
 
 def write(path, head, cols, rows):
@@ -36,32 +22,48 @@ def write(path, head, cols, rows):
     print("wrote %s (%d rows)" % (path, len(rows)))
 
 
+def read(folder, log="post.log"):
+    """The figures a run printed, with a line on the run."""
+    figures = printed(os.path.join(folder, log))
+    run = os.path.join(os.path.basename(os.path.dirname(folder)), os.path.basename(folder))
+    if os.path.isdir(folder):
+        print("datasheet_data: read %s (%d figure%s)" % (run, len(figures), "" if len(figures) == 1 else "s"),
+              flush=True)
+    else:
+        print("datasheet_data: no run %s" % run, flush=True)
+    return figures
+
+
 def signoff_data(spec):
-    nets, rows = set(), []
+    # Release at each corner
+    nets, rows, ramps_of = set(), [], {}
     for c in ORDER:
         ramps = os.path.join(spec, "ramps", c)
         model = os.path.join(spec, "model", c)
         if not os.path.isdir(ramps):
             continue
         nets.add(netlist(ramps))
-        r = printed(os.path.join(ramps, "post.log"))
-        m = printed(os.path.join(model, "command.log"))
+        r = ramps_of[c] = read(ramps)
+        m = read(model, "command.log")
         rows.append([c, r.get("vrel_10us", ""), r.get("vrel_25ms", ""), m.get("vrel", ""),
                      m.get("model_vrel", "")])
     head = ("signoff run signoff/perrail_reset.toml (whole sign-off): benches ramps and model, "
             "netlist %s" % " and ".join(sorted(nets)))
     write("doc/release_corners.csv", head,
           ["corner", "vrel_10us", "vrel_25ms", "vrel_1ms", "model_vrel_1ms"], rows)
+
+    # Falls at each corner
     falls = []
     for c in ORDER:
         def at(bench, suffix=None):
             name = c if suffix is None else "%s_%s" % (c, suffix)
-            f = os.path.join(spec, bench, name)
-            if os.path.isdir(f):
-                nets.add(netlist(f))
-            return printed(os.path.join(f, "post.log"))
-        r, b, s = printed(os.path.join(spec, "ramps", c, "post.log")), at("brownout", "vdd_1.2"), \
-            at("brownout_slow", "vdd_1.2")
+            folder = os.path.join(spec, bench, name)
+            if os.path.isdir(folder):
+                nets.add(netlist(folder))
+            return read(folder)
+
+        r = ramps_of[c] if c in ramps_of else printed(os.path.join(spec, "ramps", c, "post.log"))
+        b, s = at("brownout", "vdd_1.2"), at("brownout_slow", "vdd_1.2")
         e, st = at("early_brownout"), at("stress", "temp_70_vdd_1.32")
         falls.append([c, r.get("vrel_10us", ""), b.get("cap_vdd_1us", ""), b.get("assert_1us", ""),
                       b.get("assert_1ms", ""), b.get("rearm_1us", ""), b.get("rearm_1ms", ""),
@@ -73,14 +75,17 @@ def signoff_data(spec):
           ["corner", "vrel_10us", "cap_vdd_before_fall", "assert_1us", "assert_1ms", "rearm_1us",
            "rearm_1ms", "assert_25ms_to_0.25V", "early_cap_vdd", "early_assert", "early_rearm",
            "stress_assert", "stress_rearm"], falls)
+
+    # Mismatch samples at tt
     samples = []
-    for f in glob.glob(os.path.join(spec, "ramp_1ms", "tt_sample_*")):
-        k = int(f.rsplit("_", 1)[1])
-        p = printed(os.path.join(f, "post.log"))
+    for folder in glob.glob(os.path.join(spec, "ramp_1ms", "tt_sample_*")):
+        k = int(folder.rsplit("_", 1)[1])
+        p = printed(os.path.join(folder, "post.log"))
         samples.append([k, p.get("vrel", ""), p.get("reasserts", ""), p.get("set_margin_mv", ""),
                         p.get("edge_ns", "")])
-        nets.add(netlist(f))
+        nets.add(netlist(folder))
     samples.sort()
+    print("datasheet_data: read %d samples of ramp_1ms at tt" % len(samples), flush=True)
     write("doc/mismatch_tt.csv", "signoff run signoff/perrail_reset.toml (whole sign-off): "
           "bench ramp_1ms, %d fixed-seed mismatch samples at tt, netlist %s"
           % (len(samples), " and ".join(sorted(nets))),
@@ -89,14 +94,14 @@ def signoff_data(spec):
 
 def idle_data(spec):
     rows, nets = [], set()
-    for f in sorted(glob.glob(os.path.join(spec, "idle", "*"))):
-        name = os.path.basename(f)
+    for folder in sorted(glob.glob(os.path.join(spec, "idle", "*"))):
+        name = os.path.basename(folder)
         m = re.match(r"^(\w+?)_temp_([-0-9.]+)(?:_vdd_([0-9.]+))?$", name)
         if not m:
             continue
         corner, temp, vdd = m.group(1), float(m.group(2)), m.group(3)
-        nets.add(netlist(f))
-        p = printed(os.path.join(f, "post.log"))
+        nets.add(netlist(folder))
+        p = read(folder)
         rows.append([corner, vdd or "", "%g" % temp, p.get("i_na", "")])
     rows.sort(key=lambda r: (ORDER.index(r[0]) if r[0] in ORDER else 99, float(r[2])))
     write("doc/idle_vs_temp.csv", "make idle-sweep: signoff sim signoff/perrail_reset.toml idle at "
@@ -105,11 +110,22 @@ def idle_data(spec):
           ["corner", "vdd", "temp_c", "i_na"], rows)
 
 
-if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("signoff", "idle"):
-        print(__doc__)
-        sys.exit(2)
-    if sys.argv[1] == "signoff":
-        signoff_data(sys.argv[2] if len(sys.argv) > 2 else "build/signoff/perrail_reset/spec")
+def main():
+    parser = argparse.ArgumentParser(
+        description="Write the datasheet's CSV files under doc/ from sign-off runs. signoff writes "
+                    "release_corners.csv, brownout_corners.csv and mismatch_tt.csv from a whole "
+                    "signoff run of signoff/perrail_reset.toml; idle writes idle_vs_temp.csv from "
+                    "make idle-sweep.")
+    parser.add_argument("data", choices=["signoff", "idle"], help="which runs to read")
+    parser.add_argument("spec", nargs="?", help="spec folder of the runs (default %s for signoff, %s for idle)"
+                        % (DEFAULT_SPEC["signoff"], DEFAULT_SPEC["idle"]))
+    args = parser.parse_args()
+    spec = args.spec or DEFAULT_SPEC[args.data]
+    if args.data == "signoff":
+        signoff_data(spec)
     else:
-        idle_data(sys.argv[2] if len(sys.argv) > 2 else "build/idle_sweep/spec")
+        idle_data(spec)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,48 +1,44 @@
 #!/usr/bin/env python3
-"""Add to a GDS written by Magic the layers its rhigh and rppd cells lack.
-
-Magic's cifout writes the rhigh resistor without EXTBlock (111/0) and nSD
-(7/0), and rppd without EXTBlock. The kit's own PCell (rhigh_code.py) draws
-both over the whole resistor, heads included, as large as its pSD. Magic's
-pSD for a resistor is its poly (GatPoly heads and PolyRes body) grown by
-0.18 um, so that is what is added (replacing any earlier copy) in each cell
-named after the generator (rhigh_*, rppd_*). Layer numbers: the kit's
-KLayout layer properties sg13g2.lyp (GatPoly.drawing 5/0, PolyRes.drawing
-128/0, nSD.drawing 7/0, EXTBlock.drawing 111/0).
-
-Usage: gds_fix.py IN.gds [OUT.gds]   (OUT defaults to IN, rewritten in place)
-"""
+"""Resistor layers for Magic's GDS."""
 import sys
 import klayout.db as db
 
+# Layer numbers of the kit's sg13g2.lyp
 GATPOLY, POLYRES, NSD, EXTBLOCK = (5, 0), (128, 0), (7, 0), (111, 0)
 GROW_UM = 0.18
+USAGE = "Usage: gds_fix.py IN.gds [OUT.gds]   (OUT defaults to IN, rewritten in place)"
 
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
-    src, dst = argv[1], argv[-1]
-    ly = db.Layout()
-    ly.read(src)
-    heads, body = ly.layer(*GATPOLY), ly.layer(*POLYRES)
-    grow = int(round(GROW_UM / ly.dbu))
+    source, target = argv[1], argv[-1]
+    layout = db.Layout()
+    layout.read(source)
+    heads, body = layout.layer(*GATPOLY), layout.layer(*POLYRES)
+    grow = int(round(GROW_UM / layout.dbu))
+
+    # Magic's cifout leaves out EXTBlock on rhigh and rppd, and nSD on rhigh.
+    # Draw them as the kit's PCell does, over the whole resistor as large as
+    # its pSD, which Magic makes the poly grown by 0.18 um. Earlier copies
+    # are replaced, so a second pass changes nothing.
     fixed = 0
-    for cell in ly.each_cell():
+    for cell in layout.each_cell():
         kind = cell.name.split("_")[0]
         if kind not in ("rhigh", "rppd"):
             continue
         mark = (db.Region(cell.shapes(heads)) + db.Region(cell.shapes(body))).merged().sized(grow)
-        cell.shapes(ly.layer(*EXTBLOCK)).clear()
+        cell.shapes(layout.layer(*EXTBLOCK)).clear()
         if kind == "rhigh":
-            cell.shapes(ly.layer(*NSD)).clear()
-        adds = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
-        for ln in adds:
-            cell.shapes(ly.layer(*ln)).insert(mark)
+            cell.shapes(layout.layer(*NSD)).clear()
+        layers = [EXTBLOCK, NSD] if kind == "rhigh" else [EXTBLOCK]
+        for layer in layers:
+            cell.shapes(layout.layer(*layer)).insert(mark)
         fixed += 1
-    ly.write(dst)
-    print(f"gds_fix: {fixed} resistor cell(s) given EXTBlock (and nSD for rhigh) in {dst}")
+
+    layout.write(target)
+    print(f"gds_fix: {fixed} resistor cell(s) given EXTBlock (and nSD for rhigh) in {target}")
     return 0
 
 

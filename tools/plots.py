@@ -1,17 +1,6 @@
-"""The datasheet's plots, from the CSV files under doc/.
-
-    python3 tools/plots.py model     doc/release_vs_ramp.png, doc/brownout_vs_fall.png
-                                     (from doc/model_sweeps.csv, doc/model_points.csv)
-    python3 tools/plots.py corners   doc/release_corners.png
-                                     (from doc/release_corners.csv, doc/mismatch_tt.csv)
-    python3 tools/plots.py idle      doc/idle_vs_temp.png (from doc/idle_vs_temp.csv)
-    python3 tools/plots.py crossings doc/crossings.png (from doc/crossings.csv)
-
-Each CSV opens with a comment line naming the run that made it; each plot
-carries that line as its footnote.
-"""
+"""Datasheet plots."""
+import argparse
 import csv
-import sys
 
 import matplotlib
 
@@ -25,14 +14,15 @@ SIZE, DPI = (6.4, 3.6), 90
 
 
 def read(path):
+    """A CSV's rows and its first line, which names the run that made it."""
     with open(path) as fh:
         head = fh.readline().lstrip("# ").strip()
         rows = list(csv.DictReader(fh))
     return head, rows
 
 
-def num(s):
-    return float(s) if s not in ("", None) else None
+def num(text):
+    return float(text) if text not in ("", None) else None
 
 
 def footnote(fig, text):
@@ -49,10 +39,10 @@ def model_plots():
              "Brown-out level against fall time (1.2 V to 0.10 V)")):
         fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
         for c in CORNERS:
-            pts = [(num(r["time_s"]), num(r["model_v"])) for r in sweeps
-                   if r["corner"] == c and r["kind"] == kind and num(r["model_v"]) is not None]
-            if pts:
-                ax.plot([p[0] for p in pts], [p[1] for p in pts], "-", color=COLOURS[c],
+            curve = [(num(r["time_s"]), num(r["model_v"])) for r in sweeps
+                     if r["corner"] == c and r["kind"] == kind and num(r["model_v"]) is not None]
+            if curve:
+                ax.plot([p[0] for p in curve], [p[1] for p in curve], "-", color=COLOURS[c],
                         lw=1.2, label=c + " model")
             for r in points:
                 if r["corner"] != c or not r["kind"].startswith(kind) or num(r["transistor_v"]) is None:
@@ -63,15 +53,15 @@ def model_plots():
         if kind == "ramp":
             # Add every crossing's ramps beside the model's corners
             _, crossings = read("doc/crossings.csv")
-            pts = [(RAMP_OF[r["figure"]], num(r["value"])) for r in crossings
-                   if r["figure"] in RAMP_OF and num(r["value"]) is not None]
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], ".", color="0.6", ms=3,
+            dots = [(RAMP_OF[r["figure"]], num(r["value"])) for r in crossings
+                    if r["figure"] in RAMP_OF and num(r["value"]) is not None]
+            ax.plot([p[0] for p in dots], [p[1] for p in dots], ".", color="0.6", ms=3,
                     label="60 crossings")
-            for lim in (0.65, 1.02):
-                ax.axhline(lim, color="0.5", ls="--", lw=0.8)
+            for limit in (0.65, 1.02):
+                ax.axhline(limit, color="0.5", ls="--", lw=0.8)
         else:
             ax.axhline(0.10, color="0.5", ls="--", lw=0.8)
-            # the model takes bo at its DC level: high on fast falls (datasheet, section 7)
+            # Shade the fast falls, where the model reads high because it takes bo at its DC level
             ax.axvspan(5e-7, 1e-4, color="0.92", zorder=0)
             ax.text(1.2e-6, 0.52, "model reads high here", fontsize=6, color="0.4")
         ax.set_xscale("log")
@@ -93,26 +83,26 @@ def model_plots():
 
 def corner_plots():
     head, rows = read("doc/release_corners.csv")
-    mhead, samples = read("doc/mismatch_tt.csv")
+    mismatch_head, samples = read("doc/mismatch_tt.csv")
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), dpi=DPI,
                                  gridspec_kw={"width_ratios": [1.4, 1]})
     xs = range(len(rows))
     for key, marker, label in (("vrel_10us", "o", "10 us ramp"), ("vrel_1ms", "s", "1 ms ramp"),
                                ("vrel_25ms", "^", "25 ms ramp")):
         ax.plot(list(xs), [num(r[key]) for r in rows], marker, mfc="none", label=label)
-    for lim in (0.65, 1.02):
-        ax.axhline(lim, color="0.5", ls="--", lw=0.8)
+    for limit in (0.65, 1.02):
+        ax.axhline(limit, color="0.5", ls="--", lw=0.8)
     ax.set_xticks(list(xs))
     ax.set_xticklabels([r["corner"] for r in rows], fontsize=7, rotation=30)
     ax.set_ylabel("release threshold (V)")
     ax.set_title("Release at the seven corners", fontsize=9)
     ax.legend(fontsize=6)
     ax.grid(True, lw=0.3)
-    vals = [num(r["vrel"]) for r in samples if num(r["vrel"]) is not None]
-    bx.hist(vals, bins=20, color="0.6")
+    values = [num(r["vrel"]) for r in samples if num(r["vrel"]) is not None]
+    bx.hist(values, bins=20, color="0.6")
     bx.set_xlabel("release threshold (V)")
-    bx.set_title("1 ms ramp, %d mismatch samples, tt" % len(vals), fontsize=9)
-    footnote(fig, head + " | " + mhead)
+    bx.set_title("1 ms ramp, %d mismatch samples, tt" % len(values), fontsize=9)
+    footnote(fig, head + " | " + mismatch_head)
     fig.tight_layout(rect=(0, 0.08, 1, 1))
     fig.savefig("doc/release_corners.png")
     print("wrote doc/release_corners.png")
@@ -123,10 +113,10 @@ def idle_plot():
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
     for c in CORNERS:
         for vdd, style in (("1.2", "o-"), ("1.32", "s--")):
-            pts = sorted((num(r["temp_c"]), num(r["i_na"])) for r in rows
-                         if r["corner"] == c and r["vdd"] == vdd and num(r["i_na"]) is not None)
-            if pts:
-                ax.plot([p[0] for p in pts], [p[1] for p in pts], style, color=COLOURS[c], ms=3,
+            curve = sorted((num(r["temp_c"]), num(r["i_na"])) for r in rows
+                           if r["corner"] == c and r["vdd"] == vdd and num(r["i_na"]) is not None)
+            if curve:
+                ax.plot([p[0] for p in curve], [p[1] for p in curve], style, color=COLOURS[c], ms=3,
                         lw=1, label="%s, %s V" % (c, vdd))
     ax.axhline(20, color="0.5", ls="--", lw=0.8)
     ax.axhline(200, color="0.5", ls=":", lw=0.8)
@@ -158,11 +148,11 @@ def crossing_plot():
 
     # Plot each figure, hot crossings filled
     for figure, mark in marks.items():
-        pts = [(groups.index((r["mos"], r["passives"], r["crossing"].split("_")[2])), float(r["value"]),
-                r["crossing"].split("_")[2]) for r in rows if r["figure"] == figure]
+        marked = [(groups.index((r["mos"], r["passives"], r["crossing"].split("_")[2])), float(r["value"]),
+                   r["crossing"].split("_")[2]) for r in rows if r["figure"] == figure]
         for temp, fill in (("cold", "none"), ("hot", None)):
-            xs = [p[0] for p in pts if p[2] == temp]
-            ys = [p[1] for p in pts if p[2] == temp]
+            xs = [p[0] for p in marked if p[2] == temp]
+            ys = [p[1] for p in marked if p[2] == temp]
             ax.scatter(xs, ys, marker=mark, s=14, facecolors=fill, edgecolors="black",
                        c=None if fill else "black", linewidths=0.6,
                        label="%s, %s" % (figure, temp))
@@ -174,12 +164,17 @@ def crossing_plot():
     fig.subplots_adjust(bottom=0.32)
     footnote(fig, head)
     fig.savefig("doc/crossings.png")
+    print("wrote doc/crossings.png")
 
 
 if __name__ == "__main__":
-    jobs = {"model": model_plots, "corners": corner_plots, "idle": idle_plot,
-            "crossings": crossing_plot}
-    if len(sys.argv) != 2 or sys.argv[1] not in jobs:
-        print(__doc__)
-        sys.exit(2)
-    jobs[sys.argv[1]]()
+    PLOTS = {"model": model_plots, "corners": corner_plots, "idle": idle_plot,
+             "crossings": crossing_plot}
+    parser = argparse.ArgumentParser(
+        description="Draw the datasheet's plots from the CSV files under doc/, each with the "
+                    "CSV's first line, which names the run, as its footnote.")
+    parser.add_argument("plot", choices=PLOTS,
+                        help="model: release_vs_ramp.png and brownout_vs_fall.png; "
+                             "corners: release_corners.png; idle: idle_vs_temp.png; "
+                             "crossings: crossings.png")
+    PLOTS[parser.parse_args().plot]()

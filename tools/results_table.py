@@ -1,16 +1,5 @@
-"""Print the README's table of results from a sign-off run.
-
-    python3 tools/results_table.py [--datasheet] [build/signoff/perrail_reset/spec/values.csv]
-
-Reads the values that `signoff run signoff/perrail_reset.toml` leaves in
-spec/values.csv and the limits from signoff/perrail_reset.limits.toml and
-signoff/perrail_reset.toml; prints one markdown row a specification row:
-limit, value at tt, worst value and where, and the status that signoff
-wrote for the row in spec/table.md beside it. Where signoff gives a row no
-value because some of its runs stopped, the figure is read from the
-post.log of each run that finished, with the count of those runs; for a
-mismatch row, the mean and 3 sigma of the samples that finished.
-"""
+"""Table of results."""
+import argparse
 import csv
 import glob
 import os
@@ -22,9 +11,18 @@ from collections import defaultdict
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from pormeas.runs import netlist as run_netlist, printed  # noqa: E402
 
-ARGS = [a for a in sys.argv[1:] if a != "--datasheet"]
-DATASHEET = "--datasheet" in sys.argv[1:]    # source column in the datasheet's words
-CSV = ARGS[0] if ARGS else "build/signoff/perrail_reset/spec/values.csv"
+PARSER = argparse.ArgumentParser(
+    description="Print the table of results, a markdown row a specification row, from the "
+                "values.csv and table.md of a sign-off run. A row without a value is read from "
+                "the post.log of each run that finished.")
+PARSER.add_argument("--datasheet", action="store_true", help="name each source in the datasheet's words")
+PARSER.add_argument("csv", nargs="?", default="build/signoff/perrail_reset/spec/values.csv",
+                    help="values.csv of the run (default %(default)s)")
+ARGS = PARSER.parse_args()
+DATASHEET = ARGS.datasheet
+CSV = ARGS.csv
+
+# Read the rows, values and statuses
 ROWS = []
 for path in ("signoff/perrail_reset.limits.toml", "signoff/perrail_reset.toml"):
     with open(path, "rb") as fh:
@@ -32,11 +30,11 @@ for path in ("signoff/perrail_reset.limits.toml", "signoff/perrail_reset.toml"):
 
 values = defaultdict(list)
 with open(CSV) as fh:
-    for rec in csv.DictReader(fh):
+    for record in csv.DictReader(fh):
         try:
-            values[rec["row"]].append((rec["where"], float(rec["value"])))
+            values[record["row"]].append((record["where"], float(record["value"])))
         except ValueError:
-            values[rec["row"]].append((rec["where"], None))
+            values[record["row"]].append((record["where"], None))
 
 
 def limit(row):
@@ -49,12 +47,12 @@ def limit(row):
 
 def margin(row, v):
     lo, hi = row.get("min"), row.get("max")
-    m = []
+    margins = []
     if lo is not None:
-        m.append(v - lo)
+        margins.append(v - lo)
     if hi is not None:
-        m.append(hi - v)
-    return min(m)
+        margins.append(hi - v)
+    return min(margins)
 
 
 TABLE = CSV.replace("values.csv", "table.md")
@@ -65,11 +63,12 @@ with open(TABLE) as fh:
         if len(cells) == 8 and cells[0] not in ("Row", "---"):
             status[cells[0]] = cells[7]
 
+
 def samples(row):
     """Mean and 3 sigma of a mismatch row's samples that printed a value."""
-    bench, fig = row["figure"].split(".")
+    bench, name = row["figure"].split(".")
     runs = glob.glob(os.path.join(os.path.dirname(CSV), bench, "*_sample_*", "post.log"))
-    got = [float(printed(path)[fig]) for path in runs if fig in printed(path)]
+    got = [float(printed(path)[name]) for path in runs if name in printed(path)]
     if len(got) < 2:
         return None
     mu, sd = statistics.mean(got), statistics.stdev(got)
@@ -79,7 +78,7 @@ def samples(row):
 
 def from_logs(row):
     """A row's figure from each corner run's post.log, where values.csv has none."""
-    bench, fig = row["figure"].split(".")
+    bench, name = row["figure"].split(".")
     runs = [p for p in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*"))
             if os.path.isdir(p) and "_sample_" not in p]
     at = row.get("at", {})
@@ -87,19 +86,17 @@ def from_logs(row):
         runs = [p for p in runs if "vdd_%g" % at["vdd"] in os.path.basename(p)]
     got = []
     for path in sorted(runs):
-        figs = printed(os.path.join(path, "post.log"))
-        if fig in figs:
-            got.append((os.path.basename(path).replace("_", " "), float(figs[fig])))
+        figures = printed(os.path.join(path, "post.log"))
+        if name in figures:
+            got.append((os.path.basename(path).replace("_", " "), float(figures[name])))
     return got, len(runs)
 
 
 def netlist(row):
     """The netlist a row's runs simulated, from the head of their cells.spice.
 
-    signoff writes the block's cells into each run's cells.spice, opening with
-    "* perrail_reset, extracted by Magic" where the drawn top was simulated;
-    its own table and values.csv call every figure of the main configuration
-    "schematic" (signoff/pending, tool_netlist_label)."""
+    signoff's own table calls every figure of this configuration schematic,
+    so its label is not used."""
     bench = row["figure"].split(".")[0]
     heads = {run_netlist(os.path.dirname(path))
              for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice"))}
@@ -108,13 +105,14 @@ def netlist(row):
 
 def source(row):
     """The datasheet's source of a figure: the model or the extracted layout."""
-    net = netlist(row)
-    layout = {"extracted": "extracted layout", "schematic": "schematic"}.get(net, net)
+    simulated = netlist(row)
+    layout = {"extracted": "extracted layout", "schematic": "schematic"}.get(simulated, simulated)
     if row["figure"].startswith("model."):
         return "model against the transistors, " + layout
     return layout
 
 
+# Print a row a specification row
 print("| row | limit | value at tt | worst (where) | %s | status (signoff) |"
       % ("source" if DATASHEET else "netlist simulated"))
 print("|---|---|---|---|---|---|")
