@@ -70,8 +70,8 @@ def watch(command, spec, label, log=None, total=None, show=(), poll=2.0):
                     count = "%d of %d" % (len(started), total) if total else "run %d" % len(started)
                     print("%s: start %s (%s)" % (label, run, count), file=sys.stderr, flush=True)
 
-                # Report a finished run; a failed simulation leaves no post.log
-                # and is reported when the command ends
+                # Report a finished run. A failed simulation leaves no post.log,
+                # so its run is reported when the command ends.
                 if run in started and run not in finished and (
                         ended or _written_since(os.path.join(folder, result), since)):
                     finished.add(run)

@@ -108,7 +108,7 @@ BENCHES = {
     },
 }
 
-# Idle window: the last 1 ms, at least 4 ms after release
+# Idle window, the last 1 ms at least 4 ms after release
 IDLE_WINDOW = (4.211 * MS, 5.211 * MS)
 IDLE_AFTER_RELEASE = 4 * MS
 DROOP_WINDOW = (T_DISTURBANCE, T_DISTURBANCE + 24 * NS)

@@ -52,12 +52,14 @@ def main(argv):
 
         # Sweeps of the model
         for t, v in result.get("ramp_sweep", []):
-            sweeps.append([corner, "ramp", "%.4g" % t, fmt(v), "" if v is not None else "no release below 1.32 V"])
+            sweeps.append([corner, "ramp", "%.4g" % t, fmt(v),
+                           "" if v is not None else "no release below 1.32 V"])
         for t, vc, level in result.get("early", []):
             early.append([corner, "%.4g" % t, fmt(vc), fmt(level),
                           "" if level is not None else "reset does not assert"])
         for t, v in result.get("fall_sweep", []):
-            sweeps.append([corner, "fall", "%.4g" % t, fmt(v), "" if v is not None else "reset does not assert"])
+            sweeps.append([corner, "fall", "%.4g" % t, fmt(v),
+                           "" if v is not None else "reset does not assert"])
 
         # Parameters and figures
         at = result.get("at_v0", {})
@@ -71,7 +73,8 @@ def main(argv):
                        part("rr", 1e-3, "%.0f"), part("r2", 1e-3, "%.0f"),
                        part("rds1", 1e-3, "%.0f"), part("vgs_md"), part("vtrip1"),
                        part("fold", 1e3, "%.2f"),
-                       fmt(result.get("noise_d1", 0) * 1e3, "%.3f"), fmt(result.get("jitter", 0) * 1e3, "%.3f"),
+                       fmt(result.get("noise_d1", 0) * 1e3, "%.3f"),
+                       fmt(result.get("jitter", 0) * 1e3, "%.3f"),
                        fmt(result.get("model_vrel")), fmt(result.get("vrel")),
                        fmt(None if result.get("model_vrel") is None or result.get("vrel") is None
                            else abs(result["model_vrel"] - result["vrel"]) * 1e3, "%.2f"),

@@ -117,7 +117,8 @@ def main():
                     "signoff run of signoff/perrail_reset.toml; idle writes idle_vs_temp.csv from "
                     "make idle-sweep.")
     parser.add_argument("data", choices=["signoff", "idle"], help="which runs to read")
-    parser.add_argument("spec", nargs="?", help="spec folder of the runs (default %s for signoff, %s for idle)"
+    parser.add_argument("spec", nargs="?",
+                        help="spec folder of the runs (default %s for signoff, %s for idle)"
                         % (DEFAULT_SPEC["signoff"], DEFAULT_SPEC["idle"]))
     args = parser.parse_args()
     spec = args.spec or DEFAULT_SPEC[args.data]

@@ -61,7 +61,8 @@ def model_plots():
                 ax.axhline(limit, color="0.5", ls="--", lw=0.8)
         else:
             ax.axhline(0.10, color="0.5", ls="--", lw=0.8)
-            # Shade the fast falls, where the model reads high because it takes bo at its DC level
+            # Shade the fast falls, where the model reads high because it takes
+            # bo at its DC level
             ax.axvspan(5e-7, 1e-4, color="0.92", zorder=0)
             ax.text(1.2e-6, 0.52, "model reads high here", fontsize=6, color="0.4")
         ax.set_xscale("log")
