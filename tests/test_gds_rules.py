@@ -45,18 +45,15 @@ def test_two_wide_lines_too_close(cases):
     assert "M2.e: not met" in out.stdout
 
 
-def test_topmetal2_too_close(cases):
-    out = rules(cases / "tm2_close.gds")
-    assert out.returncode == 1
-    assert figure(out, "tm2_wide_space_um") == pytest.approx(4.8, abs=1e-3)
-    assert "TM2.bR: not met" in out.stdout
-
-
-def test_topmetal2_apart(cases):
-    out = rules(cases / "tm2_apart.gds")
-    assert out.returncode == 0, out.stdout + out.stderr
-    assert figure(out, "tm2_wide_space_um") == pytest.approx(5.2, abs=1e-3)
-    assert "TM2.bR: met" in out.stdout
+@pytest.mark.parametrize("name, status, space, verdict", [
+    ("tm2_close.gds", 1, 4.8, "TM2.bR: not met"),
+    ("tm2_apart.gds", 0, 5.2, "TM2.bR: met"),
+])
+def test_topmetal2_space(cases, name, status, space, verdict):
+    out = rules(cases / name)
+    assert out.returncode == status, out.stdout + out.stderr
+    assert figure(out, "tm2_wide_space_um") == pytest.approx(space, abs=1e-3)
+    assert verdict in out.stdout
 
 
 def test_topmetal2_short_run(cases):
