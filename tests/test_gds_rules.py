@@ -25,10 +25,15 @@ def figure(out, name):
     return float(out.stdout.split(f"{name} = ")[1].split()[0])
 
 
-def test_tie_near_is_met(cases):
-    out = rules(cases / "near.gds")
+@pytest.mark.parametrize("name, text", [
+    ("near.gds", "LU.b: met"),
+    ("tm2_short_run.gds", "tm2_wide_space_um = none within"),
+    ("tm2_narrow.gds", "tm2_wide_space_um: no line wider than 5 um on TopMetal2"),
+])
+def test_met(cases, name, text):
+    out = rules(cases / name)
     assert out.returncode == 0, out.stdout + out.stderr
-    assert "LU.b: met" in out.stdout
+    assert text in out.stdout
 
 
 def test_tie_far_is_not_met(cases):
@@ -54,18 +59,6 @@ def test_topmetal2_space(cases, name, status, space, verdict):
     assert out.returncode == status, out.stdout + out.stderr
     assert figure(out, "tm2_wide_space_um") == pytest.approx(space, abs=1e-3)
     assert verdict in out.stdout
-
-
-def test_topmetal2_short_run(cases):
-    out = rules(cases / "tm2_short_run.gds")
-    assert out.returncode == 0, out.stdout + out.stderr
-    assert "tm2_wide_space_um = none within" in out.stdout
-
-
-def test_topmetal2_narrow(cases):
-    out = rules(cases / "tm2_narrow.gds")
-    assert out.returncode == 0, out.stdout + out.stderr
-    assert "tm2_wide_space_um: no line wider than 5 um on TopMetal2" in out.stdout
 
 
 @pytest.mark.parametrize("name", ["tm2_gaps_up.gds", "tm2_gaps_down.gds"])
