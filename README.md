@@ -32,7 +32,7 @@ the "perrail_reset architecture".
 
 ## Results
 
-CI's run of `.ci/run` on a clean clone of commit cc5ad62, with an empty
+CI's run of `.ci/run` on a clean clone of commit 52d4a02, with an empty
 HOME, took 22 minutes on 8 cores and gave every figure in this table, at
 the five corners of "perrail_reset specification", section 2 (tt, ss, ff
 and the crossings fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08).
