@@ -115,7 +115,9 @@ The hard block's subcircuit is `perrail_reset` in `spice/perrail_reset.sp`.
 | por_out_b | output | reset, active low |
 
 Load por_out_b with standard-cell inputs. The benches use four
-sg13g2_inv_4. The leaf blocks and their ports are listed in the datasheet
+sg13g2_inv_4. Before you place the block, read the datasheet's section 3
+("Using the block") for the lowest supply at which por_out_b is a valid
+reset and for the simulator options that your own testbench needs. The leaf blocks and their ports are listed in the datasheet
 ("How it works").
 
 The whole block is drawn in Magic by the scripts in `layout/`. It passes DRC

@@ -6,7 +6,8 @@ It is a hard block in IHP SG13G2 (sg13_lv MOS, rhigh resistors, cap_cmim
 capacitors) for a 1.2 V rail. It is drawn in Magic and signed off on its
 extracted netlist.
 
-Every figure in this datasheet names its source and the run that made it.
+Every figure in this datasheet names its source and the run that made it,
+so that you can repeat it.
 The source is **model** (the Python model, `pormodel`), **schematic** (the
 hand-written netlists in `spice/`) or **extracted layout** (the
 Magic-extracted netlist of the drawn block). "Sign-off run" means one whole
@@ -77,6 +78,22 @@ corners at which `make crossings` puts the release highest and lowest
 (section 9). Every other crossing releases between them. Note that a row's
 own conditions override VDD or temperature at every corner (for example the
 falls from 1.2 V, or the stress at 1.32 V and 70 C).
+
+**Using the block.** Connect vdd to the rail that you want to watch. The
+block takes its own supply from the same pin, and vss is its ground and
+substrate. Load por_out_b with standard-cell inputs. The benches verify
+four sg13g2_inv_4 (about 45 fF), and a heavier load has not been simulated.
+por_out_b is a valid reset only once the rail has reached the lowest supply
+for a valid reset (section 6), which is 0.44 V at worst. Your logic on the
+same rail must also tolerate a fall that stops in the band of section 7,
+because such a fall leaves the block released.
+
+If you simulate the block in a testbench of your own, use the options of
+`benches/harness.inc` (gear, reltol 1e-3, chgtol 1e-17). With ngspice's
+default chgtol the integrator can step over the whole trip. Under
+second-order gear some mismatch samples of ramp_1ms stopped with "timestep
+too small" at the trip's onset, so ramp_1ms runs first-order gear with a
+50 ns step cap (design notes, "Timestep too small at the trip's onset").
 
 ## 4. How it works
 
@@ -221,8 +238,8 @@ threshold below.
 drives por_out_b hard, and it follows a share of the rail. The table gives
 the lowest VDD from which por_out_b stays below 0.2 VDD until release
 (bench ramps, diagnostics vvalid_10us and vvalid_25ms, extracted layout,
-sign-off run). Below this level the reset is not valid, so logic that must
-see it asserted needs a rail of at least this level. The faster ramp sets
+sign-off run). Below this level the reset is not valid, so if your logic
+must see reset asserted, it needs a rail of at least this level. The faster ramp sets
 the level at every corner.
 
 | corner | 10 us ramp | 25 ms ramp | lowest supply for a valid reset |
