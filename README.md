@@ -117,8 +117,8 @@ The hard block's subcircuit is `perrail_reset` in `spice/perrail_reset.sp`.
 Load por_out_b with standard-cell inputs. The benches use four
 sg13g2_inv_4. Before you place the block, read the datasheet's section 3
 ("Using the block") for the lowest supply at which por_out_b is a valid
-reset and for the simulator options that your own testbench needs. The leaf blocks and their ports are listed in the datasheet
-("How it works").
+reset and for the simulator options that your own testbench needs. The
+leaf blocks and their ports are listed in the datasheet ("How it works").
 
 The whole block is drawn in Magic by the scripts in `layout/`. It passes DRC
 and LVS cell by cell, and every row runs on its extracted netlist.
