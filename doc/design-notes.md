@@ -674,8 +674,9 @@ gear. tt and ff then each ran 100 of 100 samples with every release
 diagnostic printed (signoff sim, extracted), with a mean of 0.8252 V and
 3 sigma of 68.2 mV at tt and 3 sigma of 66.7 mV at ff, both as the row's
 statistic (sample standard deviation). As three population standard
-deviations the ff figure is 66.3 mV (rerun by signoff sim and
-tools/mismatch_corners.py, identical samples). make mismatch-corners
+deviations the ff figure is 66.3 mV (the same 100 samples rerun by
+signoff sim at ff, extracted, and read by tools/mismatch_corners.py). make
+mismatch-corners
 then ran ss, fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08 100 of 100 with every
 diagnostic printed, so no sample of the five corners stops. First order
 costs more steps, 35 to 43 CPU-s a sample with four at once against 24 s.
