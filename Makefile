@@ -1,5 +1,12 @@
 # perrail_reset
-PYTHON ?= python3
+
+# Python: a virtual environment under build/, made by the first python3 on
+# PATH and filled with the pinned packages of requirements.txt. Every Python
+# step runs from it, and it leads PATH so that the benches' post scripts
+# (python3 -m pormeas.post) run from it too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 CONFIG := signoff/perrail_reset.toml
 LAYOUT_CONFIG := signoff/perrail_reset_layout.toml
 BENCH ?= ramps
@@ -7,11 +14,16 @@ CORNER ?= tt
 SAMPLES ?=
 WATCH = $(PYTHON) tools/watch_runs.py
 
-.PHONY: test signoff sim cases deps lock crossings mismatch-corners model-sweeps idle-sweep datasheet-data gds gds-rules
+.PHONY: test signoff sim cases deps lock crossings mismatch-corners model-sweeps idle-sweep datasheet-data integrator gds gds-rules
 
-# Python packages
-deps:
+# Python packages, installed again when requirements.txt changes
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
 
 # Unit tests
 test: deps
@@ -23,7 +35,7 @@ lock:
 
 # Whole sign-off of both configurations. The pending list is printed whatever
 # the verdicts, and the target fails if either run fails.
-signoff: lock gds
+signoff: lock gds deps
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(LAYOUT_CONFIG) || status=$$?; \
@@ -31,15 +43,15 @@ signoff: lock gds
 	exit $$status
 
 # One bench at one corner
-sim: gds
+sim: gds deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # Test cases
-cases:
+cases: deps
 	$(PYTHON) tests/cases/make_cases.py
 
 # Corner crossings (outside CI). A release without a value fails the target.
-crossings: gds
+crossings: gds deps
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py collect
 	$(PYTHON) tools/plots.py crossings
@@ -49,7 +61,7 @@ MISMATCH_SAMPLES ?= 100
 
 # Mismatch at four corners (outside CI). Each corner's run empties the
 # bench's run folder, so each is summarised right after it.
-mismatch-corners: gds
+mismatch-corners: gds deps
 	mkdir -p build
 	$(PYTHON) tools/mismatch_corners.py --header > build/mismatch_corners.md
 	i=0; for c in $(MISMATCH_CORNERS); do \
@@ -67,7 +79,7 @@ mismatch-corners: gds
 # a row fails or has no value (the 25 ms stretch fall at some corners), so
 # its status is printed, not gated. The collector fails if a model run left
 # nothing.
-model-sweeps: gds
+model-sweeps: gds deps
 	mkdir -p build
 	status=0; $(WATCH) --label model-sweeps --runs build/model_sweeps/spec --log build/model_sweeps.log \
 	  --show model_vrel,vrel,error_mv,vrel_10us,vrel_25ms,assert_1us,assert_1ms,assert \
@@ -80,7 +92,7 @@ model-sweeps: gds
 # Idle current against temperature (outside CI). signoff sim exits non-zero
 # where a row's limit is missed outside its own corner (20 nA at ff, 70 C),
 # so its status is printed, not gated.
-idle-sweep: gds
+idle-sweep: gds deps
 	mkdir -p build
 	status=0; $(WATCH) --label idle-sweep --runs build/idle_sweep/spec --log build/idle_sweep.log --show i_na \
 	  -- signoff sim $(CONFIG) idle --corner tt,ss,ff,fs_rbcs_hot_1v32,ff_rwcs_cold_1v08 --at temp=0,27,50,70 \
@@ -89,13 +101,22 @@ idle-sweep: gds
 	$(PYTHON) tools/datasheet_data.py idle
 	$(PYTHON) tools/plots.py idle
 
+# The release benches under the integrators of a chip-level bench (outside
+# CI): ramp_1ms at tt from 0 to 70 C in 5 C steps and the 10 us and 25 ms
+# ramps at the five sign-off corners, each under second-order gear with the
+# harness's other options and under ngspice's own defaults. Every run's
+# result, a stop too, goes to doc/integrator_runs.csv; a run that stopped
+# fails the target.
+integrator: gds deps
+	$(PYTHON) tools/integrator.py run
+	$(PYTHON) tools/integrator.py collect
+
 # Datasheet data from the last whole sign-off
-datasheet-data:
+datasheet-data: deps
 	$(PYTHON) tools/datasheet_data.py signoff
 	$(PYTHON) tools/plots.py corners
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 LEAVES := $(basename $(notdir $(filter-out layout/perrail_reset.tcl layout/magic_common.tcl,$(wildcard layout/*.tcl))))
 TOP := $(if $(wildcard layout/perrail_reset.tcl),perrail_reset)
 
@@ -105,18 +126,18 @@ gds: $(LEAVES:%=build/gds/%.gds) $(TOP:%=build/gds/%.gds)
 # One cell's GDS. Magic exits 0 after a script error, so the GDS is removed
 # first and must exist after. gds_fix.py adds the resistor layers that Magic
 # leaves out.
-build/gds/%.gds: layout/%.tcl layout/magic_common.tcl tools/gds_fix.py
+build/gds/%.gds: layout/%.tcl layout/magic_common.tcl tools/gds_fix.py | deps
 	@mkdir -p build/gds build/mag
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/gds/$*.log 2>&1
 	@test -f $@ || { echo "make gds: $< wrote no GDS (build/gds/$*.log):"; grep -i error build/gds/$*.log; exit 1; }
-	$(PYTHON_EXE) tools/gds_fix.py $@
+	$(PYTHON) tools/gds_fix.py $@
 
 # Top after its leaves
 build/gds/perrail_reset.gds: $(LEAVES:%=build/gds/%.gds)
 
 # Layout rule figures
-gds-rules: gds
+gds-rules: gds deps
 	status=0; for c in $(LEAVES) $(TOP); do \
-	  echo "--- $$c"; $(PYTHON_EXE) tools/gds_rules.py build/gds/$$c.gds $$c || status=1; \
+	  echo "--- $$c"; $(PYTHON) tools/gds_rules.py build/gds/$$c.gds $$c || status=1; \
 	done; exit $$status

@@ -1,11 +1,12 @@
 """Layout rule figure tests."""
 import os
 import subprocess
+import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PYTHON = os.environ.get("PYTHON_EXE", "python3")
+PYTHON = sys.executable
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import sys
 
 import klayout.lay as lay
 
-USAGE = "usage: $PYTHON_EXE tools/layout_png.py build/gds/perrail_reset.gds doc/layout.png"
+USAGE = "usage: build/venv/bin/python tools/layout_png.py build/gds/perrail_reset.gds doc/layout.png"
 
 
 def main(argv):
