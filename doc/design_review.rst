@@ -2,7 +2,8 @@ perrail_reset design review table
 =================================
 
 The table has one row for each finding of the "perrail_reset design
-review" (R1 to R28) and one for the case of the second review of the plan.
+review" (R1 to R28), one for the case of the second review of the plan, and
+one for each of the two repairs asked by the review of the fourth stage.
 Each row gives the failing case in short, its severity, the fix or the
 reason for none, the test or run that covers it, and its result now.
 
@@ -357,3 +358,40 @@ bench's run with ``make sim`` or ``signoff sim``.
        ramp at 1.08 V). These are the sign-off's two crossing corners, since
        recovery_slow runs at 1.2 V at either supply (make crossings,
        extracted).
+   * - Fourth-stage review, case 1: the default integrator
+     - ramp_1ms stopped under second-order gear at the trip and runs only
+       with first-order gear and a 50 ns cap. A chip-level bench runs
+       ngspice's defaults, and a reset that stops the simulator cannot be
+       verified.
+     - high
+     - Traced, not mended. Where it stops the circuit is smooth. Newton's
+       iterates run away at the trip or the latch's set, the kit's PSP103
+       puts no limit on them, its junction current becomes NaN, and every
+       cut step restarts from the NaN. 1 nF on vdd and 50 fF on six of the
+       latch's and detector's nodes did not lower the count of runaway
+       iterates. ramp_1ms keeps first-order gear and its cap, and the
+       datasheet states the options (section 3).
+     - make integrator (doc/integrator_runs.csv), 100 mismatch samples of
+       ramp_1ms under each integrator (signoff sim, extracted), and
+       signoff/pending (default_integrator).
+     - Open. make integrator: 39 of 40 runs end; ramps under ngspice's
+       defaults stops at tt. ramp_1ms: the defaults stop 5 of 100 samples
+       at tt; second-order gear without the cap stops 3 of 500 at the five
+       corners and gives one a double release; first-order gear with the
+       cap runs 500 of 500 (design notes, "Stops under the integrators of
+       a chip-level bench").
+   * - Fourth-stage review, case 2: a fresh machine
+     - make test failed at pip where python3 is the distribution's own
+       (externally managed) and HOME is empty.
+     - high
+     - The Makefile makes build/venv with the first python3 on PATH,
+       installs requirements.txt (KLayout's module too) into it, and runs
+       every Python step from it, the benches' post scripts too. .ci/run
+       installs make and python3-venv by apt where missing and calls the
+       README's commands.
+     - A clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty
+       HOME, then make test, make gds and make gds-rules; CI in the same
+       environment.
+     - Met. make test passes (73 tests) on Debian 13's Python 3.13, and the
+       GDS equals the previous build's (KLayout XOR, 0 shapes left). HOME
+       stays empty.

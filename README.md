@@ -177,7 +177,11 @@ attempt, source degeneration of the mirror, met it at tt on the schematic.
 It is recorded in the design notes for the next stage. With second-order
 gear, four samples had stopped with ngspice "timestep too small ... node
 vdd" at the onset of the trip, so the bench now runs first-order gear
-(design notes, "Timestep too small at the trip's onset").
+(design notes, "Timestep too small at the trip's onset"). Without the 50 ns
+cap, second-order gear stopped 3 of these 500 samples and gave one a double
+release, and ngspice's defaults stopped 5 of the 100 at tt. The stops were
+traced to the simulator (design notes, "Stops under the integrators of a
+chip-level bench").
 
 ## Corner crossings (outside CI)
 
@@ -274,14 +278,22 @@ with the locked copies. What is short of the plan stays on
 
 ## Use
 
-On a fresh machine, two commands do all the set-up and the work. Run the
+On a fresh machine, two commands do all the set-up and the work, from the
+clone's root with `PDK_ROOT` naming the folder that holds ihp-sg13g2. Run the
 tests with
 
-    make test       # installs the pinned Python packages and runs the tests (pytest)
+    make test       # makes build/venv, installs the pinned Python packages in it, runs pytest
 
 and the whole sign-off with
 
     make signoff    # signoff lock, make gds, both whole sign-offs, then the pending list
+
+The Makefile makes a virtual environment under `build/venv` with the first
+`python3` on PATH (the distribution's own will do, as Debian 13's 3.13
+does) and installs `requirements.txt` into it. Every Python step runs from
+it, and it leads PATH inside make, so the benches' post scripts run from it
+too. Nothing is written to HOME. If you run `signoff` without make, put
+`build/venv/bin` first on PATH.
 
 While you design, you can use the other targets.
 
@@ -295,17 +307,19 @@ While you design, you can use the other targets.
 | `make model-sweeps` | the model's sweeps of ramp and fall times (10 us to 25 ms) at every corner, with transistor points beside them, to doc/model_*.csv and their plots (outside CI) |
 | `make idle-sweep` | idle current at the five sign-off corners, 0 to 70 C, to doc/idle_vs_temp.csv and its plot (outside CI) |
 | `make crossings` | ramps, stress and recovery_slow at every crossing of MOS, passive, temperature and supply corners (outside CI), to doc/crossings.csv and doc/crossings.png |
+| `make integrator` | ramp_1ms at tt from 0 to 70 C and the 10 us and 25 ms ramps at the five sign-off corners, under second-order gear without the step cap and under ngspice's defaults (outside CI), to doc/integrator_runs.csv. It fails when a run stops. |
 | `make datasheet-data` | the release at the corners and the tt mismatch samples from the last whole sign-off run (make signoff), to doc/*.csv and the datasheet's plots |
 
 For example, you can run the brown-out bench at tt with `make sim
 BENCH=brownout CORNER=tt`.
 
-CI (`.ci/run`) checks the tools and installs KLayout's Python module if the
-kit's Python lacks it. It then runs `make test`, `make gds`, `make gds-rules`
-and `make signoff`. SIGNOFF FAIL or ERROR, a rule not met or a GDS not
-written fails it. The tools it needs are on the machine: ngspice 45 with the
-kit's OSDI models, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
-`signoff`, Python 3.11 and make. The last CI run took 22 minutes on 8 cores.
+CI (`.ci/run`) installs make and Python's venv module with apt where they
+are missing and checks the tools. It then runs `make test`, `make gds`,
+`make gds-rules` and `make signoff`. SIGNOFF FAIL or ERROR, a rule not met
+or a GDS not written fails it. The tools it needs are on the machine:
+ngspice 45 with the kit's OSDI models, Magic, the IHP SG13G2 kit under
+`$PDK_ROOT`, `signoff` and Python 3. KLayout's Python module comes from
+PyPI into build/venv with the other packages. The last CI run took 22 minutes on 8 cores.
 
 ## CPU time
 
@@ -365,4 +379,4 @@ block released at the normal threshold with it at every hot crossing
 | `tests/` | pytest tests. `tests/cases/` holds the cases and their generators (`make_cases.py`, `make_gds_cases.py`), and `tests/faults/` the planted faults. |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | the datasheet, the design notes (each design failure with its cause and fix, the corner crossings, the model), the design review table (R1 to R28), and the datasheet's CSV files (each opens with the run that made it) and PNG plots, including `layout.png` |
-| `tools/` | `crossings.py` (make crossings), `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), and `regen_patch.py` (re-bases a fault patch after an edit moved its context) |
+| `tools/` | `crossings.py` (make crossings), `integrator.py` (make integrator), `gds_fix.py` (adds the rhigh layers Magic omits), `gds_rules.py` (the layout's rule figures), `layout_png.py`, `results_table.py`, `mismatch_corners.py`, `datasheet_data.py` and `plots.py` (the datasheet's data and plots), and `regen_patch.py` (re-bases a fault patch after an edit moved its context) |

@@ -88,12 +88,34 @@ for a valid reset (section 6), which is 0.44 V at worst. Your logic on the
 same rail must also tolerate a fall that stops in the band of section 7,
 because such a fall leaves the block released.
 
-If you simulate the block in a testbench of your own, use the options of
-`benches/harness.inc` (gear, reltol 1e-3, chgtol 1e-17). With ngspice's
-default chgtol the integrator can step over the whole trip. Under
-second-order gear some mismatch samples of ramp_1ms stopped with "timestep
-too small" at the trip's onset, so ramp_1ms runs first-order gear with a
-50 ns step cap (design notes, "Timestep too small at the trip's onset").
+**Simulator options.** Every figure of this datasheet was simulated in
+ngspice 45 with the kit's OSDI models and the options of
+`benches/harness.inc`:
+
+    .options method=gear reltol=1e-3 trtol=1 chgtol=1e-17 vntol=5e-5 abstol=1e-11 rshunt=1e11
+
+The figures of a 1 ms ramp (bench ramp_1ms, 200 ns output step) also need
+first-order gear and a 50 ns step cap, `.options maxord=1` and `tran 200n
+1.021m 0 50n uic`. Use the same in a testbench of your own. chgtol 1e-17 C
+lets the block's femtofarad nodes limit the step. rshunt adds about 10 pA a
+node at 1.2 V, which can only raise the idle current.
+
+Other integrators stop some runs at the trip with "timestep too small ...
+node vdd" (`make integrator` and the design notes, "Stops under the
+integrators of a chip-level bench", extracted netlist):
+
+| integrator | 1 ms ramp, 100 mismatch samples | 10 us and 25 ms ramps |
+|---|---|---|
+| ngspice's defaults (no .options) | 5 of 100 stopped at tt | tt stopped on its 10 us ramp; ss, ff, fs_rbcs_hot_1v32, ff_rwcs_cold_1v08 ran |
+| the options above with second-order gear and no cap | 0 of 100 at tt; 1 of 100 stopped at ss, ff and ff_rwcs_cold_1v08 each; 1 of 100 released twice at fs_rbcs_hot_1v32 | all five corners ran |
+| the options above with first-order gear and the 50 ns cap | 0 of 500 at the five corners | not run |
+
+The stop comes from the simulator, and the circuit is smooth where it
+stops. At the detector's trip or the latch's set, Newton's iterates run away
+by hundreds of volts, the kit's PSP103 puts no limit on them, and its
+junction current becomes NaN. Every cut step then starts from the NaN.
+ngspice names vdd, but vdd is not the node that failed. If your bench stops
+so, rerun it with the options above.
 
 ## 4. How it works
 

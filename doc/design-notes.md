@@ -700,3 +700,111 @@ defines det_out while the detector is off (R24). The fault is dropped, as
 R15 dropped the first plan's two tolerated faults, because a stopped run is
 not a caught fault. Cold crossings leak two to three orders less and were
 not run with the slip.
+
+## Stops under the integrators of a chip-level bench
+
+A designer who drops the block into a testbench of their own runs either
+ngspice's defaults (the trapezoidal rule, chgtol 1e-14 C, trtol 7) or the
+integrator of the rest of their benches. `make integrator`
+(`tools/integrator.py`) runs ramp_1ms at tt from 0 to 70 C in 5 C steps and
+the 10 us and 25 ms ramps (bench ramps) at the five sign-off corners, under
+second-order gear with the harness's other options (no maxord, no step cap)
+and under ngspice's defaults with no options, on the extracted top. 39 of
+its 40 runs end (doc/integrator_runs.csv). ramps under the defaults stopped
+at tt on its 10 us ramp at 7.986 us with "timestep too small ... node vdd".
+ramp_1ms's 100 fixed-seed samples (signoff sim, extracted) then gave:
+
+| integrator | corner | samples that ran | what went wrong |
+|---|---|---|---|
+| ngspice's defaults | tt | 95 of 100 | samples 2, 8, 51, 71 and 84 stopped at the trip (0.659 to 0.718 ms) |
+| second-order gear, harness tolerances, no cap | tt | 100 of 100 | none (mean 0.8253 V, 3 sigma 68.4 mV); no set margin or edge resolved |
+| same | ss, ff, ff_rwcs_cold_1v08 | 99 of 100 each | ss 48, ff 54 and ff_rwcs_cold_1v08 8 stopped at the trip |
+| same | fs_rbcs_hot_1v32 | 100 of 100 | sample 94 released, fell back after 3 ns and released again 56 ns later |
+| first-order gear, 50 ns cap (the bench) | five corners | 500 of 500 | none (README, "Mismatch at the corners") |
+
+### The trace
+
+The stop of ramps at tt under the defaults and the eight ramp_1ms stops were
+rerun by hand from their run folders, and each stops at the same time.
+
+- The circuit is smooth where it stops. At 7.986 us det_out is at 0.59 V and
+  rising, and M2 is charging C2 (pl4 at 0.15 V). The steps before the stop
+  are 10, 10, 1.25 and 2.5 ns, and the current through the 10 ohm source is
+  6.2 to 7.0 uA. The same interval run with a 0.1 ns cap moves no node
+  faster than 5.2 V/ns (the load's outputs).
+- The candidates do not hold. vdd holds 0.30 to 0.32 pF at 0.84 V (AC from
+  100 kHz to 10 MHz at the operating point, tt): CV, 65 fF of wiring and the
+  devices, 3 ps with the 10 ohm source. Every node of the extracted top has
+  a capacitance. The 52 floating nets beside the resistor units carry only
+  wiring capacitance and signoff's 1e15 ohm. The two dummies that Magic
+  gives as = 0 get areas from the kit's subcircuit, which computes them
+  whenever as is 0. The two dummies that Magic gives a source area of 239
+  and 348 um2 have all four terminals on one net.
+- vdd is not the node that fails. With `set ngdebug` the retries of every
+  stop print "non-convergence, node vdd is nan", so the solution vector is
+  NaN. In ngspice's source the convergence test returns on a NaN without
+  naming a node, so the message keeps the node of an earlier failed test.
+  vdd is the second node that the test checks, after src, which its source
+  holds. A copy of the kit's r3_cmc Verilog-A with a print of its terminal
+  voltages, compiled here with OpenVAF for this trace (it stops at the same
+  time as the kit's model, and it is not kept), shows every retry after the
+  first failed attempt already NaN at its first iteration. ngspice starts a
+  retry from the failed iterate, not from the last accepted point, so no cut
+  step can recover.
+- The NaN comes from Newton's iterates. Copies of the kit's PSP103 and
+  r3_cmc with prints of terminal voltages above 5 V and of NaN results were
+  compiled the same way (the PSP copy changes the last digits, so its runs
+  stop at other points). On the 10 us ramp at the five MOS corners from 0 to
+  70 C in 1 C steps under the defaults, 209 of 355 runs had iterates above 5
+  V. They start at the latch's nodes at an edge: of the 162 runs where a MOS
+  saw the first such iterate, the node furthest out was latch_out in 65,
+  en_b in 31, pl3 in 29, pl4 in 10, pl5 in 8, por_out_b in 5 and det_out in
+  4. 3 runs stopped (tt at 13 C, ff at 17 C, sf at 48 C). In the one traced
+  (tt, 13 C) the iterates grew within six iterations from -905 V on
+  latch_out to 5e8 V, and PSP's drain junction current was NaN. On ramp_1ms
+  at ss (sample 48, second-order gear) the step into the regeneration was
+  the full 200 ns, its iterates ran away on the detector's resistor nodes,
+  and the first retry (25 ns) started from NaN.
+- The iterates depend on the integrator. On the 10 us ramp at tt and ss (142
+  runs), none had an iterate above 5 V under first-order gear, under second-
+  order gear with the harness's tolerances, or under the trapezoidal rule
+  with them. Under gear with ngspice's default tolerances 137 had one. At tt
+  (71 runs) the defaults with chgtol 1e-17 alone left 54, with trtol 1 alone
+  25, and with rshunt 100 Gohm alone 33. Under the defaults the steps stay
+  at 10 ns across det_out's edge (0.08 to 0.53 V in two steps), because the
+  block's nodes hold less charge than chgtol ("The integrator stepped over
+  the whole release"), and the trapezoidal rule then rings on the stiff
+  nodes. After the set at tt, 27 C (instrumented copies), the current
+  through the 10 ohm source alternates in sign from step to step, from +33
+  and -18 uA down to +-3 uA over the 40 steps to the end of the saved 0.3
+  us. At the next edge Newton starts from that state. The kit's PSP103 has
+  no $limit on the voltage step between iterates, and ngspice allows at
+  least 100 iterations at a point, so an iterate that leaves by tens of
+  volts can run on to a NaN.
+
+The cause is the simulator's Newton iteration on the kit's MOS model at an
+edge that one step holds. It is not a node without capacitance, a device
+without junction areas or the supply's impedance.
+
+### Attempts, none kept
+
+Each attempt was judged by the count of runs with an iterate above 5 V on
+the 10 us ramp at tt from 0 to 70 C in 1 C steps under the defaults
+(instrumented copies as above, extracted netlist edited in a scratch
+folder), against 21 of 71 with the block as drawn.
+
+1. The harness: 1 nF from vdd to ground, the decoupling of a real supply (10
+   ns with the 10 ohm source). 36 of 71, so the supply's impedance is not
+   the cause.
+2. The circuit: 50 fF from each of pl4, pl5, latch_out, pl3, en_b and
+   det_out to ground, to give the step control charge to see. 25 of 71. It
+   would also slow the set that R12 and R23 hold.
+3. Before (third stage): CV of about 0.95 pF moved the stops without ending
+   them ("A larger CV did not end the stops at the trip").
+
+No change of the circuit or the harness ended the stops, so ramp_1ms keeps
+first-order gear and its 50 ns step cap, which also resolve the set margin
+and det_out's edge in every sample. The other benches keep the harness's
+second-order gear, under which the sign-off's runs end. The datasheet states
+the options that the figures need (section 3, "Using the block"), and the
+stops stand on signoff/pending (default_integrator).
