@@ -32,8 +32,9 @@ the "perrail_reset architecture".
 
 ## Results
 
-CI's run of `.ci/run` on a clean clone of commit 52d4a02, with an empty
-HOME, took 22 minutes on 8 cores and gave every figure in this table, at
+CI's run of `.ci/run` on a clean clone of commit 8ff86f8, with
+PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 20 minutes on 8
+cores and gave every figure in this table, at
 the five corners of "perrail_reset specification", section 2 (tt, ss, ff
 and the crossings fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08).
 
@@ -319,7 +320,7 @@ are missing and checks the tools. It then runs `make test`, `make gds`,
 or a GDS not written fails it. The tools it needs are on the machine:
 ngspice 45 with the kit's OSDI models, Magic, the IHP SG13G2 kit under
 `$PDK_ROOT`, `signoff` and Python 3. KLayout's Python module comes from
-PyPI into build/venv with the other packages. The last CI run took 22 minutes on 8 cores.
+PyPI into build/venv with the other packages. The last CI run took 20 minutes on 8 cores.
 
 ## CPU time
 
@@ -346,8 +347,8 @@ shared the machine.
 
 ramp_1ms is over its budget, because its step is capped at 50 ns and it runs
 first-order gear (design notes). The model bench, which runs the same ramp,
-is at its budget. Both are on the pending list. Of the 22 minutes of the
-whole CI run, 17.5 went to the main configuration's rows and 3.6 to its two
+is at its budget. Both are on the pending list. Of the 20 minutes of the
+whole CI run, 15.7 went to the main configuration's rows and 3.2 to its two
 planted faults.
 
 ## Planted faults

@@ -244,7 +244,7 @@ layout at each corner (section 9).
 | early_brownout_rearm (stretch) | 0.65 to 1.02 V | 0.8377 | 0.7744 (ff_rwcs_cold_1v08) | extracted layout | met on the schematic (stretch) |
 | brownout_1us_108 (stretch) | at least 0.1 V | 0.2454 | 0.1 (ss vdd=1.08) | extracted layout | met on the schematic (stretch) |
 
-Both configurations end **SIGNOFF PASS** in CI's run of commit 52d4a02
+Both configurations end **SIGNOFF PASS** in CI's run of commit 8ff86f8
 (README, "Results"). All 16 binding rows are met. The stretch row
 brownout_25ms is not met at ff and the two crossing corners (section 10).
 The drawn block's own configuration (DRC, LVS, and release_1ms_drawn at tt,
