@@ -180,7 +180,8 @@ gear, four samples had stopped with ngspice "timestep too small ... node
 vdd" at the onset of the trip, so the bench now runs first-order gear
 (design notes, "Timestep too small at the trip's onset"). Without the 50 ns
 cap, second-order gear stopped 3 of these 500 samples and gave one a double
-release, and ngspice's defaults stopped 5 of the 100 at tt. The stops were
+release, and ngspice's defaults stopped 5 of the 100 at tt (ramp_1ms, 100
+samples a corner, signoff sim, extracted). The stops were
 traced to the simulator (design notes, "Stops under the integrators of a
 chip-level bench").
 
