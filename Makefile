@@ -9,12 +9,13 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG := signoff/perrail_reset.toml
 LAYOUT_CONFIG := signoff/perrail_reset_layout.toml
+HV_CONFIG := signoff/perrail_reset_hv.toml
 BENCH ?= ramps
 CORNER ?= tt
 SAMPLES ?=
 WATCH = $(PYTHON) tools/watch_runs.py
 
-.PHONY: test signoff sim cases deps lock crossings mismatch-corners model-sweeps idle-sweep datasheet-data integrator gds gds-rules
+.PHONY: test signoff sim sim-hv hv-nets drift-hv mismatch-hv-c0 cases deps lock crossings mismatch-corners model-sweeps idle-sweep datasheet-data integrator gds gds-rules
 
 # Python packages, installed again when requirements.txt changes
 deps: $(VENV)/installed
@@ -33,18 +34,43 @@ test: deps
 lock:
 	signoff lock
 
-# Whole sign-off of both configurations. The pending list is printed whatever
-# the verdicts, and the target fails if either run fails.
+# Whole sign-off of the three configurations. The pending list is printed
+# whatever the verdicts, and the target fails if any run fails.
 signoff: lock gds deps
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(LAYOUT_CONFIG) || status=$$?; \
+	signoff run $(HV_CONFIG) || status=$$?; \
 	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; \
 	exit $$status
 
 # One bench at one corner
 sim: gds deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# One perrail_reset_hv bench at one corner
+sim-hv: gds deps
+	signoff sim $(HV_CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# Nets that the perrail_reset_hv benches save (generated)
+hv-nets: deps
+	$(PYTHON) tools/hv_nets.py
+
+# Release drift of every code, ramps_hv at 0 and 70 C (outside CI)
+drift-hv: gds deps
+	mkdir -p build
+	status=0; signoff sim $(HV_CONFIG) ramps_hv --corner $(CORNER) --at temp=0,27,70 \
+	  --out build/drift_hv > build/drift_hv.log 2>&1 || status=$$?; \
+	echo "signoff sim exited $$status (see build/drift_hv.log)"
+	$(PYTHON) tools/drift_hv.py build/drift_hv
+
+# Mismatch of code 0 0, 100 samples of ramp_100us_hv at tt (outside CI)
+mismatch-hv-c0: gds deps
+	mkdir -p build
+	status=0; signoff sim $(HV_CONFIG) ramp_100us_hv --corner tt --samples 100 --at code=0 \
+	  --out build/mismatch_hv_c0 > build/mismatch_hv_c0.log 2>&1 || status=$$?; \
+	echo "signoff sim exited $$status (see build/mismatch_hv_c0.log)"
+	$(PYTHON) tools/mismatch_hv.py build/mismatch_hv_c0 0
 
 # Test cases
 cases: deps
