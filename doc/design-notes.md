@@ -808,3 +808,28 @@ and det_out's edge in every sample. The other benches keep the harness's
 second-order gear, under which the sign-off's runs end. The datasheet states
 the options that the figures need (section 3, "Using the block"), and the
 stops stand on signoff/pending (default_integrator).
+
+## Fifth stage: the second rail, perrail_reset_hv
+
+Each leaf was first cut on its own bench (scratch decks, schematic with
+wire loads), then put together in the top and run on the project's
+benches.
+
+### por_shift_hv
+
+| what failed | cause | fix |
+|---|---|---|
+| Without MNRS a 1 us fall of vdd2 at ss never asserted. | MPS alone could not pull rb high against the latch's own MNR and MNP. | MNRS pulls r low from the sense. |
+| r fell 21 mV below vss on a set at ff. | The long MPR, gated by r, coupled rb's set edge back into r. | MPR is gated by rf, a driven copy of r. |
+| 3.65 V across MSP at ff. | MNRS on the sense node itself kicked sense below vss when r moved. | MNRS is driven from sense_d, two inverters after the sense. |
+| A node of the first NOR stack floated to 1.27 V above r (tt, 1 us fall). | The series stack's middle node had no path while the sense held its top device off. | The stack was reordered and the sense moved to rb (MPS). |
+
+### por_latch_hv
+
+| what failed | cause | fix |
+|---|---|---|
+| en_b fell to -0.72 V when the latch reset at 3.63 V, 4.35 V across INV9's PMOS. | A 0.3/10 um NMOS's overlap capacitance drove the 3 fF node. | INV9's NMOS at 0.3/4 um, with C9 from vdd2 to en_b. |
+| pl6 overshot to 3.76 V. | The same overlap coupling in INV6's 0.3/10 um PMOS and INV7's NMOS. | 5 um lengths with 54 fF on pl6 and pl7. |
+| The set margin, read as in the 1.2 V block, was 78 mV (sf, 25 ms ramp, trip at 0.95 V). | INV3's trip lagged behind pl4 at a 0.95 V rail with thick-oxide devices. | INV3's NMOS at 2/0.6 um, its PMOS at 0.6 um, and M2 at 2/0.5 um: 124 mV read that way, at least 0.30 V against INV3's DC trip. |
+| det_en rose to 0.63 of vdd2 at a 0.53 V rail on power-up (sf, 10 us ramp). | en_b started low with C9 to vss. | C9 from vdd2 to en_b. |
+| pl4 took 911 us to clear in the slow fall at ss with bo at 0.4 V and vdd2 at 0.3 V. | M7 at 0.5/0.6 um in deep subthreshold against M3P. | M7 at 1/0.6 um and M3P at 0.3/8 um: 374 us. |
