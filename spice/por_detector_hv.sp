@@ -89,14 +89,31 @@ xrrz9 rz8 rz9 vss rhigh w=0.5u l=5u b=0
 xrrz10 rz9 rep2 vss rhigh w=0.5u l=5u b=0
 * Either strap high shorts RZ. The sources sit on rep2, about 0.6 V above
 * vss, so the gates on vdd2 have at least 0.9 V of drive at the release.
+* Twelve fingers keep each switch under 1 % of one rhigh unit.
 xswz1_1 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz1_2 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz1_3 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz1_4 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_5 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_6 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_7 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_8 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_9 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_10 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_11 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz1_12 rb sel1 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz0_1 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz0_2 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz0_3 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xswz0_4 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_5 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_6 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_7 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_8 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_9 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_10 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_11 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xswz0_12 rb sel0 rep2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 
 * MRB second replica diode at the foot, n-well on its source
 xmrb1 det_en det_en rep2 rep2 sg13_hv_pmos w=10u l=2u ng=1
@@ -181,6 +198,10 @@ xsw1_1 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw1_2 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw1_3 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw1_4 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw1_5 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw1_6 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw1_7 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw1_8 ra sel1 rb2 vss sg13_hv_nmos w=10u l=0.6u ng=1
 xrr2b_1 rb2 r2b_1 vss rhigh w=0.5u l=5u b=0
 xrr2b_2 r2b_1 md vss rhigh w=0.5u l=5u b=0
 xsw0_1 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
@@ -189,11 +210,16 @@ xsw0_3 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw0_4 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw0_5 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
 xsw0_6 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw0_7 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw0_8 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw0_9 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
+xsw0_10 rb2 sel0 md vss sg13_hv_nmos w=10u l=0.6u ng=1
 
-* MD diode, 64 fingers of MN's size
+* MD diode, 16 times MN's two fingers
 * With MP at twice M1's current the density ratio is 32, so dVgs(MN, MD)
 * is about 0.125 V. At 1 um the hot, fast off current stays far below
-* MD's 1.5 nA/um at the release.
+* MD's 3 nA/um at the release. Sixty-four fingers (with MN four) held md
+* back on the 10 us ramp, which released code 0 0 120 mV late.
 xmd1 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmd2 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmd3 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
@@ -226,44 +252,10 @@ xmd29 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmd30 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmd31 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmd32 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd33 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd34 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd35 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd36 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd37 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd38 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd39 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd40 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd41 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd42 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd43 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd44 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd45 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd46 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd47 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd48 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd49 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd50 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd51 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd52 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd53 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd54 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd55 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd56 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd57 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd58 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd59 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd60 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd61 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd62 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd63 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmd64 md md vss vss sg13_hv_nmos w=10u l=1u ng=1
 
 * INV1, MN against MP
 xmn1 o1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmn2 o1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmn3 o1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=1
-xmn4 o1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=1
 * MP, 8 MR fingers over 14 units
 xrdp1 vdd2 dp1 vss rhigh w=0.5u l=5u b=0
 xrdp2 dp1 dp2 vss rhigh w=0.5u l=5u b=0
@@ -313,7 +305,7 @@ cw_rb rb vss 3f           $ RR, RZ, MH, switches: 30 um
 cw_d1 d1 vss 6f           $ M1, R2, MN, CF: 60 um
 cw_ra ra vss 2f           $ R2A switch: 20 um
 cw_rb2 rb2 vss 2f         $ R2B switch: 20 um
-cw_md md vss 12f          $ R2 to the MD row: 120 um
+cw_md md vss 6f           $ R2 to the MD row: 60 um
 cw_o1 o1 vss 4f           $ MN, MP, INV2: 40 um
 cw_i2s i2s vss 0.5f       $ INV2: 5 um
 cw_z z vss 2f             $ NOR to bypass: 20 um
