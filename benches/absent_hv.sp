@@ -21,9 +21,11 @@ tran 10n 111u 0 100n uic
 write absent_hv_held.raw
 
 * Run the 25 ms fall to 0 V
+* The 25 ms falls run at first order, as the 25 ms ramps do.
 alterparam run=1
 reset
-tran 2u 27.231m 0 2u uic
+option maxord=1
+tran 5u 27.231m 0 5u uic
 write absent_hv_fall.raw
 
 * Run the 25 ms fall to 0.4 V and the recovery

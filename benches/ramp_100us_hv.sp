@@ -10,7 +10,7 @@ vs2 src2 0 pwl(0 0 21u 0 121u {top} 141u {top})
 
 .control
 set num_threads=1
-tran 20n 141u 0 20n uic
+tran 100n 141u 0 100n uic
 write ramp_100us_hv.raw
 .endc
 .end

@@ -224,6 +224,17 @@ def absent_time(t, vdd, vdd2, out, t0, t1):
     return max(t_low - t_absent, 0.0)
 
 
+def held_from(vdd, out):
+    """Lowest vdd from which por2_out_b stays under 0.1 of vdd to the end."""
+    bad = np.nonzero(out >= LOW_SHARE * vdd)[0]
+    if len(bad) == 0:
+        return float(vdd[0])
+    k = bad[-1]
+    if k == len(vdd) - 1:
+        return None
+    return float(np.max(vdd[:k + 2]))
+
+
 def edge_delay(t, vdd, lead, follow, t0, t1, rising):
     """Delay of follow's first edge through vdd/2 after lead's, in s."""
     tc, v1, a, b = figures.clip(t, [vdd, lead, follow], t0, t1)
@@ -260,6 +271,8 @@ def device_figures(folder, plots):
         for family, (volts, path) in devices.max_across(plot, found).items():
             if family not in worst or volts > worst[family][0]:
                 worst[family] = (volts, path)
+    for family in ("lv", "hv"):
+        print("worst %s device: %s" % (family, worst[family][1]))
     return {"lv_max_v": (worst["lv"][0], ""), "hv_max_v": (worst["hv"][0], "")}
 
 
@@ -312,7 +325,9 @@ def figures_of(bench, waves, runs, vdd, vdd2):
             result["cap_vdd_" + key] = (float(np.interp(edges[3], w["time"], w["v(xdut.cap_vdd)"])), "")
     elif bench == "absent_hv":
         w = waves["held"]
-        result["held_low"] = (float(np.max(w["v(por2_out_b)"])) / vdd, "")
+        result["held_from_v"] = (held_from(w["v(vdd)"], w["v(por2_out_b)"]),
+                                 "por2_out_b is not under 0.1 of vdd at the end")
+        result["held_peak_v"] = (float(np.max(w["v(por2_out_b)"])), "")
         run, w = runs["fall"], waves["fall"]
         edges = [t for t, _ in run.vdd2_points]
         d = absent_time(*pins(w), edges[3], run.stop)
@@ -330,7 +345,7 @@ def figures_of(bench, waves, runs, vdd, vdd2):
         edges = [t for t, _ in run.vdd_points]
         t, v1, pin, out = w["time"], w["v(vdd)"], w["v(por_in_b)"], w["v(por2_out_b)"]
         d = edge_delay(t, v1, pin, out, edges[1], edges[3], rising=True)
-        result["rel_after_por_us"] = (None if d is None else d / US,
+        result["rel_after_por_us"] = (None if d is None else abs(d) / US,
                                       "por_in_b or por2_out_b never rises through vdd/2")
         fall = edge_delay(t, v1, pin, out, edges[3], edges[5], rising=False)
         rise = edge_delay(t, v1, pin, out, edges[5], run.stop, rising=True)
@@ -368,7 +383,7 @@ def figures_of(bench, waves, runs, vdd, vdd2):
 
 
 FORMATS = {"i2_na": "%.3f", "i_na": "%.3f", "min_ratio": "%.4f", "shift_pct": "%.3f",
-           "held_low": "%.4f", "codes_in_order": "%d",
+           "held_from_v": "%.4f", "held_peak_v": "%.4f", "codes_in_order": "%d",
            "isolation_ratio": "%.4f"}
 
 

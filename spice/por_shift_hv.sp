@@ -30,13 +30,16 @@ xm5n sense_d sense_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpr rb rf vdd vdd sg13_lv_pmos w=0.15u l=1u
 xmpp rb por_in_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xmps rb sense_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xmnr rb rf xs vss sg13_lv_nmos w=0.3u l=0.13u
-xmnp xs por_in_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnp rb por_in_b xs vss sg13_lv_nmos w=0.3u l=0.13u
+xmnr xs rf vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * MS set from latch_out
-* MS must beat MPR with latch_out at 0.95 V (ss, 0 C). Its drain is on rb,
-* whose 7 fF absorbs latch_out's 3.6 V edges.
-xms rb latch_out xs vss sg13_hv_nmos w=1u l=0.6u
+* MS must beat MPR with latch_out at 0.95 V (ss, 0 C). Its source is on vss,
+* below MNP, because with its source on the stack's middle a 1 us fall of
+* vdd left that node at -0.11 V under a gate at 3.63 V (fs, 70 C). CXS
+* holds the middle node against latch_out's 3.6 V edges.
+xms xs latch_out vss vss sg13_hv_nmos w=1u l=0.6u
+xcxs xs vss cap_cmim w=2u l=2u
 
 * Reset side, r = not(rb or bo or sense)
 * MRB cuts r's pull-up while bo is high, so the brown-out reset dominates the
@@ -71,6 +74,15 @@ xcb vdd ob cap_cmim w=3u l=3u
 xm2p por2_out_b ob vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xm2n por2_out_b ob vss vss sg13_lv_nmos w=1.5u l=0.13u
 
+* MF ties por2_out_b to por_in_b while latch_out is high
+* When vdd collapses with vdd2 up, INV2 has no supply left to hold por2_out_b
+* low, but perrail_reset still pulls por_in_b to vss from its own stored
+* charge. MF then follows it down. While both are released they sit at vdd,
+* so MF carries nothing. MF is weak (tens of kohm), because on a brown-out of
+* vdd2 INV2 pulls por2_out_b low a few ns before latch_out falls, and a 1 um
+* MF then dragged por_in_b down to 0.90 of vdd.
+xmf por2_out_b latch_out por_in_b vss sg13_hv_nmos w=0.3u l=4u
+
 * Wire loads
 cw_sense sense vss 1f       $ M1, MSP, MSN, MUN, INV3: 10 um
 cw_sense_b sense_b vss 0.5f $ M1, INV3 to MPS, INV5: 5 um
@@ -79,12 +91,13 @@ cw_bx bx vss 0.2f           $ M1, MUP to MUN: 2 um
 cw_bo bo vss 1f             $ M2, pin to MUN, MRB, MNRB: 10 um
 cw_latch latch_out vss 0.5f $ M2, pin to MS: 5 um
 cw_rb rb vss 0.8f           $ M1, MPR, MPP, MPS, MNP, MRR, MNRR: 8 um
-cw_xs xs vss 0.3f           $ M1, MNR, MS, MNP: 3 um
+cw_xs xs vss 0.3f           $ M1, MNP, MNR, MS, CXS: 3 um
 cw_n1 n1 vss 0.2f           $ M1, MRR to MRB: 2 um
 cw_r r vss 0.6f             $ M1, MRB, MNRR, MNRS, MNRB to INV1: 6 um
 cw_rf rf vss 0.6f           $ M1, INV4 to MPR, MNR: 6 um
 cw_ob ob vss 0.8f           $ M1, INV1 to INV2, INV4: 8 um
-cw_out por2_out_b vss 1f    $ M2, INV2 to pin: 10 um
+cw_out por2_out_b vss 1f    $ M2, INV2 and MF to pin: 10 um
+cw_pin por_in_b vss 1f     $ M2, pin to MPP, MNP and MF: 10 um
 cw_hvwell vdd vss 3f        $ hv n-well of MSP, MUP, MRB: 30 um2
 cw_lvwell vdd vss 2f        $ lv n-well of the PMOS: 20 um2
 .ends por_shift_hv

@@ -180,3 +180,14 @@ def test_saved_nets_are_current():
     import hv_nets
     with open(hv_nets.OUT) as fh:
         assert fh.read() == hv_nets.text()[0], "benches/hv_nets.inc is stale: run tools/hv_nets.py"
+
+
+def test_held_from_known_answer():
+    vdd = ramp(T, 1e-6, 11e-6, 1.2)
+    out = np.where(vdd < 0.3, vdd / 2, 0.05 * vdd)
+    assert hv.held_from(vdd, out) == pytest.approx(0.3, abs=1e-3)
+    out[(vdd > 0.6) & (vdd < 0.61)] = 0.3
+    assert hv.held_from(vdd, out) == pytest.approx(0.61, abs=1e-3)
+    assert hv.held_from(vdd, np.zeros_like(vdd)) == pytest.approx(0.0, abs=1e-9)
+    out[-1] = 1.0
+    assert hv.held_from(vdd, out) is None

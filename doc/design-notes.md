@@ -833,3 +833,22 @@ benches.
 | The set margin, read as in the 1.2 V block, was 78 mV (sf, 25 ms ramp, trip at 0.95 V). | INV3's trip lagged behind pl4 at a 0.95 V rail with thick-oxide devices. | INV3's NMOS at 2/0.6 um, its PMOS at 0.6 um, and M2 at 2/0.5 um: 124 mV read that way, at least 0.30 V against INV3's DC trip. |
 | det_en rose to 0.63 of vdd2 at a 0.53 V rail on power-up (sf, 10 us ramp). | en_b started low with C9 to vss. | C9 from vdd2 to en_b. |
 | pl4 took 911 us to clear in the slow fall at ss with bo at 0.4 V and vdd2 at 0.3 V. | M7 at 0.5/0.6 um in deep subthreshold against M3P. | M7 at 1/0.6 um and M3P at 0.3/8 um: 374 us. |
+
+### por_detector_hv
+
+| what failed | cause | fix |
+|---|---|---|
+| The 10 us ramp released 100 to 120 mV late (detector alone, tt). | INV2 was skewed low, so o1 had to fall about 1.5 V on INV1's microamp currents. | INV2 skewed high (it trips near vdd2 - \|Vtp\|) and CD removed: 20 to 35 mV at code 1 1. M1 at 1:2 instead of 1:4 did not help. |
+| det_out reached 0.22 of vdd2 at a 0.1 V rail with det_en high (sf, 70 C). | A large PMOS drain on det_out leaked into it from its n-well. | A small HOLDP on det_out and a 20 um HOLDN. |
+| Code 1 1 drifted +1.7 mV/K. | The replica's 1 um PMOS diodes. | 2 um fingers, and codes 1 0 and 1 1 aimed lower in their windows. |
+| In the top, code 0 0 released 139 mV later on the 10 us ramp than on the 25 ms ramp, and code 0 1 104 mV (ramps_hv, tt, schematic). | MD's 64 fingers of 10/1 um put about 1.5 pF on md. Below about 0.9 V the replica carries almost nothing, so md starts far below its operating point and M1's microamp needs about a microsecond to charge it, while the low codes' rails ramp slowest. | MD 32 and MN 2 fingers (the ratio kept). Detector alone, 10 us against 1 ms: 10, 22, 27 and 5 mV for codes 0 0 to 1 1, where MD 16 and MN 1 gave 39 mV for code 0 0. |
+| The RZ switch of code 0 1 was 1.9 % of one rhigh unit (0.4 % of the ten units it shorts). | Four 10/0.6 um fingers with about 1.1 V of drive. | Twelve fingers for each RZ switch, ten for R2B's and eight for R2A's. |
+
+The drift of code 0 0 stays above its target (about 1.0 mV/K against 0.9).
+Here one diode's zero-drift point sits near 0.94 V rather than 1.0 V,
+because the replica's current rises with temperature (rhigh's temperature
+coefficient is -2300 ppm/K) and flattens Vsg. The drift is then roughly
+(release - 0.94 V)/263 K. The fast cold crossing sits about 90 mV below
+typical, so a release low enough for 0.9 mV/K at typical leaves the plan's
+lower bound of 1.095 V at that crossing. A wider replica diode lowers its
+density and moves the drift by only -0.08 mV/K per doubling.
