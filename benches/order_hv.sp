@@ -13,6 +13,11 @@ vs2 src2 0 pwl(0 0 1u 0 11u {top} 2.162m {top} 2.163m 0.1 2.173m 0.1 2.183m {top
 
 .control
 set num_threads=1
+
+* Run at first order
+* Under second order the 1.2 V block's 10 us ramp stopped with "timestep too
+* small" at ss, as its own 1 ms ramp can (its design notes).
+option maxord=1
 tran 20n 2.203m 0 1u uic
 write order_hv.raw
 .endc

@@ -236,12 +236,21 @@ def held_from(vdd, out):
 
 
 def edge_delay(t, vdd, lead, follow, t0, t1, rising):
-    """Delay of follow's first edge through vdd/2 after lead's, in s."""
+    """Delay of follow's first edge through vdd/2 after lead's, in s.
+
+    A rising edge counts only once vdd has reached the release floor, because
+    near 0 V every node of the vdd domain crosses vdd/2 by a few mV."""
     tc, v1, a, b = figures.clip(t, [vdd, lead, follow], t0, t1)
-    ta = figures._first_time(tc, a - FOLLOW_SHARE * v1, rising=rising)
+    after = None
+    if rising:
+        up = np.nonzero(v1 >= FLOOR_V)[0]
+        if len(up) == 0:
+            return None
+        after = tc[up[0]]
+    ta = figures._first_time(tc, a - FOLLOW_SHARE * v1, rising=rising, after=after)
     if ta is None:
         return None
-    tb = figures._first_time(tc, b - FOLLOW_SHARE * v1, rising=rising)
+    tb = figures._first_time(tc, b - FOLLOW_SHARE * v1, rising=rising, after=after)
     if tb is None:
         return None
     return tb - ta

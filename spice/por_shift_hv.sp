@@ -13,6 +13,10 @@ xmsn sense vdd2 vss vss sg13_hv_nmos w=0.3u l=2u
 * 1 V of vdd2, where por_bod_hv's pull-down stack takes over.
 xmup bx vdd2 vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmun bo sense bx vss sg13_hv_nmos w=0.5u l=0.6u
+* MUD holds bx at vss while vdd2 is up
+* With MUP and MUN both off, bx floated, and a 1 us fall of vdd dragged it
+* to -0.06 V through MUP's well, putting 3.69 V across MUP (fs, 70 C).
+xmud bx vdd2 vss vss sg13_hv_nmos w=0.3u l=0.6u
 
 * INV3, INV5 sense buffers
 * MNRS is driven from sense_d because r's edges through its gate capacitance
@@ -78,16 +82,18 @@ xm2n por2_out_b ob vss vss sg13_lv_nmos w=1.5u l=0.13u
 * When vdd collapses with vdd2 up, INV2 has no supply left to hold por2_out_b
 * low, but perrail_reset still pulls por_in_b to vss from its own stored
 * charge. MF then follows it down. While both are released they sit at vdd,
-* so MF carries nothing. MF is weak (tens of kohm), because on a brown-out of
-* vdd2 INV2 pulls por2_out_b low a few ns before latch_out falls, and a 1 um
-* MF then dragged por_in_b down to 0.90 of vdd.
-xmf por2_out_b latch_out por_in_b vss sg13_hv_nmos w=0.3u l=4u
+* so MF carries nothing. MF is weak, because on a brown-out of vdd2 INV2
+* pulls por2_out_b low a few ns before latch_out falls, and a 1/0.6 um MF
+* then dragged por_in_b down to 0.90 of vdd. It is short as well, because at
+* 4 um its gate coupled por_in_b's release edge 78 mV above vdd2 into
+* latch_out (fs, 70 C).
+xmf por2_out_b latch_out por_in_b vss sg13_hv_nmos w=0.3u l=1.5u
 
 * Wire loads
 cw_sense sense vss 1f       $ M1, MSP, MSN, MUN, INV3: 10 um
 cw_sense_b sense_b vss 0.5f $ M1, INV3 to MPS, INV5: 5 um
 cw_sense_d sense_d vss 0.5f $ M1, INV5 to MNRS: 5 um
-cw_bx bx vss 0.2f           $ M1, MUP to MUN: 2 um
+cw_bx bx vss 0.2f           $ M1, MUP to MUN and MUD: 2 um
 cw_bo bo vss 1f             $ M2, pin to MUN, MRB, MNRB: 10 um
 cw_latch latch_out vss 0.5f $ M2, pin to MS: 5 um
 cw_rb rb vss 0.8f           $ M1, MPR, MPP, MPS, MNP, MRR, MNRR: 8 um

@@ -191,3 +191,11 @@ def test_held_from_known_answer():
     assert hv.held_from(vdd, np.zeros_like(vdd)) == pytest.approx(0.0, abs=1e-9)
     out[-1] = 1.0
     assert hv.held_from(vdd, out) is None
+
+
+def test_edge_delay_ignores_the_bottom_of_the_ramp():
+    vdd = ramp(T, 1e-6, 11e-6, 1.2)
+    lead = np.where(T > 8e-6, vdd, 0.0)
+    follow = np.where(T > 8.2e-6, vdd, 0.0)
+    follow[(T > 1.01e-6) & (T < 1.05e-6)] = 0.01
+    assert hv.edge_delay(T, vdd, lead, follow, 0, 40e-6, True) == pytest.approx(0.2e-6, abs=2e-9)

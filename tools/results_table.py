@@ -16,15 +16,20 @@ PARSER = argparse.ArgumentParser(
                 "values.csv and table.md of a sign-off run. A row without a value is read from "
                 "the post.log of each run that finished.")
 PARSER.add_argument("--datasheet", action="store_true", help="name each source in the datasheet's words")
-PARSER.add_argument("csv", nargs="?", default="build/signoff/perrail_reset/spec/values.csv",
-                    help="values.csv of the run (default %(default)s)")
+PARSER.add_argument("--config", default="signoff/perrail_reset.toml",
+                    help="configuration whose rows, and whose included limits' rows, are listed "
+                         "(default %(default)s)")
+PARSER.add_argument("csv", nargs="?", default=None,
+                    help="values.csv of the run (default build/signoff/NAME/spec/values.csv)")
 ARGS = PARSER.parse_args()
 DATASHEET = ARGS.datasheet
-CSV = ARGS.csv
+CSV = ARGS.csv or "build/signoff/%s/spec/values.csv" % os.path.basename(ARGS.config)[:-5]
 
 # Read the rows, values and statuses
 ROWS = []
-for path in ("signoff/perrail_reset.limits.toml", "signoff/perrail_reset.toml"):
+with open(ARGS.config, "rb") as fh:
+    CONFIG = tomllib.load(fh)
+for path in ([CONFIG["include"]] if "include" in CONFIG else []) + [ARGS.config]:
     with open(path, "rb") as fh:
         ROWS += tomllib.load(fh).get("spec", [])
 
