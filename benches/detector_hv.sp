@@ -33,7 +33,7 @@ let k = 0
 foreach t 0 27 70
   option temp=$t
   echo sweep at $t C
-  dc vsup 0.3 3.63 2.5m
+  dc vsup 0.3 3.63 5m
 
   * crossings
   let h0 = v(out0) - v(vdd2_c0)/2

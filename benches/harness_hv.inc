@@ -33,7 +33,6 @@ xload4 y4 por2_out_b vload 0 sg13g2_inv_4
 .include hv_nets.inc
 
 * Set the integrator
-* As in the 1.2 V benches, chgtol is 1e-17 C so that nodes of a few fF limit
-* the step. rshunt is 10 Tohm, because at 100 Gohm the shunts of the block's
-* 600 nodes at 3.3 V alone drew 20 nA from vdd2.
-.options method=gear reltol=1e-3 trtol=1 chgtol=1e-17 vntol=5e-5 abstol=1e-11 rshunt=1e13
+* As in the 1.2 V benches: chgtol 1e-17 C so that nodes of a few fF limit the
+* step, and rshunt 100 Gohm. idle_hv raises rshunt for its currents.
+.options method=gear reltol=1e-3 trtol=1 chgtol=1e-17 vntol=5e-5 abstol=1e-11 rshunt=1e11

@@ -10,7 +10,7 @@ vs2 src2 0 pwl(0 0 21u 0 121u {top} 141u {top})
 
 .control
 set num_threads=1
-tran 100n 141u 0 100n uic
+tran 200n 141u 0 200n uic
 write ramp_100us_hv.raw
 .endc
 .end

@@ -103,9 +103,9 @@ def _droop():
 
 def _order():
     """vdd2 first, then vdd; vdd falls and recovers; then vdd2 falls and recovers."""
-    t = [101 * US, 111 * US, 2.111 * MS, 2.112 * MS, 2.122 * MS, 2.132 * MS, 2.203 * MS]
+    t = [101 * US, 111 * US, 611 * US, 612 * US, 622 * US, 632 * US, 703 * US]
     vdd = [(0, 0)] + list(zip(t, [0, "vdd", "vdd", 0.1, 0.1, "vdd", "vdd"]))
-    t = [1 * US, 11 * US, 2.162 * MS, 2.163 * MS, 2.173 * MS, 2.183 * MS, 2.203 * MS]
+    t = [1 * US, 11 * US, 662 * US, 663 * US, 673 * US, 683 * US, 703 * US]
     v2 = [(0, 0)] + list(zip(t, [0, "top", "top", 0.1, 0.1, "top", "top"]))
     return Run("order_hv.raw", 3, vdd, v2, ["v(por_in_b)"])
 

@@ -852,3 +852,44 @@ coefficient is -2300 ppm/K) and flattens Vsg. The drift is then roughly
 typical, so a release low enough for 0.9 mV/K at typical leaves the plan's
 lower bound of 1.095 V at that crossing. A wider replica diode lowers its
 density and moves the drift by only -0.08 mV/K per doubling.
+
+### The top put together
+
+| what failed | cause | fix |
+|---|---|---|
+| idle_hv read 22.4 nA from vdd2 at tt against a limit of 20. | The harness's rshunt of 100 Gohm on each of about 600 nodes at 3.3 V draws 20 nA, while the block leaks 5 pA (detector alone, no shunts). | The second rail's harness uses 10 Tohm: 0.29 nA at tt. |
+| With vdd falling to 0.1 V and vdd2 up, por2_out_b stayed at 0.13 to 0.23 V while por_in_b was at 0 V, and it followed vdd up to 0.3 V on the recovery (order_hv, tt). | Below about 0.3 V of vdd, INV2 has no supply to hold its output low. perrail_reset still pulls its output low from its own C1. | MF, an sg13_hv NMOS gated by latch_out, ties por2_out_b to por_in_b: 0.7 us at tt. |
+| With MF at 1/0.6 um, a brown-out of vdd2 dragged por_in_b to 0.90 of vdd (order_hv, tt). | INV2 pulls por2_out_b low a few ns before latch_out falls, so MF briefly joins the two outputs. | MF at 0.3/4 um: 0.994. |
+| With MF at 0.3/4 um, latch_out rose 78 mV above vdd2 when por_in_b released (fs, 70 C). | MF's gate capacitance couples por_in_b's edge into latch_out. | MF at 0.3/1.5 um: 36 mV above vdd2 and 0.975 of vdd at worst on the vdd2 brown-out. |
+| A 1 us fall of vdd with the latch set put 3.74 V across MS (fs, 70 C). | MS's source sat on the middle of the set stack, which CRB dragged to -0.11 V once MNP was off. Moving CRB to vss instead left por2_out_b at 0.18 V near a 0.4 V rail at ss. | CRB kept on vdd, MS moved below MNP with its source on vss, and CXS on the middle node. |
+| The same fall put 3.69 V across MUP (fs, 70 C). | bx floated between MUP and MUN, and MUP's well dragged it to -0.06 V. | MUD, an sg13_hv NMOS gated by vdd2, holds bx at vss while vdd2 is up. |
+| order_hv stopped at ss with "timestep too small" at 103.8 us, on vdd's 10 us ramp. | The stop that perrail_reset's own benches meet under second-order gear (the section on integrators above). | order_hv runs at first order. The 25 ms runs of ramps_hv and absent_hv do too, with a 5 us cap, because second order with a 2 us cap took twice the time and rang 70 mV above vdd in the level shifter at the set (fs, 70 C). |
+| absent_hv read 0.31 of vdd at ss against 0.1, on the highest por2_out_b over vdd from a 0.4 V rail. | Below the thin-oxide threshold (about 0.45 V at ss, 0 C) nothing drives por2_out_b hard, as in perrail_reset, whose own output is valid from 0.44 V at ss. | The figure is now the lowest vdd from which por2_out_b stays under 0.1 of vdd (held_from_v), held to at most 0.5 V: 0.42 V at ss. |
+
+### The ramp shift of code 0 0
+
+Code 0 0's 10 us ramp releases 40 mV (tt) to 171 mV (ss) above its 25 ms
+ramp, against a budget of 2 % of the rail (36 mV). The other codes meet it.
+The cause is md. Below about 0.8 V of vdd2 the replica carries almost
+nothing, so md starts far below its operating point, and M1's current, a
+fraction of a microamp near code 0 0's release, must charge MD's gates
+while vdd2 rises at 0.18 V/us. The higher codes release later, with more
+time and current to charge md.
+
+Attempts, each on the whole top (scratch decks, schematic, codes 0 0 to
+1 1, 10 us against 25 ms, ss unless stated):
+
+1. MD 32 and MN 2 fingers of 10/1 um in place of 64 and 4: tt 139 to
+   40 mV, ss 171 mV. Kept.
+2. A capacitor from vdd2 to md (0.3, 0.45 and 0.6 pF), to give md its
+   charge while vdd2 rises: code 0 0 met at every corner tried, but codes
+   1 0 and 1 1 released as low as 1.04 V on their 10 us ramps (ff, 0 C).
+   Not kept.
+3. 100 and 300 fF on det_en, which sits at 0.3 V below 0.7 V of vdd2: no
+   change (1.383 V against 1.384 V). Not kept.
+4. Narrower or shorter MD and MN (10/0.6, 5/1, 5/0.6 and 2.5/1 um): 2.5/1 um
+   gave 17 mV at ss and 33 mV at tt, but the detector's drift rose to 1.8
+   mV/K (code 1 0) and 2.6 mV/K (code 1 1) against 1.5 and 1.65. Not kept.
+
+The shift stays on signoff/pending. The release of every code meets its
+limit on both ramps at every corner.
