@@ -14,13 +14,15 @@ vs2 src2 0 pwl(0 0 21u 0 31u {top} 2.031m {top} {2.031m+tf} 0.1 {2.041m+tf} 0.1
 set num_threads=1
 
 * Run the 1 us fall
-tran 20n 2.072m 0 1u uic
+* The step is capped at 0.5 us. With a 1 us cap the recovery's set stopped
+* with "timestep too small" at ff_rwcs_cold_1v08.
+tran 20n 2.072m 0 0.5u uic
 write brownout_hv_1us.raw
 
 * Run the 1 ms fall
 alterparam tf=1m
 reset
-tran 20n 3.071m 0 1u uic
+tran 20n 3.071m 0 0.5u uic
 write brownout_hv_1ms.raw
 .endc
 .end
