@@ -13,6 +13,12 @@ vs2 src2 0 pwl(0 0 21u 0 31u {run < 0.5 ? 0 : top} 2.031m {run < 0.5 ? 0 : top}
 + 27.031m {run < 1.5 ? 0 : 0.4} 28.031m {run < 1.5 ? 0 : 0.4} 28.041m {run < 1.5 ? 0 : top}
 + 28.061m {run < 1.5 ? 0 : top})
 
+* Grid vdd's ramp with breakpoints
+* The slow run's 2 us cap stopped with "timestep too small" on vdd's ramp at
+* ss, 4 us in, so the ramp is stepped at 100 ns at most.
+vgrid0 g0 0 pulse(0 1 1u 1n 1n 20n 100n 100)
+rgrid0 g0 0 1meg
+
 .control
 set num_threads=1
 
