@@ -2,8 +2,9 @@ perrail_reset design review table
 =================================
 
 The table has one row for each finding of the "perrail_reset design
-review" (R1 to R28), one for the case of the second review of the plan, and
+review" (R1 to R33), one for the case of the second review of the plan, and
 one for each of the two repairs asked by the review of the fourth stage.
+R29 to R33 concern the second rail's block, perrail_reset_hv.
 Each row gives the failing case in short, its severity, the fix or the
 reason for none, the test or run that covers it, and its result now.
 
@@ -14,8 +15,10 @@ The severities are:
 - **medium**, a budget or a margin of the plan
 - **low**, a flaw of the checks or the records
 
-"Sign-off run" is the whole run of both configurations that the README
-records ("Results"), on the extracted netlist of the drawn block. Every
+"Sign-off run" is the whole run of the configurations that the README
+records ("Results"), on the extracted netlist of the drawn block for
+perrail_reset and on the schematic with estimated wire loads for
+perrail_reset_hv, which is not drawn yet. Every
 other run is named with its bench, corner and netlist. You can repeat a
 bench's run with ``make sim`` or ``signoff sim``.
 
@@ -395,3 +398,70 @@ bench's run with ``make sim`` or ``signoff sim``.
      - Met. make test passes (73 tests) on Debian 13's Python 3.13, and the
        GDS equals the previous build's (KLayout XOR, 0 shapes left). HOME
        stays empty.
+   * - R29
+     - A slow fall of vdd2 that the brown-out detector misses leaves
+       por_latch_hv set, so the rise releases below 1 V (code 1 1, ff,
+       3.63 V, 70 C, 25 ms fall to 0.4 V, 1 ms held, 10 us recovery).
+     - high
+     - por_shift_hv's sense of vdd2 (an sg13_hv inverter on vdd) resets
+       its own latch and, while vdd2 is absent, lifts bo through an sg13_hv
+       NMOS follower (MUN). bo clears por_latch_hv through its sg13_hv M7
+       (pl4) and M8 (latch_out), so the detector re-arms.
+     - absent_hv (the 25 ms fall to 0.4 V, 1 ms held, 10 us recovery), row
+       rearm_hv_slow, at the five corners.
+     - Met. The recovery releases at 1.994 V (ff_rwcs_cold_1v08) to 2.246 V
+       (fs_rbcs_hot_1v32), inside 1.788 to 2.805 V. bo sits at 0.77 to
+       1.01 V during the hold (sign-off run, schematic).
+   * - R30
+     - The plan let sg13_hv devices run at their generators' least lengths
+       and at 3.63 V, and did not bound the thin-oxide devices on a second
+       rail.
+     - high
+     - Every sg13_hv device at L of at least 0.6 um (NMOS) or 0.5 um
+       (PMOS). sg13_lv devices sit only in por_shift_hv, on vdd, and every
+       gate or drain that sees a vdd2 net is sg13_hv. The datasheet states
+       the rating followed; SWSOA was not used.
+     - tests/test_hv_lengths.py (every sg13_hv instance of spice/*_hv.sp),
+       and lv_max_v and hv_max_v printed by every bench of the second rail
+       (14 rows).
+     - Lengths met: 150 sg13_hv devices, none short. Voltages open: at tt,
+       ss and ff_rwcs_cold_1v08 every bench stays at or below 1.25 V (lv)
+       and 3.31 V (hv), except droop_hv's 10 ms with vdd2 at 3.63 V. Where a
+       rail sits at its limit (vdd at 1.32 V, vdd2 at 3.63 V), switching
+       edges kick nodes past the rail, up to 1.340 V and 3.666 V
+       (signoff/pending).
+   * - R31
+     - Two codes of 100 samples on a 1 ms ramp would take 117 to 143
+       CPU-minutes and push CI past 30 minutes.
+     - medium
+     - The mismatch bench ramps vdd2 in 100 us (ramp_100us_hv), code 1 1,
+       100 samples at tt in CI. Code 0 0 runs as make mismatch-hv-c0.
+     - README, "CPU time", and CI's wall time.
+     - Open. The second rail's sign-off took 43 CPU-minutes against 40
+       (signoff/pending, hv_cpu_budget). CI's wall time is in the README.
+   * - R32
+     - The first cut's plain mirror cannot meet 3.3 % of the rail at
+       3 sigma with thick-oxide devices.
+     - medium
+     - The mirror is degenerated from the first cut: rhigh strings in the
+       sources of MR (14 units), M1 (28) and MP (14), each PMOS in an
+       n-well on its source.
+     - Rows release_hv_mismatch and release_hv_sigma (ramp_100us_hv, 100
+       samples, tt, code 1 1) and make mismatch-hv-c0 (code 0 0).
+     - Met for code 1 1: sigma 22.7 mV, 3 sigma 68 mV (2.1 % of the rail),
+       mean - 3 sigma 2.123 V (sign-off run, schematic). Code 0 0: 3 sigma
+       35.5 mV (2.0 %) from 99 of 100 samples, one stopped with "timestep
+       too small" (make mismatch-hv-c0, doc/mismatch_hv.md). Other corners
+       not run.
+   * - R33
+     - One replica diode cannot hold the higher codes' drift.
+     - medium
+     - The straps pick the diode count: one for code 0 0 (MRB bypassed by
+       an NMOS on det_en, gated by a NOR of the straps), two for the
+       others. Code 0 0 is aimed low in its window.
+     - detector_hv (the detector alone, DC, 0, 27 and 70 C, each code),
+       rows drift_hv_c0 to drift_hv_c3, and make drift-hv (ramps_hv at 0,
+       27 and 70 C, doc/drift_hv.csv).
+     - Met for codes 0 1, 1 0 and 1 1 (at most -0.50, 1.06 and 1.57 mV/K
+       against 1.25, 1.5 and 1.65). Open for code 0 0: 0.93 to 1.07 mV/K
+       against 0.9 (signoff/pending, design notes "por_detector_hv").

@@ -422,8 +422,18 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None, help="default $SIGNOFF_VDD")
     parser.add_argument("--vdd2", type=float, default=None, help="default $SIGNOFF_VDD2")
+    parser.add_argument("--code", type=float, default=None,
+                        help="the code of a one-code bench run with another code (default "
+                             "$SIGNOFF_CODE if set; ramps_hv runs every code itself)")
     args = parser.parse_args(argv)
     runs = BENCHES[args.bench]
+    code = args.code if args.code is not None else os.environ.get("SIGNOFF_CODE")
+    if code is not None and args.bench != "ramps_hv":
+        if float(code) not in (0, 1, 2, 3):
+            print("error: code %s is not 0 to 3" % code, file=sys.stderr)
+            return 2
+        for run in runs.values():
+            run.code = int(float(code))
     try:
         vdd, vdd2 = _env("vdd", args.vdd), _env("vdd2", args.vdd2)
         waves = {key: load(run, args.dir, vdd, vdd2) for key, run in runs.items()}

@@ -199,3 +199,8 @@ def test_edge_delay_ignores_the_bottom_of_the_ramp():
     follow = np.where(T > 8.2e-6, vdd, 0.0)
     follow[(T > 1.01e-6) & (T < 1.05e-6)] = 0.01
     assert hv.edge_delay(T, vdd, lead, follow, 0, 40e-6, True) == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_post_refuses_a_code_out_of_range():
+    assert hv.main(["ramp_100us_hv", "--dir", CASES, "--vdd", "1.2", "--vdd2", "3.3",
+                    "--code", "5"]) == 2

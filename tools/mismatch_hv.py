@@ -26,7 +26,10 @@ def main():
     for folder in folders:
         v = printed(os.path.join(folder, "post.log")).get("vrel")
         if v is None:
-            failed.append(folder.rsplit("_", 1)[1])
+            log = os.path.join(folder, "run.log")
+            stopped = os.path.exists(log) and "Timestep too small" in open(log, errors="replace").read()
+            failed.append("%s (%s)" % (folder.rsplit("_", 1)[1],
+                                       "timestep too small" if stopped else "no release figure"))
         else:
             values.append(float(v))
     print("mismatch_hv: %d samples read, %d releases" % (len(folders), len(values)), flush=True)

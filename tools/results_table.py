@@ -105,6 +105,8 @@ def netlist(row):
     bench = row["figure"].split(".")[0]
     heads = {run_netlist(os.path.dirname(path))
              for path in glob.glob(os.path.join(os.path.dirname(CSV), bench, "*", "cells.spice"))}
+    if heads == {"extracted"} and "perrail_reset_hv" in CONFIG.get("library", {}).get("cells", []):
+        return "schematic, perrail_reset extracted"
     return " and ".join(sorted(heads)) if heads else "-"
 
 
@@ -137,7 +139,7 @@ for row in ROWS:
             worst = ("%s; %d of %d runs printed it" % (worst[0], len(got), n_runs), worst[1])
     print("| %s%s | %s | %s | %s | %s | %s |" % (
         name, kind, limit(row).strip(),
-        (tt[0] if isinstance(tt[0], str) else "%.5g" % tt[0]) if tt and tt[0] else "-",
+        (tt[0] if isinstance(tt[0], str) else "%.5g" % tt[0]) if tt and tt[0] is not None else "-",
         "%.5g (%s)" % (worst[1], worst[0]) if worst else "-",
         (source(row) if DATASHEET else netlist(row)) if "." in row["figure"] else "-",
         status.get(row.get("about", ""), "not in the run's table")))
