@@ -34,8 +34,8 @@ reset in the vdd domain ("The second rail: perrail_reset_hv" below).
 
 ## Results
 
-CI's run of `.ci/run` on a clean clone of commit 8ff86f8, with
-PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 20 minutes on 8
+CI's run of `.ci/run` on a clean clone of commit 7cee3ac, with
+PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 24 minutes on 8
 cores and gave every figure in this table, at
 the five corners of "perrail_reset specification", section 2 (tt, ss, ff
 and the crossings fs_rbcs_hot_1v32 and ff_rwcs_cold_1v08).
@@ -79,8 +79,11 @@ The verdicts of the same run are:
 |---|---|---|---|
 | signoff/perrail_reset.toml | models | Every row. All 16 binding rows are met (the specification's 13 and the project's stress_recovery, recovery_slow_1ms and recovery_slow_25ms). The planted faults bo_tied_low and divider_tap_misplaced are caught. | **SIGNOFF PASS** |
 | signoff/perrail_reset_layout.toml | analog | The drawn block. DRC and LVS of all five cells pass. release_1ms_drawn is 0.8279 V (tt), 0.8203 V (ss) and 0.8121 V (ff) on the extracted top. LVS catches the planted fault cap_vdd_well_on_vdd. | **SIGNOFF PASS** |
+| signoff/perrail_reset_hv.toml | models | The second rail's block, on the schematic ("Results of perrail_reset_hv"). 33 of its 48 rows are met, every locked row among them, and the 15 misses are on the pending list. | **SIGNOFF OPEN** |
 
-The stretch row brownout_25ms is not met at ff and the two crossing
+The figures of perrail_reset and its drawn block are identical, line for
+line in spec/values.csv, to CI's run of 8ff86f8 before the second rail was
+added. The stretch row brownout_25ms is not met at ff and the two crossing
 corners. Every item that falls short of the plan is on `signoff/pending`
 with its figure, among them mismatch against its 40 mV budget, the
 brown-out budgets and the 25 ms stretch fall. The
@@ -152,9 +155,8 @@ first, on the 10 us and 25 ms ramps of ramps_hv at the five corners
 
 ### Results of perrail_reset_hv
 
-The table comes from the sign-off run of `signoff/perrail_reset_hv.toml`
-recorded below ("Sign-off run"), at the five corners of "perrail_reset
-specification", section 2, with vdd2 at 2.97, 3.30 and 3.63 V for the 3.3 V
+The table comes from CI's run of commit 7cee3ac ("Results"), at the five
+corners of "perrail_reset specification", section 2, with vdd2 at 2.97, 3.30 and 3.63 V for the 3.3 V
 code and scaled for the others. `tools/results_table.py --config
 signoff/perrail_reset_hv.toml` prints it. Every figure is from the
 schematic with estimated wire loads, and order_hv's from that schematic
@@ -467,7 +469,7 @@ are missing and checks the tools. It then runs `make test`, `make gds`,
 or a GDS not written fails it. The tools it needs are on the machine:
 ngspice 45 with the kit's OSDI models, Magic, the IHP SG13G2 kit under
 `$PDK_ROOT`, `signoff` and Python 3. KLayout's Python module comes from
-PyPI into build/venv with the other packages. The last CI run took 20 minutes on 8 cores.
+PyPI into build/venv with the other packages. The last CI run took 24 minutes on 8 cores: 15 for perrail_reset's rows, 3 for its faults, under 1 for the drawn block and 5 for the second rail's rows.
 
 ## CPU time
 
@@ -501,7 +503,8 @@ planted faults.
 ### perrail_reset_hv
 
 The second rail's sign-off took 2,576 CPU-s (43 CPU-minutes) in 5 min 38 s
-on 8 cores (the run of "Results of perrail_reset_hv", measured with `time`),
+on 8 cores when run alone on this machine and measured with `time`, and 315
+s of wall time in CI's run,
 against the plan's 40 CPU-minutes, which stands on the pending list. The
 table gives each bench's seconds a run, from the times of its run folders,
 with eight runs sharing the machine.
