@@ -216,7 +216,7 @@ the locked ones, the rest the project's.
 
 The verdict is **SIGNOFF OPEN**: every locked row is met at every corner,
 and each miss stands on `signoff/pending` with its figure. The misses are
-code 0 0's ramp shift (its 10 us ramp releases up to 171 mV later than its
+code 0 0's ramp shift (its 10 us ramp releases up to 170 mV later than its
 25 ms ramp), code 0 0's drift (1.07 mV/K against 0.9), and the device
 voltages where a rail sits at its own limit (vdd at 1.32 V or vdd2 at
 3.63 V), which switching edges exceed by 0.1 to 36 mV. The datasheet's

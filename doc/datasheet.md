@@ -643,7 +643,7 @@ ramps (bench ramps_hv, vdd up first).
 
 Every release is inside its code's limit, and the codes are in order at
 every corner. Code 0 0 releases later on the fast ramp, by 40 mV at tt and
-171 mV at ss, which is over the plan's 2 % of the rail (design notes, "The
+170 mV at ss, which is over the plan's 2 % of the rail (design notes, "The
 ramp shift of code 0 0"). The other codes stay within 1 % of their rails.
 
 **Temperature.** The detector alone, at DC, drifts 0.93 to 1.07 mV/K for

@@ -868,7 +868,7 @@ density and moves the drift by only -0.08 mV/K per doubling.
 
 ### The ramp shift of code 0 0
 
-Code 0 0's 10 us ramp releases 40 mV (tt) to 171 mV (ss) above its 25 ms
+Code 0 0's 10 us ramp releases 40 mV (tt) to 170 mV (ss, sign-off run) above its 25 ms
 ramp, against a budget of 2 % of the rail (36 mV). The other codes meet it.
 The cause is md. Below about 0.8 V of vdd2 the replica carries almost
 nothing, so md starts far below its operating point, and M1's current, a
